@@ -1,0 +1,41 @@
+PYTHON ?= python3
+PATTERN ?= 01
+PIN_DBM ?= -70
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+INSTALLED := build/.installed
+
+include flow/rx_wake.mk
+
+.PHONY: all typ test unit signoff gmid op clean check-pattern
+
+all: rx_wake
+
+$(INSTALLED): tools/install.sh
+	bash tools/install.sh
+	mkdir -p build && touch $@
+
+# the arguments are checked before anything is built or simulated
+check-pattern:
+	@echo '$(PATTERN)' | grep -Eq '^[01]+$$' || { echo "make typ: PATTERN must be a string of 0 and 1, not '$(PATTERN)'" >&2; exit 2; }
+	@echo '$(PIN_DBM)' | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "make typ: PIN_DBM must be a number in dBm, not '$(PIN_DBM)'" >&2; exit 2; }
+
+typ: check-pattern $(INSTALLED) rx_wake_cosim
+	$(PYTHON) benches/decode.py --name typ --corner tt --pattern $(PATTERN) --dbm $(PIN_DBM)
+
+unit: $(INSTALLED)
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+signoff: $(INSTALLED) rx_wake
+	@set -e; for config in $(CONFIG_RUNS); do echo "signoff run $$config"; signoff run $$config; done
+
+test: unit signoff
+
+gmid: $(INSTALLED)
+	$(PYTHON) benches/gmid.py
+
+op: $(INSTALLED)
+	$(PYTHON) benches/op.py
+
+clean: rx_wake_clean
+	rm -rf build

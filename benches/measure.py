@@ -1,0 +1,197 @@
+"""Measurements of the receiver: resonance, trim search, noise figure, pulse counting and bit decoding."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class TrimRangeError(MeasurementError):
+    pass
+
+
+def _arrays(*columns):
+    arrays = [np.asarray(column, dtype=float) for column in columns]
+    if any(array.ndim != 1 for array in arrays) or len({len(array) for array in arrays}) != 1:
+        raise MeasurementError("columns must be one-dimensional and of equal length")
+    if len(arrays[0]) < 2:
+        raise MeasurementError("too few points")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("a value is not a number")
+    return arrays
+
+
+# resonance
+
+@dataclasses.dataclass(frozen=True)
+class Resonance:
+    frequency_hz: float
+    conductance_s: float
+    capacitance_f: float
+
+    def log_gain(self, window_s):
+        """Growth of the envelope over a window, in nepers; negative while the tank loses energy."""
+        return -self.conductance_s * window_s / (2 * self.capacitance_f)
+
+
+def resonance(frequency, conductance, susceptance):
+    """The parallel resonance of a tank from its differential admittance G + jB against frequency.
+
+    It lies where B crosses zero going up. The capacitance is half the slope dB/domega there.
+    """
+    frequency, conductance, susceptance = _arrays(frequency, conductance, susceptance)
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies must rise")
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if len(rising) != 1:
+        raise MeasurementError(f"the susceptance crosses zero going up {len(rising)} times, not once")
+    k = rising[0]
+    share = -susceptance[k] / (susceptance[k + 1] - susceptance[k])
+    f_res = frequency[k] + share * (frequency[k + 1] - frequency[k])
+    g_res = conductance[k] + share * (conductance[k + 1] - conductance[k])
+    slope = (susceptance[k + 1] - susceptance[k]) / (2 * math.pi * (frequency[k + 1] - frequency[k]))
+    return Resonance(float(f_res), float(g_res), float(slope / 2))
+
+
+# trims
+
+def tune_code(frequencies, target_hz=433e6):
+    """The tuning code whose resonance lies nearest the target, and its error in percent.
+
+    frequencies maps each code to its resonance. The frequency must fall as the code rises. A target
+    outside the range gives the end code and its full error, so that the miss is measured.
+    """
+    if not frequencies:
+        raise MeasurementError("no tuning code was measured")
+    codes = sorted(frequencies)
+    values = [frequencies[code] for code in codes]
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise MeasurementError("a resonance is not a positive number")
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise MeasurementError("the resonance does not fall with every tuning code")
+    best = min(codes, key=lambda code: (abs(frequencies[code] - target_hz), code))
+    return best, 100 * (frequencies[best] - target_hz) / target_hz
+
+
+def startup_code(conductances):
+    """The lowest regeneration code whose tank conductance at resonance is negative.
+
+    conductances maps each code to the net conductance. It must fall as the code rises.
+    """
+    if not conductances:
+        raise MeasurementError("no regeneration code was measured")
+    codes = sorted(conductances)
+    values = [conductances[code] for code in codes]
+    if any(not math.isfinite(value) for value in values):
+        raise MeasurementError("a conductance is not a number")
+    if any(later >= earlier for earlier, later in zip(values, values[1:])):
+        raise MeasurementError("the conductance does not fall with every regeneration code")
+    for code, value in zip(codes, values):
+        if value < 0:
+            return code
+    raise TrimRangeError(f"no regeneration code up to {codes[-1]} overcomes the tank loss")
+
+
+def operating_code(startup, offset, top=63):
+    """The start-up code plus the datasheet offset. Past the top code it fails, never clips."""
+    if offset < 0 or startup < 0:
+        raise MeasurementError("start-up code and offset must not be negative")
+    code = startup + offset
+    if code > top:
+        raise TrimRangeError(f"the operating code {startup} + {offset} = {code} would pass the top code {top}")
+    return code
+
+
+# noise
+
+def noise_figure_db(total_output, source_output, temperature_c):
+    """Noise figure from .noise output densities (V^2/Hz), referred to a 290 K source.
+
+    source_output is the part of the output noise that the source resistor gives at the bench's own
+    temperature; it is scaled to 290 K before the ratio is taken.
+    """
+    total_output, source_output = float(total_output), float(source_output)
+    if not (math.isfinite(total_output) and math.isfinite(source_output)) or source_output <= 0 or total_output <= 0:
+        raise MeasurementError("noise densities must be positive numbers")
+    if total_output < source_output:
+        raise MeasurementError("the total noise is less than the source's own")
+    kelvin = temperature_c + 273.15
+    source_290 = source_output * T0 / kelvin
+    return 10 * math.log10((total_output - source_output + source_290) / source_290)
+
+
+def noise_step_sigma(density, step_s, frequency_hz, interpolated=True):
+    """Standard deviation of a random source with one sample per step, whose one-sided density at
+    frequency_hz equals density (V/sqrt(Hz)). Held samples have a density of 2 sigma^2 step sinc^2(f step);
+    linear interpolation between them squares the sinc once more."""
+    if not (density > 0 and step_s > 0 and frequency_hz >= 0):
+        raise MeasurementError("density, step and frequency must be positive")
+    shape = np.sinc(frequency_hz * step_s) ** (2 if interpolated else 1)
+    return density / math.sqrt(2 * step_s) / shape
+
+
+def available_power_amplitude(dbm, source_ohms=50.0):
+    """Open-circuit peak amplitude of a source whose available power is dbm."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return 2 * math.sqrt(2 * source_ohms * watts)
+
+
+# pulses and bits
+
+def crossings(time, signal, threshold, rising=True):
+    """Times at which the signal crosses the threshold, going up (or down), by linear interpolation."""
+    time, signal = _arrays(time, signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time must not fall")
+    above = signal >= threshold
+    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (threshold - signal[edges]) / (signal[edges + 1] - signal[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def period_pulses(time, data, threshold, starts, period_s):
+    """For each quench period starting at one of starts, whether data rose through the threshold in it."""
+    time, data = _arrays(time, data)
+    if len(starts) == 0:
+        raise MeasurementError("no quench period to count")
+    if starts[0] < time[0] or starts[-1] + period_s > time[-1]:
+        raise MeasurementError("the quench periods reach outside the simulated time")
+    edges = crossings(time, data, threshold)
+    return [bool(np.any((edges >= start) & (edges < start + period_s))) for start in starts]
+
+
+def manchester_bits(pulses, periods_per_bit=10):
+    """Decode Manchester bits from per-period pulse flags: 1 is carrier in the first half-bit.
+
+    A bit whose halves hold equal counts is undecided and comes back as None.
+    """
+    if periods_per_bit < 2 or periods_per_bit % 2:
+        raise MeasurementError("a bit needs an even number of quench periods")
+    if len(pulses) % periods_per_bit:
+        raise MeasurementError(f"{len(pulses)} periods do not make whole bits of {periods_per_bit}")
+    half = periods_per_bit // 2
+    bits = []
+    for start in range(0, len(pulses), periods_per_bit):
+        first = sum(pulses[start:start + half])
+        second = sum(pulses[start + half:start + periods_per_bit])
+        bits.append(1 if first > second else 0 if second > first else None)
+    return bits
+
+
+def bit_errors(sent, received):
+    """Bits that differ, are undecided or are missing."""
+    errors = sum(1 for index, bit in enumerate(sent) if index >= len(received) or received[index] != bit)
+    return errors + max(0, len(received) - len(sent))
+
+
+def parse_pattern(text):
+    if not text or any(character not in "01" for character in text):
+        raise MeasurementError(f"the pattern {text!r} must be a string of 0 and 1")
+    return [int(character) for character in text]

@@ -1,0 +1,16 @@
+"""noise: the front end's noise figure at 433 MHz from .noise, the pair one code below start-up (an estimate)."""
+
+import sys
+
+import rxbench
+
+
+def main():
+    bench = rxbench.Bench("noise")
+    trims = bench.trims()
+    density, figure = bench.input_noise(trims.tune, max(trims.startup - 1, 0))
+    rxbench.report(nf_db=figure, input_density_nv=density * 1e9, startup_code=trims.startup, tune_code=trims.tune)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,326 @@
+"""Decks of the receiver's command benches: corner, netlist, trim search, noise estimate and transient runs.
+
+Under signoff the corner comes from SIGNOFF_* and the models and cells from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Run by hand (make typ), the same decks load the kit's combined models and the
+project's own files.
+"""
+
+import dataclasses
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ("rx_gm", "rx_osc", "rx_buf", "rx_env", "rx_slice", "rx_bias")
+
+CARRIER_HZ = 433e6
+CLOCK_S = 250e-9
+QUENCH_S = 4 * CLOCK_S
+WINDOW_S = CLOCK_S
+PERIODS_PER_BIT = 10
+TUNE_CODES = 16
+GAIN_CODES = 64
+
+# the datasheet's operating offset, in regeneration codes above the start-up code
+GAIN_OFFSET = 18
+
+SOURCE_OHMS = 50.0
+NOISE_STEP_S = 0.1e-9
+NOISE_SEED = 1000
+TRAN_STEP_S = 0.1e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    seed: int = 0
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.8, 27),
+    "ss_cold": Corner("ss_cold", "ss", 1.62, 0, "high", "high"),
+    "ff_hot": Corner("ff_hot", "ff", 1.98, 70, "low", "low"),
+}
+
+
+def corner_from_environment(default="tt"):
+    """The corner that signoff names in its environment, else one of CORNERS."""
+    if "SIGNOFF_CORNER" not in os.environ:
+        return CORNERS[default]
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_RES", "typ"), os.environ.get("SIGNOFF_CAP", "typ"),
+                  int(seed) if seed else 0)
+
+
+def signed_off():
+    return "SIGNOFF_HEADER" in os.environ
+
+
+def work_folder(bench, corner):
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    folder = ROOT / "build" / "bench" / bench / (corner.name + (f"_sample{corner.seed}" if corner.seed else ""))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header(corner):
+    if signed_off():
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    process = corner.process + ("_mm" if corner.seed else "")
+    return ngspice.corner_header(process, corner.temp, corner.vdd, corner.res, corner.cap) + f".option seed={corner.seed or 1}\n"
+
+
+def netlist():
+    if signed_off():
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+    return "".join(f'.include "{ROOT / "spice" / (leaf + ".spice")}"\n' for leaf in LEAVES)
+
+
+def design(wake=None):
+    """The levels above the leaf blocks, the tank, and the sequencer in one of its two forms."""
+    files = [ROOT / "spice/rx_core.spice", ROOT / "spice/rx.spice", ROOT / "spice/tank_inductor.spice"]
+    if wake == "cosim":
+        files.append(ROOT / "spice/rx_wake_cosim.spice")
+    elif wake == "gates":
+        files.append(ROOT / "build/rx_wake/rx_wake_gates.spice")
+    for path in files:
+        if not path.exists():
+            raise ngspice.SimulationError(f"{path} is missing; run make first")
+    return "".join(f'.include "{path}"\n' for path in files)
+
+
+def bits(prefix, code, width, vdd):
+    if not 0 <= code < 2 ** width:
+        raise measure.TrimRangeError(f"{prefix} code {code} does not fit in {width} bits")
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(width)) + "\n"
+
+
+def pins():
+    tune = " ".join(f"tune{bit}" for bit in range(4))
+    gain = " ".join(f"gain{bit}" for bit in range(6))
+    return tune, gain
+
+
+class Bench:
+    """One bench at one corner: its folder, its deck preamble and its ngspice runs."""
+
+    def __init__(self, name, corner=None):
+        self.name = name
+        self.corner = corner or corner_from_environment()
+        self.folder = work_folder(name, self.corner)
+        self.runs = 0
+
+    def run(self, body, wake=None, label=None):
+        self.runs += 1
+        deck = f"* {self.name} at {self.corner.name}\n{header(self.corner)}{netlist()}{design(wake)}{body}"
+        return ngspice.run(deck, self.folder, name=label or f"{self.name}{self.runs}")
+
+    # small-signal fixture
+
+    def analog_fixture(self, tune, gain, extra=""):
+        """rx_analog with its sequencer outputs held as in the receive window, a quiet 50 ohm source and the tank."""
+        vdd = self.corner.vdd
+        tune_pins, gain_pins = pins()
+        return f"""vdd vdd 0 {vdd}
+iibias ibias 0 10u
+vbias_en bias_en 0 {vdd}
+vbias_enb bias_enb 0 0
+vquench_b quench_b 0 {vdd}
+vextinct extinct 0 0
+vextinct_b extinct_b 0 {vdd}
+{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vsig rf_src 0 dc 0 ac 0
+rsrc rf_src rf_in {SOURCE_OHMS}
+xtank lc_p lc_n 0 tank_inductor
+xrx rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b {tune_pins} {gain_pins} data vdd 0 rx_analog
+cdata data 0 20f
+{extra}"""
+
+    def admittances(self, codes, kind, fixed, points=341, start=350e6, stop=520e6):
+        """Differential tank admittance for each code of one trim, the other held at fixed."""
+        vdd = self.corner.vdd
+        width = 4 if kind == "tune" else 6
+        first = codes[0]
+        tune, gain = (first, fixed) if kind == "tune" else (fixed, first)
+        control = ["set wr_vecnames=0"]
+        for code in codes:
+            for bit in range(width):
+                control.append(f"alter v{kind}{bit} dc={vdd * ((code >> bit) & 1)}")
+            control += [f"ac lin {points} {start} {stop}", "let y = 1/(v(lc_p)-v(lc_n))",
+                        f"wrdata {kind}{code}.dat real(y) imag(y)", "destroy all"]
+        body = self.analog_fixture(tune, gain, "iac lc_n lc_p dc 0 ac 1\n") + ".control\n" + "\n".join(control) + "\n.endc\n"
+        self.run(body, label=f"{kind}_sweep")
+        found = {}
+        for code in codes:
+            table = ngspice.read_table(self.folder / f"{kind}{code}.dat", ["g", "b"])
+            found[code] = measure.resonance(table["x"], table["g"], table["b"])
+        return found
+
+    def trims(self):
+        """Tuning code nearest 433 MHz, then the start-up and operating regeneration codes at that tune."""
+        by_tune = self.admittances(list(range(TUNE_CODES)), "tune", GAIN_CODES // 2)
+        tune, tune_error = measure.tune_code({code: found.frequency_hz for code, found in by_tune.items()}, CARRIER_HZ)
+        by_gain = self.admittances(list(range(GAIN_CODES)), "gain", tune)
+        startup = measure.startup_code({code: found.conductance_s for code, found in by_gain.items()})
+        return Trims(tune, tune_error, by_tune, by_gain, startup)
+
+    # noise estimate
+
+    def input_noise(self, tune, gain):
+        """Input-referred noise density at the 50 ohm source (V/sqrt(Hz)) and the noise figure, at 433 MHz."""
+        body = self.analog_fixture(tune, gain).replace("vsig rf_src 0 dc 0 ac 0", "vsig rf_src 0 dc 0 ac 1")
+        body += f""".control
+noise v(lc_p,lc_n) vsig lin 1 {CARRIER_HZ} {CARRIER_HZ} 1
+setplot noise1
+print all
+.endc
+"""
+        log = self.run(body, label="noise")
+        values = ngspice.measures(log)
+        total, source = values.get("onoise_spectrum"), values.get("onoise_rsrc")
+        gain_in = values.get("inoise_spectrum")
+        if total is None or source is None or gain_in is None:
+            raise ngspice.SimulationError(f"the noise run printed no onoise_spectrum, onoise_rsrc or inoise_spectrum; see {self.folder}")
+        figure = measure.noise_figure_db(total ** 2, source ** 2, self.corner.temp)
+        return gain_in, figure
+
+
+@dataclasses.dataclass
+class Trims:
+    tune: int
+    tune_error_pct: float
+    by_tune: dict
+    by_gain: dict
+    startup: int
+
+    def operating(self, offset=GAIN_OFFSET):
+        return measure.operating_code(self.startup, offset, GAIN_CODES - 1)
+
+
+def report(**figures):
+    """Print figures as signoff reads them: one 'name = number' a line."""
+    for name, value in figures.items():
+        if value is None or (isinstance(value, float) and not math.isfinite(value)):
+            raise measure.MeasurementError(f"figure {name} has no value")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
+# transient runs of the whole receiver
+
+ENABLE_S = 100e-9
+# en rises while clk is high, so the clock gate passes the clk rise at 250 ns first; bias_en follows one
+# edge later and the first settle phase nine edges after it, the first window one edge after that
+FIRST_WINDOW_S = 250e-9 + 10 * CLOCK_S
+WINDOW_TOLERANCE_S = 20e-9
+
+
+def window_starts(periods):
+    return [FIRST_WINDOW_S + index * QUENCH_S for index in range(periods)]
+
+
+def carrier_gate(carrier, edge_s=10e-9):
+    """PWL points of the carrier's on/off gate: each flag covers one quench period, with its edges midway
+    between windows."""
+    points, level = [(0.0, 0.0)], 0
+    for index, on in enumerate(carrier):
+        start = FIRST_WINDOW_S + index * QUENCH_S - (QUENCH_S - WINDOW_S) / 2
+        if int(on) != level:
+            points += [(start, float(level)), (start + edge_s, float(int(on)))]
+            level = int(on)
+    return points
+
+
+@dataclasses.dataclass
+class Transient:
+    time: np.ndarray
+    data: np.ndarray
+    extinct: np.ndarray
+    supply: np.ndarray
+    windows: list
+    vdd: float
+
+    def pulses(self):
+        return measure.period_pulses(self.time, self.data, self.vdd / 2, self.windows, QUENCH_S)
+
+    def average_supply(self, start, stop):
+        keep = (self.time >= start) & (self.time <= stop)
+        if keep.sum() < 2:
+            raise measure.MeasurementError("no supply samples in the averaging span")
+        return float(np.trapz(self.supply[keep], self.time[keep]) / (self.time[keep][-1] - self.time[keep][0]))
+
+
+def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise_density=None, wake="cosim", enable=True,
+                  stop_s=None):
+    """The receiver from enable: clock and enable through 100 ohm with 0.3 ns edges, the carrier gated per quench
+    period, seeded noise at the 50 ohm source, and the ibias sink switched on with en."""
+    vdd = bench.corner.vdd
+    stop = stop_s or FIRST_WINDOW_S + periods * QUENCH_S
+    amplitude = measure.available_power_amplitude(pin_dbm, SOURCE_OHMS) if carrier is not None else 0.0
+    gate = carrier_gate(carrier if carrier is not None else [0] * periods)
+    tune_pins, gain_pins = pins()
+    enable_level = vdd if enable else 0
+    noise = "vnoise rf_src car dc 0\n"
+    if noise_density:
+        write_noise(bench.folder / "noise.txt", noise_density, stop, NOISE_SEED + bench.corner.seed)
+        noise = ("anoise %vd([rf_src car]) noise_file\n"
+                 '.model noise_file filesource (file="noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 '
+                 "timescale=1 timerelative=false amplstep=false)\n")
+    body = f"""vdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 0 0.3n 0.3n {CLOCK_S / 2 - 0.3e-9} {CLOCK_S})
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 0.3e-9} {enable_level})
+ren en_src en 100
+iibias ibias 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 10e-9} {10e-6 if enable else 0})
+{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_HZ})
+vgate gate 0 pwl({" ".join(f"{t:.6g} {v:g}" for t, v in gate)})
+bcarrier car 0 v=v(car_raw)*v(gate)
+{noise}rsrc rf_src rf_in {SOURCE_OHMS}
+xtank lc_p lc_n 0 tank_inductor
+xrx rf_in lc_p lc_n ibias clk en {tune_pins} {gain_pins} data vdd 0 rx
+cdata data 0 20f
+.tran {TRAN_STEP_S} {stop:.6g} 0 {TRAN_STEP_S}
+.control
+save v(data) v(xrx.extinct) i(vdd)
+run
+set wr_vecnames=0
+wrdata tran.dat v(data) v(xrx.extinct) i(vdd)
+.endc
+"""
+    bench.run(body, wake=wake, label="tran")
+    table = ngspice.read_table(bench.folder / "tran.dat", ["data", "extinct", "idd"])
+    result = Transient(table["x"], table["data"], table["extinct"], -table["idd"], window_starts(periods), vdd)
+    if enable:
+        found = measure.crossings(result.time, result.extinct, vdd / 2, rising=False)
+        if len(found) < periods or np.max(np.abs(found[:periods] - np.array(result.windows))) > WINDOW_TOLERANCE_S:
+            raise measure.MeasurementError(f"the sequencer's windows open at {np.round(found[:4] * 1e6, 3)} us, "
+                                           f"not at {np.round(np.array(result.windows[:4]) * 1e6, 3)} us")
+    return result
+
+
+def write_noise(path, density, stop, seed):
+    """Seeded Gaussian samples every NOISE_STEP_S, interpolated linearly by ngspice's filesource. trrandom
+    is not used: with it, ngspice stopped at the first source breakpoint with 'timestep too small'."""
+    count = int(stop / NOISE_STEP_S) + 2
+    sigma = measure.noise_step_sigma(density, NOISE_STEP_S, CARRIER_HZ)
+    values = np.random.default_rng(seed).normal(0.0, sigma, count)
+    times = np.arange(count) * NOISE_STEP_S
+    np.savetxt(path, np.column_stack([times, values]), fmt="%.6e")
+
+
+def pin_dbm(default):
+    value = os.environ.get("SIGNOFF_PIN_DBM")
+    return float(value) if value else default

@@ -1,0 +1,70 @@
+"""startup: regeneration codes from the small-signal tank conductance, the critical tail current, and the
+settled amplitude at the operating code with the window held open."""
+
+import re
+import sys
+
+import rxbench
+from rxbench import measure, ngspice
+
+TAIL = "@m.xrx.xcore.xosc.xmq.msky130_fd_pr__nfet_01v8[id]"
+
+
+def tail_currents(bench, tune, codes):
+    vdd = bench.corner.vdd
+    control = []
+    for code in codes:
+        control += [f"alter vgain{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(6)]
+        control += ["op", f"print {TAIL}"]
+    log = bench.run(bench.analog_fixture(tune, codes[0]) + ".control\n" + "\n".join(control) + "\n.endc\n", label="tail")
+    found = [float(value) for value in re.findall(r"(?m)^@m\S*\[id\]\s*=\s*(\S+)", log)]
+    if len(found) != len(codes):
+        raise ngspice.SimulationError(f"the tail current was printed {len(found)} times for {len(codes)} codes")
+    return found
+
+
+def settled_amplitude(bench, tune, gain):
+    vdd = bench.corner.vdd
+    fixture = bench.analog_fixture(tune, gain)
+    fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} 100n {vdd} 100.3n 0")
+    fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 100n 0 100.3n {vdd}")
+    body = fixture + f"""ikick lc_n lc_p pulse 0 20u 110n 0.2n 0.2n 0.5n 1
+.tran 0.1n 2u 0 {rxbench.TRAN_STEP_S}
+.control
+save v(lc_p) v(lc_n) v(data)
+run
+let vd = v(lc_p)-v(lc_n)
+meas tran settled max vd from=1.8u to=2u
+meas tran data_end avg v(data) from=1.9u to=2u
+.endc
+"""
+    values = ngspice.measures(bench.run(body, label="settled"))
+    if "settled" not in values or "data_end" not in values:
+        raise ngspice.SimulationError(f"the settled-amplitude run measured nothing; see {bench.folder}")
+    return values["settled"], values["data_end"] > vdd / 2
+
+
+def main():
+    bench = rxbench.Bench("startup")
+    trims = bench.trims()
+    operating = trims.startup + rxbench.GAIN_OFFSET
+    conductance = {code: found.conductance_s for code, found in trims.by_gain.items()}
+    lower, upper = max(trims.startup - 1, 0), trims.startup
+    currents = tail_currents(bench, trims.tune, [lower, upper])
+    span = conductance[lower] - conductance[upper]
+    critical = currents[0] + (currents[1] - currents[0]) * conductance[lower] / span if span > 0 else currents[1]
+    step = trims.by_gain[upper].log_gain(rxbench.WINDOW_S) - trims.by_gain[lower].log_gain(rxbench.WINDOW_S)
+    figures = dict(first_code=trims.startup, codes_above=rxbench.GAIN_CODES - 1 - operating, tune_code=trims.tune,
+                   critical_tail_ua=critical * 1e6, lsb_nat=step)
+    if operating <= rxbench.GAIN_CODES - 1:
+        figures["log_gain_nat"] = trims.by_gain[operating].log_gain(rxbench.WINDOW_S)
+    else:
+        print(f"the operating code {trims.startup} + {rxbench.GAIN_OFFSET} passes the top code", file=sys.stderr)
+    if not bench.corner.seed and operating <= rxbench.GAIN_CODES - 1:
+        amplitude, data_high = settled_amplitude(bench, trims.tune, operating)
+        figures |= dict(settled_amplitude_v=amplitude, data_high_when_settled=int(data_high))
+    rxbench.report(**figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

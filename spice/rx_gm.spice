@@ -1,0 +1,61 @@
+* rx_gm: cascode transconductor from the antenna into the tank
+.subckt rx_gm rf_in lc_p lc_n ib bias_en bias_enb vdd vss
+
+* input coupling and gate bias
+xcin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF (3.6 pF at cap low), well above the gate capacitance, so 89% of the input reaches the gate
+xrgate replica gate vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 51 kohm, 0.1% of the block noise at 433 MHz
+
+* common source and cascode
+xm1 cs_drain gate vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=60 ad=52.2 as=53.94 pd=377.4 ps=390 ; gm/ID 19 at 0.6 mA (doc/gmid), wide for gm at ff_hot; 60 units of xmr1
+xm2 lc_p vcas cs_drain vss sky130_fd_pr__nfet_01v8 w=210 l=0.25 nf=60 ad=30.45 as=31.46 pd=227.4 ps=235 ; gm/ID 18, L=0.25 for gm/gds near 70
+
+* pmos source
+* no source degeneration: the gate capacitance of xm3 bypasses it at 433 MHz, so the 0.6 V above lc_p goes to saturation margin instead
+xm3 lc_p pgate vddp vdd sky130_fd_pr__pfet_01v8_lvt w=402 l=2 nf=60 ad=58.29 as=60.23 pd=419.4 ps=433.4 ; gm/ID 6 for low noise, L=2 for output resistance; lvt because a pfet_01v8 diode leaves xmn 0.08 V of margin at ss_cold
+
+* header for the lvt devices
+* with vsg = 0 the lvt pmos leak about 60 nA into a low lc_p at ff_hot, so their sources are cut off in power-down
+xhead vddp bias_enb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 ; 16 mV drop at 0.63 mA and ss_cold
+
+* nmos diode and leg into the pmos diode
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gm/ID 9 at 10 uA, long for matching
+xmn pdiode ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xmb, its drain sits near its vgs
+xmpd pdiode pdiode vddp vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=2 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; unit of xm3
+
+* pmos gate filter
+* the diode noise would reach the tank 60 times larger than that of xm3, so the mirror gate is filtered well below 433 MHz
+xrfilter pdiode pgate vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 51 kohm
+xcfilter vddp pgate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF beside the gate of xm3, corner below 1 MHz
+
+* cascode bias
+xmpc vcas pgate vddp vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=2 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; unit of xm3, 10 uA
+xmcas vcas vcas cascode_shift vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; unit of xm2 with the same source level
+xrshift cascode_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=34.4 ; 35 kohm, 0.35 V on the drain of xm1: gm/gds of xm1 is 7 at 0.3 V and ff_hot, and xmr2 leaves triode only below 0.45 V
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, holds the cascode gate at 433 MHz
+
+* replica of xm1 and xm2
+xmpr replica_top pgate vddp vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=2 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; unit of xm3, so xm1 and xm3 carry the same current
+xrlevel replica_top replica vss sky130_fd_pr__res_high_po w=0.35 l=34.4 ; 35 kohm, puts the drain of xmpr near lc_p
+xmr2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; unit of xm2
+xmr1 replica_drain replica vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; unit of xm1 at the same drain voltage
+
+* dummy load on lc_n
+* with source and drain both on lc_n, about half the fingers give the diffusion and gate edge of the drains on lc_p and carry no current
+* the nmos dummy shares the cascode gate, so its overlap cancels the pull of lc_p on vcas for the differential signal
+xdn lc_n vcas lc_n vss sky130_fd_pr__nfet_01v8 w=119 l=0.25 nf=34 ad=17.25 as=18.27 pd=128.9 ps=136.4 ; 34 fingers of xm2, four more than half to match the capacitance of lc_p within 2 fF; off while lc_n stays above vcas less a threshold
+xdp lc_n vdd lc_n vdd sky130_fd_pr__pfet_01v8_lvt w=201 l=2 nf=30 ad=29.14 as=31.09 pd=209.7 ps=223.7 ; half of xm3
+
+* power-down
+* the pmos gates are pulled to vddp, because a pull to vdd kicked the floating vddp above vdd through xcfilter
+xoff_ib ib bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
+xoff_vcas vcas bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
+xoff_replica replica bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
+xoff_pdiode pdiode bias_en vddp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
+xoff_pgate pgate bias_en vddp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
+
+* wire loads
+cw_rf_in rf_in vss 5f ; estimated wire
+cw_lc_p lc_p vss 10f ; estimated wire
+cw_lc_n lc_n vss 10f ; estimated wire
+cw_ib ib vss 2f ; estimated wire
+.ends rx_gm

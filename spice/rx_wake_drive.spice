@@ -1,0 +1,32 @@
+* rx_wake output drivers on kit standard cells
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt rx_wake_drive bias_en_logic quench_logic extinct_logic bias_en bias_enb quench quench_b extinct extinct_b vdd vss
+
+* bias enable
+xbias_input bias_en_logic vss vss vdd vdd bias_en_p sky130_fd_sc_hd__clkbuf_4 ; 2 fF on the logic output, drives 48 fF
+xbias_comp bias_en_p vss vss vdd vdd bias_enb sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+xbias_split bias_en_p vss vss vdd vdd bias_en_n sky130_fd_sc_hd__clkinv_4 ; fanout 4 into clkinv_16
+xbias_true bias_en_n vss vss vdd vdd bias_en sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+
+* quench
+xquench_input quench_logic vss vss vdd vdd quench_p sky130_fd_sc_hd__clkbuf_4 ; 2 fF on the logic output, drives 48 fF
+xquench_comp quench_p vss vss vdd vdd quench_b sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+xquench_split quench_p vss vss vdd vdd quench_n sky130_fd_sc_hd__clkinv_4 ; fanout 4 into clkinv_16
+xquench_true quench_n vss vss vdd vdd quench sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+
+* extinction
+xextinct_input extinct_logic vss vss vdd vdd extinct_p sky130_fd_sc_hd__clkbuf_4 ; 2 fF on the logic output, drives 48 fF
+xextinct_comp extinct_p vss vss vdd vdd extinct_b sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+xextinct_split extinct_p vss vss vdd vdd extinct_n sky130_fd_sc_hd__clkinv_4 ; fanout 4 into clkinv_16
+xextinct_true extinct_n vss vss vdd vdd extinct sky130_fd_sc_hd__clkinv_16 ; 0.3 pF in under 0.5 ns at ss_cold
+
+* wires to the analog blocks
+cw_bias_en bias_en vss 5f ; estimated wire
+cw_bias_enb bias_enb vss 5f ; estimated wire
+cw_quench quench vss 5f ; estimated wire
+cw_quench_b quench_b vss 5f ; estimated wire
+cw_extinct extinct vss 5f ; estimated wire
+cw_extinct_b extinct_b vss 5f ; estimated wire
+
+.ends

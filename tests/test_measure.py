@@ -1,0 +1,229 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def tank_admittance(frequency, resistance, inductance, capacitance, conductance=0.0):
+    """Series R-L branch in parallel with C and a conductance, as the tank model is built."""
+    omega = 2 * math.pi * frequency
+    admittance = 1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance + conductance
+    return admittance.real, admittance.imag
+
+
+class Resonance(unittest.TestCase):
+    def test_lc_tank(self):
+        frequency = np.linspace(380e6, 500e6, 1201)
+        real, imag = tank_admittance(frequency, 0.0, 56e-9, 2.41e-12, conductance=-1e-4)
+        found = measure.resonance(frequency, real, imag)
+        expected = 1 / (2 * math.pi * math.sqrt(56e-9 * 2.41e-12))
+        self.assertAlmostEqual(found.frequency_hz / expected, 1, delta=1e-4)
+        self.assertAlmostEqual(found.capacitance_f / 2.41e-12, 1, delta=0.01)
+        self.assertAlmostEqual(found.conductance_s / -1e-4, 1, delta=0.01)
+
+    def test_lossy_tank_gives_the_parallel_loss(self):
+        frequency = np.linspace(380e6, 500e6, 2401)
+        real, imag = tank_admittance(frequency, 12.7, 56e-9, 2.41e-12)
+        found = measure.resonance(frequency, real, imag)
+        parallel = (2 * math.pi * found.frequency_hz * 56e-9) ** 2 / 12.7
+        self.assertAlmostEqual(found.conductance_s * parallel, 1, delta=0.02)
+
+    def test_sign_of_log_gain(self):
+        growing = measure.Resonance(433e6, -0.077e-3, 2.41e-12)
+        self.assertAlmostEqual(growing.log_gain(250e-9), 4.0, delta=0.05)
+        self.assertLess(measure.Resonance(433e6, 0.077e-3, 2.41e-12).log_gain(250e-9), 0)
+
+    def test_no_crossing_fails(self):
+        frequency = np.linspace(380e6, 400e6, 101)
+        real, imag = tank_admittance(frequency, 0.0, 56e-9, 2.41e-12)
+        with self.assertRaises(measure.MeasurementError):
+            measure.resonance(frequency, real, imag)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.resonance([1, 2, 3], [0, 0], [0, 1, 2])
+        with self.assertRaises(measure.MeasurementError):
+            measure.resonance([1, 2, 3], [0, float("nan"), 0], [-1, 0.5, 2])
+
+
+class Trims(unittest.TestCase):
+    def test_tune_code_picks_nearest_either_side(self):
+        frequencies = {code: 470e6 - 5e6 * code for code in range(16)}
+        self.assertEqual(measure.tune_code(frequencies)[0], 7)   # 435 MHz against 430 MHz
+        frequencies = {code: 471e6 - 5e6 * code for code in range(16)}
+        self.assertEqual(measure.tune_code(frequencies)[0], 8)   # 431 MHz against 436 MHz
+        code, error = measure.tune_code({0: 440e6, 1: 430e6})
+        self.assertEqual(code, 1)
+        self.assertAlmostEqual(error, 100 * (430 - 433) / 433)
+
+    def test_tune_out_of_range_gives_end_code_and_its_error(self):
+        code, error = measure.tune_code({0: 460e6, 1: 455e6, 2: 450e6})
+        self.assertEqual(code, 2)
+        self.assertAlmostEqual(error, 100 * 17 / 433)
+
+    def test_tune_code_refuses_rising_frequency(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.tune_code({0: 430e6, 1: 440e6})
+
+    def test_startup_code(self):
+        conductances = {code: 1e-4 - 1e-5 * code for code in range(0, 64, 4)}
+        self.assertEqual(measure.startup_code(conductances), 12)
+        self.assertEqual(measure.startup_code({3: 2e-6, 4: -1e-6, 5: -4e-6}), 4)
+
+    def test_startup_sign(self):
+        # a code with positive conductance is a loss, never the start-up
+        self.assertEqual(measure.startup_code({0: -1e-6, 1: -2e-6}), 0)
+        with self.assertRaises(measure.TrimRangeError):
+            measure.startup_code({0: 3e-6, 1: 2e-6, 2: 1e-6})
+
+    def test_operating_code_fails_past_top(self):
+        self.assertEqual(measure.operating_code(20, 18), 38)
+        self.assertEqual(measure.operating_code(45, 18), 63)
+        with self.assertRaises(measure.TrimRangeError):
+            measure.operating_code(46, 18)
+
+
+class Noise(unittest.TestCase):
+    def test_noiseless_front_end_is_0_db_at_290_k(self):
+        self.assertAlmostEqual(measure.noise_figure_db(4e-18, 4e-18, 290 - 273.15), 0, places=9)
+
+    def test_factor_of_two_is_3_db(self):
+        self.assertAlmostEqual(measure.noise_figure_db(8e-18, 4e-18, 16.85), 10 * math.log10(2), places=6)
+        # the source's own noise at 70 C is scaled to 290 K: the excess 4e-18 counts against 4e-18 * 290/343.15
+        expected = 10 * math.log10((4e-18 + 4e-18 * 290 / 343.15) / (4e-18 * 290 / 343.15))
+        self.assertAlmostEqual(measure.noise_figure_db(8e-18, 4e-18, 70), expected, places=6)
+
+    def test_swapped_arguments_fail(self):
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_figure_db(4e-18, 8e-18, 27)
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_figure_db(float("nan"), 4e-18, 27)
+
+    def test_step_sigma(self):
+        # 1 nV/sqrt(Hz) held for 0.2 ns at DC: sigma = 1e-9 / sqrt(4e-10) = 50 uV
+        self.assertAlmostEqual(measure.noise_step_sigma(1e-9, 0.2e-9, 0, interpolated=False), 5e-5, delta=1e-9)
+        held = measure.noise_step_sigma(1e-9, 0.2e-9, 433e6, interpolated=False)
+        self.assertGreater(held, 5e-5)
+        self.assertGreater(measure.noise_step_sigma(1e-9, 0.2e-9, 433e6), held)
+
+    def test_held_noise_density(self):
+        rng = np.random.default_rng(7)
+        step = 0.2e-9
+        sigma = measure.noise_step_sigma(2e-9, step, 0, interpolated=False)
+        samples = rng.normal(0, sigma, 2 ** 16)
+        spectrum = np.abs(np.fft.rfft(samples)) ** 2 * 2 * step / len(samples)
+        low = spectrum[1:len(spectrum) // 10].mean()
+        self.assertAlmostEqual(math.sqrt(low) / 2e-9, 1, delta=0.05)
+
+    def test_interpolated_noise_density_at_the_carrier(self):
+        # linear interpolation of 0.2 ns samples, resampled every 0.02 ns, gives 2 nV/sqrt(Hz) near 433 MHz
+        rng = np.random.default_rng(11)
+        step, fine = 0.2e-9, 0.02e-9
+        sigma = measure.noise_step_sigma(2e-9, step, 433e6)
+        samples = rng.normal(0, sigma, 2 ** 14)
+        time = np.arange(len(samples) * 10) * fine
+        wave = np.interp(time, np.arange(len(samples)) * step, samples)
+        spectrum = np.abs(np.fft.rfft(wave)) ** 2 * 2 * fine / len(wave)
+        frequency = np.fft.rfftfreq(len(wave), fine)
+        band = (frequency > 400e6) & (frequency < 466e6)
+        self.assertAlmostEqual(math.sqrt(spectrum[band].mean()) / 2e-9, 1, delta=0.06)
+
+    def test_available_power(self):
+        self.assertAlmostEqual(measure.available_power_amplitude(-70), 200e-6, delta=1e-9)
+        self.assertAlmostEqual(measure.available_power_amplitude(-60) / measure.available_power_amplitude(-70),
+                               math.sqrt(10), places=9)
+
+
+class Pulses(unittest.TestCase):
+    def square(self, highs, period=1e-6, step=1e-9, vdd=1.8, edge_at=0.5e-6):
+        time = np.arange(0, period * (len(highs) + 1), step)
+        data = np.zeros_like(time)
+        for index, high in enumerate(highs):
+            if high:
+                data[(time >= index * period + edge_at) & (time < index * period + edge_at + 0.2e-6)] = vdd
+        return time, data
+
+    def test_counts_each_period(self):
+        pattern = [1, 1, 0, 1, 0, 0, 1, 1, 1, 0]
+        time, data = self.square(pattern)
+        starts = [index * 1e-6 for index in range(len(pattern))]
+        self.assertEqual(measure.period_pulses(time, data, 0.9, starts, 1e-6), [bool(x) for x in pattern])
+
+    def test_rising_edge_only(self):
+        time = np.linspace(0, 2e-6, 2001)
+        high_then_low = np.where(time < 0.3e-6, 1.8, 0.0)
+        self.assertEqual(measure.period_pulses(time, high_then_low, 0.9, [0.0, 1e-6], 1e-6), [False, False])
+        low_then_high = 1.8 - high_then_low
+        self.assertEqual(measure.period_pulses(time, low_then_high, 0.9, [0.0, 1e-6], 1e-6), [True, False])
+
+    def test_crossing_interpolates(self):
+        found = measure.crossings([0, 1, 2], [0, 1, 0], 0.25)
+        self.assertAlmostEqual(found[0], 0.25)
+        self.assertAlmostEqual(measure.crossings([0, 1, 2], [0, 1, 0], 0.25, rising=False)[0], 1.75)
+
+    def test_periods_outside_run_fail(self):
+        time, data = self.square([1, 1])
+        with self.assertRaises(measure.MeasurementError):
+            measure.period_pulses(time, data, 0.9, [0, 1e-6, 2e-6], 1e-6)
+
+    def test_manchester(self):
+        one = [1] * 5 + [0] * 5
+        zero = [0] * 5 + [1] * 5
+        self.assertEqual(measure.manchester_bits(one + zero), [1, 0])
+        self.assertEqual(measure.manchester_bits(zero + one), [0, 1])
+        self.assertEqual(measure.manchester_bits([1, 1, 0, 1, 1, 0, 0, 1, 0, 0]), [1])
+        self.assertEqual(measure.manchester_bits([1] * 10), [None])
+        with self.assertRaises(measure.MeasurementError):
+            measure.manchester_bits([1] * 9)
+
+    def test_bit_errors(self):
+        self.assertEqual(measure.bit_errors([1, 0], [1, 0]), 0)
+        self.assertEqual(measure.bit_errors([1, 0], [0, 1]), 2)
+        self.assertEqual(measure.bit_errors([1, 0], [1, None]), 1)
+        self.assertEqual(measure.bit_errors([1, 0], [1]), 1)
+        self.assertEqual(measure.bit_errors([1, 0], [1, 0, 1]), 1)
+
+    def test_pattern(self):
+        self.assertEqual(measure.parse_pattern("0110"), [0, 1, 1, 0])
+        for bad in ("", "012", "1 0", None):
+            with self.assertRaises(measure.MeasurementError):
+                measure.parse_pattern(bad)
+
+
+class Reading(unittest.TestCase):
+    def test_table(self):
+        table = ngspice.read_table(CASES / "wrdata_two.dat", ["a", "b"])
+        self.assertEqual(list(table["x"]), [0.0, 1e-9, 2e-9])
+        self.assertEqual(list(table["b"]), [3.0, 4.0, 5.0])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.read_table(CASES / "no_such_file.dat", ["a"])
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.read_table(CASES / "wrdata_garbled.dat", ["a", "b"])
+        with self.assertRaises(ngspice.SimulationError):
+            ngspice.read_table(CASES / "wrdata_two.dat", ["a"])
+
+    def test_measures(self):
+        log = "a1                  =  1.327518e-01 at=  5.960750e-07\nidd = -2.5e-03\nbad = failed\n"
+        found = ngspice.measures(log)
+        self.assertEqual(found, {"a1": 0.1327518, "idd": -2.5e-3})
+
+    def test_error_lines(self):
+        self.assertTrue(ngspice.ERROR.search("Error: measure  vtop  when(WHEN) : out of interval"))
+        self.assertTrue(ngspice.ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+        self.assertFalse(ngspice.ERROR.search("errors = 0"))
+
+
+if __name__ == "__main__":
+    unittest.main()

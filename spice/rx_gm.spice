@@ -6,7 +6,7 @@ xcin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF (3.6 pF at cap l
 xrgate replica gate vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 51 kohm, 0.1% of the block noise at 433 MHz
 
 * common source and cascode
-xm1 cs_drain gate vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=60 ad=52.2 as=53.94 pd=377.4 ps=390 ; gm/ID 19 at 0.6 mA (doc/gmid), wide for gm at ff_hot; 60 units of xmr1
+xm1 cs_drain gate vss vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=60 ad=52.2 as=53.94 pd=377.4 ps=390 ; gm/ID 19 at 0.6 mA (doc/gmid), wide for gm at ff_hot; 15 times xmr1
 xm2 lc_p vcas cs_drain vss sky130_fd_pr__nfet_01v8 w=210 l=0.25 nf=60 ad=30.45 as=31.46 pd=227.4 ps=235 ; gm/ID 18, L=0.25 for gm/gds near 70
 
 * pmos source
@@ -34,10 +34,10 @@ xrshift cascode_shift vss vss sky130_fd_pr__res_high_po w=0.35 l=34.4 ; 35 kohm,
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 ; 1 pF, holds the cascode gate at 433 MHz
 
 * replica of xm1 and xm2
-xmpr replica_top pgate vddp vdd sky130_fd_pr__pfet_01v8_lvt w=6.7 l=2 nf=1 ad=1.943 as=1.943 pd=13.98 ps=13.98 ; unit of xm3, so xm1 and xm3 carry the same current
-xrlevel replica_top replica vss sky130_fd_pr__res_high_po w=0.35 l=34.4 ; 35 kohm, puts the drain of xmpr near lc_p
-xmr2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; unit of xm2
-xmr1 replica_drain replica vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; unit of xm1 at the same drain voltage
+xmpr replica_top pgate vddp vdd sky130_fd_pr__pfet_01v8_lvt w=26.8 l=2 nf=4 ad=3.886 as=5.829 pd=27.96 ps=41.94 ; four units of xm3, 40 uA, so that the replica's own mismatch moves the current of xm1 by half as much
+xrlevel replica_top replica vss sky130_fd_pr__res_high_po w=1.41 l=34.4 ; 8.7 kohm, puts the drain of xmpr near lc_p at 40 uA
+xmr2 replica vcas replica_drain vss sky130_fd_pr__nfet_01v8 w=14 l=0.25 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; four units of xm2
+xmr1 replica_drain replica vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; four units of xm1 at the same drain voltage; its mismatch dominated the dc imbalance at one unit
 
 * dummy load on lc_n
 * with source and drain both on lc_n, about half the fingers give the diffusion and gate edge of the drains on lc_p and carry no current

@@ -260,11 +260,11 @@ class Transient:
         keep = (self.time >= start) & (self.time <= stop)
         if keep.sum() < 2:
             raise measure.MeasurementError("no supply samples in the averaging span")
-        return float(np.trapz(self.supply[keep], self.time[keep]) / (self.time[keep][-1] - self.time[keep][0]))
+        return float(np.trapezoid(self.supply[keep], self.time[keep]) / (self.time[keep][-1] - self.time[keep][0]))
 
 
 def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise_density=None, wake="cosim", enable=True,
-                  stop_s=None):
+                  stop_s=None, probes=()):
     """The receiver from enable: clock and enable through 100 ohm with 0.3 ns edges, the carrier gated per quench
     period, seeded noise at the 50 ohm source, and the ibias sink switched on with en."""
     vdd = bench.corner.vdd
@@ -294,10 +294,11 @@ xrx rf_in lc_p lc_n ibias clk en {tune_pins} {gain_pins} data vdd 0 rx
 cdata data 0 20f
 .tran {TRAN_STEP_S} {stop:.6g} 0 {TRAN_STEP_S}
 .control
-save v(data) v(xrx.extinct) i(vdd)
+save v(data) v(xrx.extinct) i(vdd) {" ".join(probes)}
 run
 set wr_vecnames=0
 wrdata tran.dat v(data) v(xrx.extinct) i(vdd)
+{"wrdata probes.dat " + " ".join(probes) if probes else ""}
 .endc
 """
     bench.run(body, wake=wake, label="tran")

@@ -4,41 +4,47 @@
 * cross-coupled pair
 xmp_p lc_p lc_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm/ID 7 at 80 uA, strong inversion so that the pmos half stays linear; lvt because 01v8 leaves no room for the tail at ss_cold
 xmp_n lc_n lc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches xmp_p
-xmn_p lc_p lc_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm/ID 18 at 100 uA, low vgs for the tail's headroom at ss_cold; rdeg restores the linear range
-xmn_n lc_n lc_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; matches xmn_p
+xmn_p lc_p lc_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; gm/ID 19 at 80 uA, low vgs for the tail's headroom at ss_cold; rdeg restores the linear range
+xmn_n lc_n lc_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; matches xmn_p
 
 * split tail with source degeneration, so that the settled amplitude clears twice the slicing level
 xrdeg_p src_p center vss sky130_fd_pr__res_high_po w=2.85 l=3.1 ; half of 1 kohm, gm of the nmos pair cut by about 2
 xrdeg_n src_n center vss sky130_fd_pr__res_high_po w=2.85 l=3.1 ; matches xrdeg_p
 
-* tail: 2 uA units of w=1 l=2, mirrored from the 10 uA reference
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; four units carry the 10 uA reference at gm/ID 11
+* tail: 2 uA units of w=2 l=2, mirrored from the 10 uA reference, wide enough for 0.1 V of margin at ss_cold
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; five units carry the 10 uA reference at gm/ID 14
 xmoff ib bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the mirror gate low in power-down
-xmbase_p src_p ib foot vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 ; 22 units, 44 uA, half of the base, which sits eight codes below start-up at ss_cold
-xmbase_n src_n ib foot vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 ; matches xmbase_p
+xmbase_p src_p ib foot vss sky130_fd_pr__nfet_01v8 w=44 l=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 22 units, 44 uA, half of the base, which sits eight codes below start-up at ss_cold
+xmbase_n src_n ib foot vss sky130_fd_pr__nfet_01v8 w=44 l=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; matches xmbase_p
 xmq foot quench_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; quench switch, under 5 mV at 270 uA
 
 * regeneration trim, binary legs into the centre tap, where the pair's signal cancels
-xmg0 tail_g0 ib foot vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit
-xmg1 tail_g1 ib foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units
-xmg2 tail_g2 ib foot vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units
-xmg3 tail_g3 ib foot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; eight units
-xmg4 tail_g4 ib foot vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; sixteen units
-xmg5 tail_g5 ib foot vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; thirty-two units
-xsg0 center gain0 tail_g0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leg switch, a few mV at 2 uA
-xsg1 center gain1 tail_g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leg switch, a few mV at 4 uA
-xsg2 center gain2 tail_g2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; leg switch, scaled with the leg
-xsg3 center gain3 tail_g3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; leg switch, scaled with the leg
-xsg4 center gain4 tail_g4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; leg switch, scaled with the leg
-xsg5 center gain5 tail_g5 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9744 as=1.949 pd=7.3 ps=14.6 ; leg switch, scaled with the leg
+xmg0 tail_g0 ib foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
+xmg1 tail_g1 ib foot vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units
+xmg2 tail_g2 ib foot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four units
+xmg3 tail_g3 ib foot vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; eight units
+xmg4 tail_g4 ib foot vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; sixteen units
+xmg5 tail_g5 ib foot vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; thirty-two units
+xsg0 center gain0 tail_g0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, under 10 mV at 2 uA
+xsg1 center gain1 tail_g1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, under 10 mV at 4 uA
+xsg2 center gain2 tail_g2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg3 center gain3 tail_g3 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.462 pd=5.62 ps=11.24 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg4 center gain4 tail_g4 vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=4 ad=1.462 as=2.192 pd=11.24 ps=16.86 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg5 center gain5 tail_g5 vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=4 ad=2.923 as=4.385 pd=21.32 ps=31.98 ; leg switch, scaled with the leg, under 10 mV at ss_cold
 
-* extinction switch, about 100 ohm at the window's common mode
-xmx_n lc_p extinct lc_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; helps near vdd - 0.6 V at ff
-xmx_p lc_p extinct_b lc_n vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; sets the 150 ohm limit at ss_cold
+* extinction switch, at most 150 ohm at the window's common mode
+xmx_n lc_p extinct_slow lc_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; helps near vdd - 0.6 V at ff; lvt because nfet_01v8 is off at the window's common mode at ss_cold
+xmx_nr lc_n extinct_slow lc_p vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; the other half, turned round, so that both tank nodes see the same junctions
+xmx_p lc_p extinct_b_slow lc_n vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; with its other half and the nmos, 150 ohm at ss_cold and a 0.95 V common mode, where pfet_01v8 is off
+xmx_pr lc_n extinct_b_slow lc_p vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; the other half, turned round
+
+* the switch is released over several ns, so that its channel charge returns to both tank nodes alike and leaves no differential seed
+xrx_n extinct extinct_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, about 1 ns with the nmos gates
+xrx_p extinct_b extinct_b_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, about 8 ns with the pmos gates
 
 * fixed tank capacitance, split in two so that each node sees one bottom plate
-xcf_p lc_p lc_n sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 ; fixed part of the 2.41 pF tank, sized for tt near tune code 7
-xcf_n lc_n lc_p sky130_fd_pr__cap_mim_m3_1 w=20.7 l=20.7 ; mirror of xcf_p
+xcf_p lc_p lc_n sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 ; fixed part of the 2.41 pF tank, sized for tt near tune code 7
+xcf_n lc_n lc_p sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 ; mirror of xcf_p
 
 * tuning bank, binary, about 1% in frequency for the least step
 xbank0 lc_p lc_n tune0 vdd vss rx_osc_tune_bit0

@@ -23,25 +23,39 @@ def tail_currents(bench, tune, codes):
     return found
 
 
-def settled_amplitude(bench, tune, gain):
+def settled_amplitude(bench, tune, gain, stop=2e-6):
     vdd = bench.corner.vdd
     fixture = bench.analog_fixture(tune, gain)
     fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} 100n {vdd} 100.3n 0")
     fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 100n 0 100.3n {vdd}")
     body = fixture + f"""ikick lc_n lc_p pulse 0 20u 110n 0.2n 0.2n 0.5n 1
-.tran 0.1n 2u 0 {rxbench.TRAN_STEP_S}
+.tran 0.1n {stop} 0 {rxbench.TRAN_STEP_S}
 .control
 save v(lc_p) v(lc_n) v(data)
 run
 let vd = v(lc_p)-v(lc_n)
-meas tran settled max vd from=1.8u to=2u
-meas tran data_end avg v(data) from=1.9u to=2u
+meas tran settled max vd from={stop - 0.2e-6} to={stop}
+meas tran data_end avg v(data) from={stop - 0.1e-6} to={stop}
 .endc
 """
-    values = ngspice.measures(bench.run(body, label="settled"))
+    values = ngspice.measures(bench.run(body, label=f"settled{gain}"))
     if "settled" not in values or "data_end" not in values:
         raise ngspice.SimulationError(f"the settled-amplitude run measured nothing; see {bench.folder}")
     return values["settled"], values["data_end"] > vdd / 2
+
+
+def held_window_code(bench, tune, startup, operating):
+    """The first code above the small-signal start-up at which data is high in a window held open for 3 us,
+    as the product's calibration finds it, given that data is high at the operating code. Found by bisection,
+    since data rises monotonically with the code."""
+    low, high = startup, operating
+    while high - low > 1:
+        middle = (low + high) // 2
+        if settled_amplitude(bench, tune, middle, 3e-6)[1]:
+            high = middle
+        else:
+            low = middle
+    return high
 
 
 def main():
@@ -63,6 +77,8 @@ def main():
     if not bench.corner.seed and operating <= rxbench.GAIN_CODES - 1:
         amplitude, data_high = settled_amplitude(bench, trims.tune, operating)
         figures |= dict(settled_amplitude_v=amplitude, data_high_when_settled=int(data_high))
+        if data_high:
+            figures["held_window_codes_above_startup"] = held_window_code(bench, trims.tune, trims.startup, operating) - trims.startup
     rxbench.report(**figures)
 
 

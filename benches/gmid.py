@@ -109,7 +109,7 @@ def main():
         rows = np.array(tables[device])
         for length in LENGTHS[device]:
             part = rows[rows[:, 0] == length]
-            part = part[(part[:, 2] > -0.3) & (part[:, 2] < 0.6)]
+            part = part[(part[:, 2] > -0.15) & (part[:, 2] < 0.6)]
             label = f"{device[0]} L={length}"
             axes[0].plot(part[:, 2], part[:, 4], style, label=label)
             axes[1].plot(part[:, 4], part[:, 3] * 1e6, style, label=label)

@@ -123,10 +123,11 @@ class Bench:
         self.corner = corner or corner_from_environment()
         self.folder = work_folder(name, self.corner)
         self.runs = 0
+        self.extra_cards = ""
 
     def run(self, body, wake=None, label=None):
         self.runs += 1
-        deck = f"* {self.name} at {self.corner.name}\n{header(self.corner)}{netlist()}{design(wake)}{body}"
+        deck = f"* {self.name} at {self.corner.name}\n{header(self.corner)}{self.extra_cards}{netlist()}{design(wake)}{body}"
         return ngspice.run(deck, self.folder, name=label or f"{self.name}{self.runs}")
 
     # small-signal fixture

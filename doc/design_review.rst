@@ -111,15 +111,15 @@ Cases of the second review
    * - D1
      - The product calibrates to the first code at which data rises in a held window, the benches to the first code with negative small-signal conductance. Near start-up the settled amplitude is small, so the two differ by a few codes, and the same offset adds a nat of gain in the product.
      - serious
-     - Not fixed yet. With a settled amplitude of 0.25 V at 18 codes above start-up and amplitude squared in proportion to the excess, data first rises about 3 codes above the small-signal code. The datasheet offset must be stated from the product's code, and the benches must find that distance by transient at each corner.
-     - listed in signoff/pending
+     - Measured, not fixed: the startup bench searches by transient for the first code at which data is high in a window held open for 3 us. It lies 3 codes above the small-signal code at tt and 4 at ff_hot. The datasheet offset must be stated from that code, and the benches must apply the distance found at their corner.
+     - startup bench, held_window_codes_above_startup; signoff/pending (calibration_offset)
      - open
    * - D2
      - A code held from 27 C loses or gains about a nat at 37 C, because gm at a fixed tail current falls with temperature.
      - serious
-     - Not fixed yet: the tail current is not compensated for gm, and no bench freezes the codes while the temperature moves.
-     - listed in signoff/pending
-     - open
+     - Measured, not fixed: with the codes held, 10 K of warming moves the log gain at the operating code by -0.76 nat at tt, -0.65 at ss_cold and -1.17 at ff_hot, and cooling by as much the other way. The tail is a fixed copy of ibias; a tail current that tracks gm is the fix and is not built, and no bench moves the supply with the codes held.
+     - ``held_code_drift_hot`` and ``held_code_drift_cold`` (benches/drift.py)
+     - open, listed
    * - D3
      - Calibration needs quench and extinct released for 20 us per code, and no port or state holds them.
      - serious
@@ -135,8 +135,8 @@ Cases of the second review
    * - D5
      - A fixed code offset adds a fixed current, so the log gain it gives falls with temperature.
      - serious
-     - Measured: the startup bench prints the log gain at the operating code. It reached 3.4 nat at ss, 70 C and 5.6 nat at ff, 0 C in runs outside CI. A tail step in proportion to the start-up current is not built.
-     - ``operating_log_gain``
+     - Measured, not fixed: after a new calibration at 0 C and 70 C the offset of 18 codes gives 5.28 and 4.04 nat at the tt process, 3.47 nat at ss and 70 C (slow and hot) and 5.79 nat at ff and 0 C (fast and cold). A tail step in proportion to the start-up current is not built.
+     - ``operating_log_gain``, ``operating_log_gain_cold`` and ``operating_log_gain_hot`` (benches/drift.py)
      - open, listed
    * - D6
      - The model bench simulates the core at the model's MDS and 2 dB either side, so three passing levels pass a model that is 10 dB wrong.

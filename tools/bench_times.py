@@ -2,7 +2,8 @@
 
     python3 tools/bench_times.py [--corner tt] [--jobs 4] [bench ...]
 
-Prints a Markdown table of user plus system seconds of each run, ngspice included.
+Prints a Markdown table of user plus system seconds of each run, ngspice included. A bench whose run
+crashed is marked; one whose rows missed is timed as it is.
 """
 
 import argparse
@@ -31,7 +32,9 @@ def measure(bench, corner):
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     output = log.read_text()
-    return bench, usage.ru_utime + usage.ru_stime, status != 0, output
+    # signoff sim exits 1 when a row misses, which is a result, not a failed run
+    crashed = status != 0 and not re.search(r"(?m)^row .*missed on the", output)
+    return bench, usage.ru_utime + usage.ru_stime, crashed, output
 
 
 def main():

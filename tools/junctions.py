@@ -28,29 +28,34 @@ def values(text):
     return {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
 
 
-def rewrite(line):
+def parse(line):
+    """The device's match, its given values and the junctions that its w and nf call for, or None."""
     match = DEVICE.match(line)
     if not match:
-        return line
+        return None
     given = values(match[2])
-    if "w" not in given:
+    wanted = junctions(float(given["w"]), int(float(given.get("nf", "1")))) if "w" in given else None
+    return match, given, wanted
+
+
+def rewrite(line):
+    found = parse(line)
+    if not found or not found[2]:
         return line
-    fingers = int(float(given.get("nf", "1")))
-    wanted = junctions(float(given["w"]), fingers)
-    parts = [f"w={given['w']}", f"l={given['l']}", f"nf={fingers}"]
+    match, given, wanted = found
+    parts = [f"w={given['w']}", f"l={given['l']}", f"nf={int(float(given.get('nf', '1')))}"]
     parts += [f"{key}={value:.4g}" for key, value in wanted.items()]
     parts += [f"{key}={value}" for key, value in given.items() if key not in ("w", "l", "nf", "ad", "as", "pd", "ps")]
     return f"{match[1]} {' '.join(parts)}{match[3] or ''}"
 
 
 def differs(line):
-    match = DEVICE.match(line)
-    if not match:
+    found = parse(line)
+    if not found:
         return False
-    given = values(match[2])
-    if "w" not in given:
+    _, given, wanted = found
+    if not wanted:
         return True
-    wanted = junctions(float(given["w"]), int(float(given.get("nf", "1"))))
     return any(key not in given or abs(float(given[key]) - value) > 0.02 * value for key, value in wanted.items())
 
 

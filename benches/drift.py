@@ -1,0 +1,39 @@
+"""drift: log gain at the operating code when the temperature moves with the codes held, and after a new
+calibration at 0 C and 70 C at the same process and supply."""
+
+import sys
+
+import rxbench
+
+STEP_C = 10.0
+
+
+def log_gain(bench, tune, gain):
+    found = bench.admittances([gain], "gain", tune)
+    return found[gain].log_gain(rxbench.WINDOW_S)
+
+
+def at_temperature(bench, temperature):
+    """The same bench with its temperature changed. The last .temp card of a deck is the one ngspice uses."""
+    bench.extra_cards = f".temp {temperature}\n"
+    return bench
+
+
+def main():
+    bench = rxbench.Bench("drift")
+    trims = bench.trims()
+    operating = trims.operating()
+    reference = trims.by_gain[operating].log_gain(rxbench.WINDOW_S)
+    figures = dict(log_gain_nat=reference)
+    for name, change in (("hot", STEP_C), ("cold", -STEP_C)):
+        at_temperature(bench, bench.corner.temp + change)
+        figures[f"gain_change_{name}_nat"] = log_gain(bench, trims.tune, operating) - reference
+    for temperature in (0, 70):
+        at_temperature(bench, temperature)
+        again = bench.trims()
+        figures[f"log_gain_{temperature}c_nat"] = again.by_gain[again.operating()].log_gain(rxbench.WINDOW_S)
+    rxbench.report(**figures)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -26,7 +26,7 @@ caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 fo
 | rx_wake | rtl/rx_wake.sv | wake-up sequencer, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench |
 | tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
 
-The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the operating point of every device at three corners in doc/operating_point.md (make op), and the plan's review findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
+The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the operating point of every device at three corners in doc/operating_point.md (make op), and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
 
 ## Results
 

@@ -30,9 +30,46 @@ The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the 
 
 ## Results
 
-These rows are from spec/table.md of `signoff run signoff/rx.toml`, the CI run named below, on the schematic (no block is drawn yet) at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN), all on the schematic (no block is drawn yet) at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| MDS: pulses in 20 quench periods, carrier at -70 dBm from 50 ohm with the input-referred noise | at least 20 | 20 | pulses | tt pin_dbm=-70 | 20 | 20 | met on the schematic |
+| MDS: pulses in 20 quench periods with the noise seed alone | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 8.9957 | dB | ff_hot | 7.3663 | 8.9957 | met on the schematic |
+| pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7781 | us | ff_hot | 2.7598 | 2.7781 | met on the schematic |
+| pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.13054 | % | ss_cold | -0.13054 | -0.048206 | met on the schematic |
+| tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | -0.055958 | % | tt | -5.1794 | 5.4947 | measured on the schematic (stretch) |
+| average active supply current | at most 2.2 | 1.0559 | mA | tt | 1.0559 | 1.0559 | met on the schematic |
+| power-down supply current | at most 1 | 0.072389 | uA | ff_hot | 0.072389 | 0.072389 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 10 | code | ss_cold | 10 | 28 | met on the schematic |
+| regeneration codes left above the calibrated operating code | at least 0 | 17 | codes | ff_hot | 17 | 35 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 2 | 5 | 19 | met on the schematic |
+| regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 26 | codes | tt sample 10 | 26 | 40 | met on the schematic |
+| model MDS less the extracted core's MDS at typical | at least -3, at most 3 |  | dB |  |  |  | not measured |
+| MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 20 | pulses | tt pin_dbm=-80 | 20 | 20 | met on the schematic (stretch) |
+| reverse isolation from tank to antenna (stretch) | at least 40 | 86.157 | dB | ss_cold | 86.157 | 90.585 | met on the schematic (stretch) |
+| self-checking bench of the wake-up logic against its model | at most 0 |  |  |  |  |  | not measured |
+| outputs left unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.092157 | V | ss_cold | 0.092157 | 0.11182 | met on the schematic |
+| slicing level over 10 mismatch samples, detector, replica and slicer offsets together | at least 0.08, at most 0.125 | 0.13889 | V | tt sample 10 | 0.074224 | 0.13889 | missed on the schematic |
+| data pulses of the detection chain with the tank quiet | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| quench and extinct stay released while clk is stopped low in the window, 21 us (calibration) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| rising clk edges from en to the first settle phase | at least 10, at most 10 | 10 | edges | tt | 10 | 10 | met on the schematic |
+| small-signal log gain over the window at the start-up code plus the datasheet offset | at least 3.5, at most 4.3 | 4.8684 | nat | tt | 4.1939 | 4.8684 | missed on the schematic |
+| settled differential amplitude at the operating code, window held open: at least twice the slicing level | at least 0.2 | 0.24272 | V | ss_cold | 0.24272 | 0.24708 | met on the schematic |
+| change of the log gain at the operating code when the temperature rises 10 K with the codes held | at least -0.3, at most 0.3 | -1.1705 | nat | ff_hot | -1.1705 | -0.65371 | missed on the schematic |
+| change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.1462 | nat | ff_hot | 0.68374 | 1.1462 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 5.7884 | nat | ff_hot | 4.7079 | 5.7884 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4652 | nat | ss_cold | 3.4652 | 4.1939 | missed on the schematic |
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
 
@@ -48,7 +85,7 @@ make typ PATTERN=0110 PIN_DBM=-65  # another pattern and level
 make test                          # unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen) and its gate-level netlist (Yosys). `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
+Both build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen) and its gate-level netlist (Yosys). `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Benches
 
@@ -56,4 +93,21 @@ Every bench of signoff/rx.toml finds its own trims and noise: the tune code near
 
 CPU time of each bench at tt, one ngspice thread each, measured with tools/bench_times.py:
 
-TIMES_TABLE
+| Bench | CPU at tt (s) | Content |
+|---|---|---|
+| tank | 3 | .ac over the 16 tune codes |
+| startup | 134 | trim search, settled amplitude, held-window search (mismatch samples take about 15 s each) |
+| noise | 9 | trim search and .noise |
+| isolation | 9 | trim search and .ac from the tank to rf_in |
+| drift | 25 | trim search at three temperatures, held codes at two more |
+| mds_carrier | 693 | trims, .noise, 22.75 us transient with carrier and noise |
+| mds_noise | 725 | the same with noise alone |
+| decode | 728 | the same with pattern 10 at -60 dBm from enable |
+| typ | 722 | pattern 01 at -70 dBm from enable |
+| supply | 267 | wake-up and 6 quench periods |
+| sleep | 155 | 2 us power-down with the gate-level sequencer |
+| chain_level | 43 | slicing level of rx_buf, rx_env and rx_slice |
+| env_cm_step | 3 | common-mode and supply steps, no carrier |
+| wake_phases | 16 | sequencer phases and the calibration hold |
+
+The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer, `signoff run signoff/rx.toml`) took 1410 s on this machine's 8 cores and 8790 s of CPU.

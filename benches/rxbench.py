@@ -192,11 +192,11 @@ print all
         log = self.run(body, label="noise")
         values = ngspice.measures(log)
         total, source = values.get("onoise_spectrum"), values.get("onoise_rsrc")
-        gain_in = values.get("inoise_spectrum")
-        if total is None or source is None or gain_in is None:
+        density = values.get("inoise_spectrum")
+        if total is None or source is None or density is None:
             raise ngspice.SimulationError(f"the noise run printed no onoise_spectrum, onoise_rsrc or inoise_spectrum; see {self.folder}")
         figure = measure.noise_figure_db(total ** 2, source ** 2, self.corner.temp)
-        return gain_in, figure
+        return density, figure
 
 
 @dataclasses.dataclass
@@ -223,8 +223,8 @@ def report(**figures):
 # transient runs of the whole receiver
 
 ENABLE_S = 100e-9
-# en rises while clk is high, so the clock gate passes the clk rise at 250 ns first; bias_en follows one
-# edge later and the first settle phase nine edges after it, the first window one edge after that
+# en rises while clk is high, so the clock gate passes the clk rise at 250 ns first; bias_en rises on the
+# second gated edge, the first settle phase on the tenth and the first window on the eleventh
 FIRST_WINDOW_S = 250e-9 + 10 * CLOCK_S
 WINDOW_TOLERANCE_S = 20e-9
 

@@ -13,25 +13,19 @@ def log_gain(bench, tune, gain):
     return found[gain].log_gain(rxbench.WINDOW_S)
 
 
-def at_temperature(bench, temperature):
-    """The same bench with its temperature changed. The last .temp card of a deck is the one ngspice uses."""
-    bench.extra_cards = f".temp {temperature}\n"
-    return bench
-
-
 def main():
     bench = rxbench.Bench("drift")
     trims = bench.trims()
     operating = trims.operating()
-    reference = trims.by_gain[operating].log_gain(rxbench.WINDOW_S)
+    reference = trims.log_gain(operating)
     figures = dict(log_gain_nat=reference)
     for name, change in (("hot", STEP_C), ("cold", -STEP_C)):
-        at_temperature(bench, bench.corner.temp + change)
+        bench.at_temperature(bench.corner.temp + change)
         figures[f"gain_change_{name}_nat"] = log_gain(bench, trims.tune, operating) - reference
     for temperature in (0, 70):
-        at_temperature(bench, temperature)
+        bench.at_temperature(temperature)
         again = bench.trims()
-        figures[f"log_gain_{temperature}c_nat"] = again.by_gain[again.operating()].log_gain(rxbench.WINDOW_S)
+        figures[f"log_gain_{temperature}c_nat"] = again.log_gain(again.operating())
     rxbench.report(**figures)
 
 

@@ -125,6 +125,10 @@ class Bench:
         self.runs = 0
         self.extra_cards = ""
 
+    def at_temperature(self, temperature):
+        """Run the following decks at another temperature. The last .temp card of a deck is the one ngspice uses."""
+        self.extra_cards = f".temp {temperature}\n"
+
     def run(self, body, wake=None, label=None):
         self.runs += 1
         deck = f"* {self.name} at {self.corner.name}\n{header(self.corner)}{self.extra_cards}{netlist()}{design(wake)}{body}"
@@ -209,6 +213,9 @@ class Trims:
 
     def operating(self, offset=GAIN_OFFSET):
         return measure.operating_code(self.startup, offset, GAIN_CODES - 1)
+
+    def log_gain(self, code):
+        return self.by_gain[code].log_gain(WINDOW_S)
 
 
 def report(**figures):

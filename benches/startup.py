@@ -67,11 +67,11 @@ def main():
     currents = tail_currents(bench, trims.tune, [lower, upper])
     span = conductance[lower] - conductance[upper]
     critical = currents[0] + (currents[1] - currents[0]) * conductance[lower] / span if span > 0 else currents[1]
-    step = trims.by_gain[upper].log_gain(rxbench.WINDOW_S) - trims.by_gain[lower].log_gain(rxbench.WINDOW_S)
+    step = trims.log_gain(upper) - trims.log_gain(lower)
     figures = dict(first_code=trims.startup, codes_above=rxbench.GAIN_CODES - 1 - operating, tune_code=trims.tune,
                    critical_tail_ua=critical * 1e6, lsb_nat=step)
     if operating <= rxbench.GAIN_CODES - 1:
-        figures["log_gain_nat"] = trims.by_gain[operating].log_gain(rxbench.WINDOW_S)
+        figures["log_gain_nat"] = trims.log_gain(operating)
     else:
         print(f"the operating code {trims.startup} + {rxbench.GAIN_OFFSET} passes the top code", file=sys.stderr)
     if not bench.corner.seed and operating <= rxbench.GAIN_CODES - 1:

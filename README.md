@@ -110,4 +110,4 @@ CPU time of each bench at tt, one ngspice thread each, measured with tools/bench
 | env_cm_step | 3 | common-mode and supply steps, no carrier |
 | wake_phases | 16 | sequencer phases and the calibration hold |
 
-The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer, `signoff run signoff/rx.toml`) took 1352 s on this machine's 8 cores and 8220 s of CPU.
+The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer, `signoff run signoff/rx.toml`) took 1497 s on this machine's 8 cores and 9300 s of CPU.

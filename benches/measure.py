@@ -8,6 +8,10 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
+# ngspice writes times with nine significant digits, so a run that stops exactly at the end of the last
+# quench period can read up to this much short of it
+TIME_ROUNDING_S = 1e-12
+
 
 class MeasurementError(ValueError):
     pass
@@ -161,7 +165,7 @@ def period_pulses(time, data, threshold, starts, period_s):
     time, data = _arrays(time, data)
     if len(starts) == 0:
         raise MeasurementError("no quench period to count")
-    if starts[0] < time[0] or starts[-1] + period_s > time[-1]:
+    if starts[0] < time[0] - TIME_ROUNDING_S or starts[-1] + period_s > time[-1] + TIME_ROUNDING_S:
         raise MeasurementError("the quench periods reach outside the simulated time")
     edges = crossings(time, data, threshold)
     return [bool(np.any((edges >= start) & (edges < start + period_s))) for start in starts]

@@ -174,6 +174,22 @@ class Pulses(unittest.TestCase):
         with self.assertRaises(measure.MeasurementError):
             measure.period_pulses(time, data, 0.9, [0, 1e-6, 2e-6], 1e-6)
 
+    def test_run_ending_on_the_last_period_counts(self):
+        # ten periods as the benches place them, and the stop time as ngspice writes it (nine digits)
+        first, quench = 250e-9 + 10 * 250e-9, 4 * 250e-9
+        starts = [first + index * quench for index in range(10)]
+        time = np.append(np.arange(0, 12.7e-6, 1e-9), float(f"{first + 10 * quench:.8e}"))
+        self.assertGreater(starts[-1] + quench, time[-1])
+        data = np.where((time >= starts[-1] + 0.1e-6) & (time < starts[-1] + 0.2e-6), 1.8, 0.0)
+        self.assertEqual(measure.period_pulses(time, data, 0.9, starts, quench), [False] * 9 + [True])
+
+    def test_run_one_step_short_fails(self):
+        first, quench = 250e-9 + 10 * 250e-9, 4 * 250e-9
+        starts = [first + index * quench for index in range(10)]
+        time = np.arange(0, first + 10 * quench - 0.5e-9, 1e-9)
+        with self.assertRaises(measure.MeasurementError):
+            measure.period_pulses(time, np.zeros_like(time), 0.9, starts, quench)
+
     def test_manchester(self):
         one = [1] * 5 + [0] * 5
         zero = [0] * 5 + [1] * 5

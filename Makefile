@@ -7,7 +7,7 @@ INSTALLED := build/.installed
 
 include flow/rx_wake.mk
 
-.PHONY: all typ test unit signoff gmid op clean check-pattern
+.PHONY: all typ test unit signoff gmid op corners crossings clean check-pattern
 
 all: rx_wake
 
@@ -36,6 +36,13 @@ gmid: $(INSTALLED)
 
 op: $(INSTALLED)
 	$(PYTHON) benches/op.py
+
+# outside CI: whole receiver over corners and crossings, a mismatch run at tt, then doc/corners.md
+corners: $(INSTALLED) rx_wake
+	$(PYTHON) tools/corners.py receiver mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+
+crossings: $(INSTALLED) rx_wake
+	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 clean: rx_wake_clean
 	rm -rf build

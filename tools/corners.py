@@ -1,0 +1,192 @@
+"""The receiver and its blocks over the specification's corners, the crossings of its ranges and a short
+mismatch run, through `signoff sim` on a configuration made from signoff/rx.toml.
+
+    python3 tools/corners.py crossings      # each block's shortest bench at the crossings
+    python3 tools/corners.py receiver       # patterns 10 and 01 from enable at every corner and crossing
+    python3 tools/corners.py mismatch       # margins and calibrated start-up code over samples at tt
+    python3 tools/corners.py doc            # doc/corners.md from the last runs
+
+Each run keeps its table and values under build/corners/NAME/spec. A run that crashes or misses a row is
+written into the document as it came out.
+"""
+
+import argparse
+import csv
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build" / "corners"
+CONFIG = BUILD / "rx_corners.toml"
+DOC = ROOT / "doc" / "corners.md"
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# name, process, vdd, temperature, passives (None keeps them typical)
+CROSSINGS = [
+    ("ss_hot", "ss", 1.62, 70, None),
+    ("ff_cold", "ff", 1.98, 0, None),
+    ("ff_hot_low", "ff", 1.62, 70, None),
+    ("ss_passives_low", "ss", 1.62, 0, "low"),
+    ("ff_passives_high", "ff", 1.98, 70, "high"),
+]
+
+# the block decks that no configuration of signoff/ runs
+EXTRA_BENCHES = ["gm_block", "gm_levels", "gm_sleep"]
+
+BLOCK_BENCHES = ["tank", "startup", "noise", "chain_level", "env_cm_step", "wake_phases", "sleep"] + EXTRA_BENCHES
+RECEIVER_BENCHES = ["decode", "typ"]
+MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
+MISMATCH_SAMPLES = 5
+
+# rows that hold the mismatch figures, judged only here
+MISMATCH_ROWS = [
+    ("corners_carrier_margin", "mds_carrier.carrier_margin_nat", "min = 0.3", "nat",
+     "carrier margin at -70 dBm, mismatch samples"),
+    ("corners_noise_margin", "mds_noise.noise_margin_nat", "min = 0.3", "nat", "noise-only margin, mismatch samples"),
+    ("corners_calibrated_code", "startup.calibrated_code", "min = 1", "code", "calibrated start-up code, mismatch samples"),
+]
+
+RUNS = {
+    "crossings": (BLOCK_BENCHES, [name for name, *_ in CROSSINGS], None),
+    "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
+    "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
+}
+
+
+def make_config():
+    text = (ROOT / "signoff" / "rx.toml").read_text()
+    if 'name = "rx"\n' not in text:
+        raise SystemExit("corners: signoff/rx.toml does not set name = \"rx\"")
+    text = text.replace('name = "rx"\n', 'name = "rx_corners"\n', 1)
+    parts = [text, "\n# crossings of the specification's ranges\n"]
+    for name, process, vdd, temperature, passives in CROSSINGS:
+        parts.append(f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temperature}\n')
+        if passives:
+            parts.append(f'res = "{passives}"\ncap = "{passives}"\n')
+        parts.append("\n")
+    for bench in EXTRA_BENCHES:
+        parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
+    for name, figure, bound, unit, about in MISMATCH_ROWS:
+        parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nsamples = {MISMATCH_SAMPLES}\n'
+                     f'corners = ["tt"]\nreason = "a short mismatch run of make corners"\nunit = "{unit}"\n'
+                     f'about = "{about}"\n\n')
+    BUILD.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("".join(parts))
+    return CONFIG
+
+
+def run(name, jobs):
+    benches, corners, samples = RUNS[name]
+    config = make_config()
+    out = BUILD / name
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+               "-j", str(jobs), "--out", str(out.relative_to(ROOT)), "--samples", str(samples or 0)]
+    print(f"corners: {name}: {len(benches)} benches at {len(corners)} corners" +
+          (f", {samples} samples" if samples else "") + f" on {jobs} cores", flush=True)
+    print("corners: " + " ".join(command), flush=True)
+    log = BUILD / f"{name}.log"
+    started = time.time()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            handle.write(line)
+            if line.startswith(("row ", "SIGNOFF", "Not a sign-off")) or " error" in line.lower():
+                print(f"  [{time.time() - started:6.0f} s] {line.rstrip()}", flush=True)
+        status = process.wait()
+    (BUILD / f"{name}.status").write_text(f"{status} {time.time() - started:.0f} {' '.join(command)}\n")
+    print(f"corners: {name} ended with exit code {status} after {time.time() - started:.0f} s; log in {log}")
+    return status
+
+
+def pivot(values, corners):
+    """Rows against corners (or samples) from signoff's values.csv."""
+    table, order = {}, []
+    with open(values) as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] not in table:
+                table[record["row"]] = {}
+                order.append(record["row"])
+            table[record["row"]][record["where"]] = (record["value"], record["unit"])
+    columns = [where for where in dict.fromkeys(w for row in order for w in table[row]) if
+               any(where.split(" ")[0] == corner for corner in corners)]
+    lines = ["| Row | Unit | " + " | ".join(columns) + " |", "|---|---|" + "---|" * len(columns)]
+    for row in order:
+        unit = next(iter(table[row].values()))[1]
+        cells = [table[row].get(where, ("", ""))[0] for where in columns]
+        lines.append(f"| {row} | {unit} | " + " | ".join(_short(cell) for cell in cells) + " |")
+    return "\n".join(lines)
+
+
+def _short(text):
+    try:
+        return f"{float(text):.4g}"
+    except ValueError:
+        return text
+
+
+def section(name, title, text):
+    benches, corners, samples = RUNS[name]
+    out = BUILD / name
+    status_file = BUILD / f"{name}.status"
+    lines = [f"## {title}", ""]
+    if not status_file.exists():
+        return "\n".join(lines + ["Not run yet.", ""])
+    status, seconds, command = status_file.read_text().split(" ", 2)
+    lines += [text, "", f"Made by `python3 tools/corners.py {name}`, which ran `{command.strip()}` "
+              f"(exit code {status}, {seconds} s of wall time).", ""]
+    table = out / "spec" / "table.md"
+    values = out / "spec" / "values.csv"
+    if values.exists():
+        lines += ["Values by corner:", "", pivot(values, corners), ""]
+    if table.exists():
+        lines += ["Rows as signoff judged them over these corners:", "", table.read_text().strip(), ""]
+    log = BUILD / f"{name}.log"
+    printed = [line.rstrip() for line in log.read_text().splitlines() if log.exists() and
+               line.split(" ", 1)[0] in benches and ": " in line] if log.exists() else []
+    if printed:
+        lines += ["Figures as each bench printed them:", "", "```"] + printed + ["```", ""]
+    if not values.exists() and not table.exists():
+        lines += ["The run left no table; its log is build/corners/" + name + ".log.", ""]
+    return "\n".join(lines)
+
+
+def document():
+    crossings = ", ".join(f"{name} ({process}, {vdd} V, {temperature} C" + (f", res and cap {passives})" if passives else ")")
+                          for name, process, vdd, temperature, passives in CROSSINGS)
+    text = ["# Corners, crossings and mismatch", "",
+            "The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot "
+            f"(1.98 V, 70 C, res and cap low). The crossings are {crossings}. Every figure below is a simulation "
+            "of the netlist that signoff/rx.toml names for each block (the extracted layout where a block has one, "
+            "else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI.", "",
+            section("crossings", "Blocks at the crossings",
+                    "Each block's shortest bench once at every crossing: " + ", ".join(BLOCK_BENCHES) + "."),
+            section("receiver", "Receiver from enable",
+                    "The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), "
+                    "with its own trim search at each corner and crossing."),
+            section("mismatch", "Mismatch at tt",
+                    f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
+                    "margins in nat and the calibrated start-up code.")]
+    DOC.write_text("\n".join(text).rstrip() + "\n")
+    print(f"corners: wrote {DOC.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", nargs="+", choices=list(RUNS) + ["doc"])
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    options = parser.parse_args()
+    failed = 0
+    for what in options.what:
+        if what == "doc":
+            document()
+        else:
+            failed |= run(what, options.jobs) != 0
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,11 @@
 .subckt rx_gm rf_in lc_p lc_n ib bias_en bias_enb vdd vss
 
 * input coupling and gate bias
-xcin rf_in gate sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 ; 4 pF (3.6 pF at cap low), well above the gate capacitance, so 89% of the input reaches the gate
+* four units of 22.35 um make 4 pF (3.6 pF at cap low), well above the gate capacitance, so 89% of the input reaches the gate
+xcin0 rf_in gate sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 ; unit 1 of 4
+xcin1 rf_in gate sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 ; unit 2 of 4
+xcin2 rf_in gate sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 ; unit 3 of 4
+xcin3 rf_in gate sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 ; unit 4 of 4
 xrgate replica gate vss sky130_fd_pr__res_high_po w=0.35 l=50 ; 51 kohm, 0.1% of the block noise at 433 MHz
 
 * common source and cascode
@@ -52,10 +56,4 @@ xoff_vcas vcas bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 
 xoff_replica replica bias_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
 xoff_pdiode pdiode bias_en vddp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
 xoff_pgate pgate bias_en vddp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum switch
-
-* wire loads
-cw_rf_in rf_in vss 5f ; estimated wire
-cw_lc_p lc_p vss 10f ; estimated wire
-cw_lc_n lc_n vss 10f ; estimated wire
-cw_ib ib vss 2f ; estimated wire
 .ends rx_gm

@@ -51,13 +51,6 @@ xbank0 lc_p lc_n tune0 vdd vss rx_osc_tune_bit0
 xbank1 lc_p lc_n tune1 vdd vss rx_osc_tune_bit1
 xbank2 lc_p lc_n tune2 vdd vss rx_osc_tune_bit2
 xbank3 lc_p lc_n tune3 vdd vss rx_osc_tune_bit3
-
-* estimated wire loads
-cw_p lc_p vss 15f ; estimated wire
-cw_n lc_n vss 15f ; estimated wire
-cw_src_p src_p vss 5f ; estimated wire
-cw_src_n src_n vss 5f ; estimated wire
-cw_center center vss 10f ; estimated wire
 .ends rx_osc
 
 .subckt rx_osc_tune_bit0 lc_p lc_n on vdd vss

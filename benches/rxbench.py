@@ -92,7 +92,10 @@ def netlist():
 
 def design(wake=None):
     """The levels above the leaf blocks, the tank, and the sequencer in one of its two forms."""
-    files = [ROOT / "spice/rx_core.spice", ROOT / "spice/rx.spice", ROOT / "spice/tank_inductor.spice"]
+    files = [ROOT / "spice/rx.spice", ROOT / "spice/tank_inductor.spice"]
+    # under signoff the extracted rx_core comes with the netlist
+    if not signed_off():
+        files.insert(0, ROOT / "spice/rx_core.spice")
     if wake == "cosim":
         files.append(ROOT / "spice/rx_wake_cosim.spice")
     elif wake == "gates":

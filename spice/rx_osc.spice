@@ -43,8 +43,8 @@ xrx_n extinct extinct_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, 
 xrx_p extinct_b extinct_b_slow vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, about 8 ns with the pmos gates
 
 * fixed tank capacitance, split in two so that each node sees one bottom plate
-xcf_p lc_p lc_n sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 ; fixed part of the 2.41 pF tank, sized for tt near tune code 7
-xcf_n lc_n lc_p sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 ; mirror of xcf_p
+xcf_p lc_p lc_n sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 ; fixed part of the 2.41 pF tank, sized on the extracted layout for tt near tune code 7
+xcf_n lc_n lc_p sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8 ; mirror of xcf_p
 
 * tuning bank, binary, about 1% in frequency for the least step
 xbank0 lc_p lc_n tune0 vdd vss rx_osc_tune_bit0

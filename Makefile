@@ -7,7 +7,7 @@ INSTALLED := build/.installed
 
 include flow/rx_wake.mk
 
-.PHONY: all typ test unit signoff gmid op clean check-pattern
+.PHONY: all typ test unit signoff gmid op layout clean check-pattern
 
 all: rx_wake
 
@@ -36,6 +36,10 @@ gmid: $(INSTALLED)
 
 op: $(INSTALLED)
 	$(PYTHON) benches/op.py
+
+layout: $(INSTALLED)
+	$(PYTHON) layout/rx_core.py
+	signoff run signoff/core.toml
 
 clean: rx_wake_clean
 	rm -rf build

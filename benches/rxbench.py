@@ -92,7 +92,8 @@ def netlist():
 
 def design(wake=None):
     """The levels above the leaf blocks, the tank, and the sequencer in one of its two forms."""
-    files = [ROOT / "spice/rx.spice", ROOT / "spice/tank_inductor.spice"]
+    # RX_TANK names another tank model, for runs by hand such as the wiring resistance of the layout
+    files = [ROOT / "spice/rx.spice", ROOT / os.environ.get("RX_TANK", "spice/tank_inductor.spice")]
     # under signoff the extracted rx_core comes with the netlist
     if not signed_off():
         files.insert(0, ROOT / "spice/rx_core.spice")

@@ -128,8 +128,21 @@ def flatten(subcircuits, name=TOP, prefix="", nets=None):
 
 # device generators
 
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
 def resistor_model(width):
+    """The kit draws res_high_po in five widths only."""
+    if not any(abs(width - drawn) < 1e-6 for drawn in RESISTOR_WIDTHS):
+        raise ValueError(f"res_high_po has no drawing {width} um wide")
     return "res_high_po_" + f"{width:.2f}".replace(".", "p")
+
+
+def wire_ohm(length, width, layer):
+    """Squares times sheet resistance of a straight piece of wire."""
+    if width <= 0 or length < 0:
+        raise ValueError(f"a wire {length} um long and {width} um wide")
+    return length / width * SHEET[layer]
 
 
 def generator_calls(devices):
@@ -409,7 +422,7 @@ def draw_tank(cell, placed, strip_width):
         middle = (y0 + y1) / 2
         via_array(cell, VIA3, pad[0] + 0.1, y0 + 0.1, pad[1] - 0.1, middle - 0.1, 0.2, 0.2)
         via_array(cell, VIA4, pad[0] + 0.3, middle + 0.1, pad[1] - 0.3, y1 - 0.3, 0.8, 0.8)
-        crossings.append(abs(far - near) / (y1 - y0) * SHEET[M3])
+        crossings.append(wire_ohm(abs(far - near), y1 - y0, M3))
 
     # bank plates: out to risers beyond the columns, lower capacitors farther out
     for index, (left, right) in enumerate(zip(TANK_LEFT[1:], TANK_RIGHT[1:])):
@@ -426,7 +439,7 @@ def draw_tank(cell, placed, strip_width):
     paths = []
     for left, right in zip(TANK_LEFT[1:], TANK_RIGHT[1:]):
         distance = abs((placed[left][0][1] + placed[left][0][3]) / 2 - pin_y)
-        paths.append(2 * distance / strip_width * SHEET[M5])
+        paths.append(2 * wire_ohm(distance, strip_width, M5))
     paths.append(max(crossings))
     return risers, pin_y, max(paths)
 

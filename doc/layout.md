@@ -4,7 +4,7 @@ rx_core (rx_gm and rx_osc) is drawn by layout/rx_core.py into build/layout/rx_co
 
 ![rx_core](rx_core_layout.png)
 
-The figure is made by layout/plot.py from the extracted layout's GDS (the same build/layout/rx_core.gds that signoff checked).
+The figure is made by layout/plot.py from build/layout/rx_core.gds of this revision, the layout that signoff checked and extracted.
 
 ## Floorplan
 

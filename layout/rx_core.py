@@ -89,7 +89,7 @@ def via_array(cell, layer, x0, y0, x1, y1, size, space):
 def read_subcircuits():
     found = {}
     for path in SPICE:
-        lines, inside = [], None
+        inside = None
         for raw in path.read_text().split("\n"):
             line = re.sub(r"\s;.*", "", raw).strip()
             if not line or line.startswith("*"):
@@ -229,7 +229,7 @@ def riser_positions(left, count, width):
     return [left + 0.5 + index * (width - 1.0) / (count - 1) for index in range(count)]
 
 
-def mos(name, device, nets, params):
+def mos(name, device, nets):
     drain, gate, source, body = nets
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(device))
@@ -242,7 +242,6 @@ def mos(name, device, nets, params):
     pads = [box for box in metal if box is not ring and box not in stripes]
     top_pads = [box for box in pads if box[1] >= stripe_top]
     bottom_pads = [box for box in pads if box[3] <= stripe_bottom]
-    nf = len(stripes) - 1
     finger = stripe_top - stripe_bottom
 
     # risers: wide devices get one per terminal every 8 um
@@ -329,7 +328,7 @@ def capacitor(name, device, nets):
     return Placed(cell, (x - RISER / 2, plate[1], plate[2], plate[3]), risers)
 
 
-def resistor(name, device, nets, params, series):
+def resistor(name, device, nets, series):
     """Segments side by side in series, joined on met1 at alternate ends."""
     first, second, _ = nets
     cell = gdstk.Cell(name)
@@ -360,21 +359,20 @@ def resistor(name, device, nets, params, series):
 # tank: capacitors in two columns under the lc straps
 
 def tank(devices, cells, strip_width):
-    """Left column under lc_p (top plates on lc_p), right column mirrored under lc_n. Returns the cell, its box,
-    the riser starts of the bank plates, and the loop path lengths for the resistance estimate."""
+    """Left column under lc_p, right column under lc_n, largest capacitors at the bottom. Returns the cell, each
+    capacitor's plate box, top plate box and nets, and the height of the columns."""
     cell = gdstk.Cell("rx_core_tank")
     byname = {path: (model, nets, params) for path, model, nets, params in devices}
     inner = 1.0 + strip_width
     y = 0.0
     placed = {}
     for left, right in zip(TANK_LEFT, TANK_RIGHT):
-        model, nets, params = byname[left]
-        device = cells[cap_name(params)]
+        device = cells[cap_name(byname[left][2])]
         plate = boxes(device, M3)[0]
         height = plate[3] - plate[1]
         # left column is mirrored so that the generator's bottom contact faces outwards
         for path, mirror in ((left, True), (right, False)):
-            model, nets, params = byname[path]
+            nets = byname[path][1]
             if mirror:
                 origin = (-inner + 0.5 + plate[2], y - plate[1])
                 cell.add(gdstk.Reference(device, origin, rotation=math.pi, x_reflection=True))
@@ -401,7 +399,6 @@ def draw_tank(cell, placed, strip_width):
     """Via4 from the top plates to the straps, the fixed capacitors' bottom plates across the axis, and the
     bank plates out to their risers. Returns riser starts and the loop resistance."""
     risers = []
-    column_left = -1.0 - strip_width
     # via4 on a tab above each top plate: Magic drops a via4 that sits on the plate's own via3
     for path, (box, top, nets) in placed.items():
         rect(cell, M4, top[0], top[3] - 0.5, top[2], box[3] + 1.1)
@@ -471,12 +468,10 @@ def build(out):
     tank_risers, pin_y, loop_ohm = draw_tank(tank_cell, placed, strip_width)
     library.add(tank_cell)
     top.add(gdstk.Reference(tank_cell))
-    rows = [(tank_risers, tank_top)]
 
     # device rows
     byname = {path: (model, nets, params) for path, model, nets, params in devices}
     y = tank_top
-    channel_tops = []
     all_rows = []
     for row in ROWS:
         items = []
@@ -486,13 +481,13 @@ def build(out):
             if "fet" in model:
                 nf = int(params.get("nf", 1))
                 device = cells[f"{model}_w{params['w'] / nf:g}_l{params['l']:g}_nf{nf}".replace(".", "p")]
-                item = mos(name, device, nets, params)
+                item = mos(name, device, nets)
             elif model == "cap_mim_m3_1":
                 item = capacitor(name, cells[cap_name(params)], nets)
             else:
                 segments = max(1, math.ceil(params["l"] / RESISTOR_SEGMENT_UM - 1e-6))
                 device = cells[f"res_w{params['w']:g}_l{params['l'] / segments:g}".replace(".", "p")]
-                item = resistor(name, device, nets, params, segments)
+                item = resistor(name, device, nets, segments)
             library.add(item.cell)
             items.append(item)
         all_rows.append(items)

@@ -72,6 +72,12 @@ The small-signal start-up code at ff_hot was taken from the noise bench (it find
 
 One code for 0.13 ohm agrees with the estimate of about 10 codes per ohm. The startup bench itself could not be run on the extracted core, because it reads the tail current of xosc.xmq by its device name, which the flat extracted netlist does not keep. At tt the extracted core starts up at code 9 with a noise figure of 8.11 dB.
 
+## Simulation time
+
+The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (461 transistors against 64 on the schematic) and 593 coupling capacitors. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
+
+    /usr/bin/time -v signoff sim signoff/rx.toml mds_noise --corner tt --samples 0
+
 ## Matching plan not drawn
 
 This first cut places the devices in plain rows and leaves out part of the matching plan.

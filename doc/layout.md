@@ -74,7 +74,7 @@ One code for 0.13 ohm agrees with the estimate of about 10 codes per ohm. The st
 
 ## Simulation time
 
-The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (461 transistors against 64 on the schematic) and 593 coupling capacitors. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
+The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (461 transistors against 64 on the schematic) and 593 wiring capacitors. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
 
     /usr/bin/time -v signoff sim signoff/rx.toml mds_noise --corner tt --samples 0
 

@@ -7,7 +7,9 @@ INSTALLED := build/.installed
 
 include flow/rx_wake.mk
 
-.PHONY: all typ test unit signoff gmid op corners crossings clean check-pattern
+CORE_GDS := build/layout/rx_core.gds
+
+.PHONY: all typ test unit signoff gmid op layout corners crossings clean check-pattern
 
 all: rx_wake
 
@@ -26,7 +28,7 @@ typ: check-pattern $(INSTALLED) rx_wake_cosim
 unit: $(INSTALLED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-signoff: $(INSTALLED) rx_wake
+signoff: $(INSTALLED) rx_wake $(CORE_GDS)
 	@set -e; for config in $(CONFIG_RUNS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: unit signoff
@@ -37,11 +39,17 @@ gmid: $(INSTALLED)
 op: $(INSTALLED)
 	$(PYTHON) benches/op.py
 
+$(CORE_GDS): layout/rx_core.py spice/rx_core.spice spice/rx_gm.spice spice/rx_osc.spice $(INSTALLED)
+	$(PYTHON) layout/rx_core.py
+
+layout: $(CORE_GDS)
+	signoff run signoff/core.toml
+
 # outside CI: whole receiver over corners and crossings, a mismatch run at tt, then doc/corners.md
-corners: $(INSTALLED) rx_wake
+corners: $(INSTALLED) rx_wake $(CORE_GDS)
 	$(PYTHON) tools/corners.py receiver mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
-crossings: $(INSTALLED) rx_wake
+crossings: $(INSTALLED) rx_wake $(CORE_GDS)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 clean: rx_wake_clean

@@ -8,6 +8,7 @@ INSTALLED := build/.installed
 include flow/rx_wake.mk
 
 CORE_GDS := build/layout/rx_core.gds
+CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
 .PHONY: all typ test unit signoff gmid op layout corners crossings clean check-pattern
 
@@ -28,7 +29,7 @@ typ: check-pattern $(INSTALLED) rx_wake_cosim
 unit: $(INSTALLED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-signoff: $(INSTALLED) rx_wake $(CORE_GDS)
+signoff: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	@set -e; for config in $(CONFIG_RUNS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: unit signoff
@@ -42,14 +43,19 @@ op: $(INSTALLED)
 $(CORE_GDS): layout/rx_core.py spice/rx_core.spice spice/rx_gm.spice spice/rx_osc.spice $(INSTALLED)
 	$(PYTHON) layout/rx_core.py
 
-layout: $(CORE_GDS)
+# Magic's extraction with each transistor's fingers merged, which the receiver benches simulate
+$(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py
+	signoff extract signoff/core.toml rx_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice $@
+
+layout: $(CORE_EXTRACTED)
 	signoff run signoff/core.toml
 
 # outside CI: whole receiver over corners and crossings, a mismatch run at tt, then doc/corners.md
-corners: $(INSTALLED) rx_wake $(CORE_GDS)
+corners: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py receiver mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
-crossings: $(INSTALLED) rx_wake $(CORE_GDS)
+crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 clean: rx_wake_clean

@@ -2,8 +2,8 @@
 
     python3 layout/merge_fingers.py build/extracted/rx_core.spice build/extracted/rx_core_merged.spice
 
-Magic extracts every finger as a device of its own, which makes the receiver's transients about 2.5
-times slower than on the schematic. Fingers that share model, length, gate, bulk and the pair of
+Magic extracts every finger as a device of its own, which made the receiver's transients about 2.4
+times slower (the supply bench at tt: 741 CPU s against 305 s merged). Fingers that share model, length, gate, bulk and the pair of
 source and drain nets are one device with the summed width and nf fingers; each net keeps the
 junction area and perimeter of every finger side that it touches. Every other line is kept as it is.
 """

@@ -23,7 +23,7 @@ def main():
         parser.error(str(error))
     corner = rxbench.CORNERS[options.corner] if options.corner else None
     bench = rxbench.Bench(options.name, corner)
-    trims = bench.trims()
+    trims = bench.operating_trims()
     operating = trims.operating()
     density, _ = bench.input_noise(trims.tune, max(trims.startup - 1, 0))
     half = rxbench.PERIODS_PER_BIT // 2

@@ -6,6 +6,7 @@ import sys
 import rxbench
 
 STEP_C = 10.0
+RECALIBRATION_NAT = 0.3
 
 
 def log_gain(bench, tune, gain):
@@ -15,17 +16,26 @@ def log_gain(bench, tune, gain):
 
 def main():
     bench = rxbench.Bench("drift")
-    trims = bench.trims()
+    trims = bench.operating_trims()
     operating = trims.operating()
     reference = trims.log_gain(operating)
-    figures = dict(log_gain_nat=reference)
+    figures = dict(log_gain_nat=reference, calibrated_code=trims.calibrated, gain_code=operating)
     for name, change in (("hot", STEP_C), ("cold", -STEP_C)):
         bench.at_temperature(bench.corner.temp + change)
         figures[f"gain_change_{name}_nat"] = log_gain(bench, trims.tune, operating) - reference
+    worst = max(abs(figures["gain_change_hot_nat"]), abs(figures["gain_change_cold_nat"]))
+    figures["recalibration_step_k"] = STEP_C * RECALIBRATION_NAT / worst
+
+    # a new calibration at each temperature; at the corner's own temperature the one above stands
     for temperature in (0, 70):
-        bench.at_temperature(temperature)
-        again = bench.trims()
+        if temperature == bench.corner.temp:
+            again = trims
+        else:
+            bench.at_temperature(temperature)
+            again = bench.operating_trims()
         figures[f"log_gain_{temperature}c_nat"] = again.log_gain(again.operating())
+        figures[f"calibrated_code_{temperature}c"] = again.calibrated
+        figures[f"gain_code_{temperature}c"] = again.operating()
     rxbench.report(**figures)
 
 

@@ -10,7 +10,7 @@ from rxbench import ngspice
 def main():
     bench = rxbench.Bench("isolation")
     trims = bench.trims()
-    body = bench.analog_fixture(trims.tune, max(trims.startup - 1, 0), "vtank lc_p lc_n dc 0 ac 1\n")
+    body = bench.analog_fixture(trims.tune, trims.noise_code, "vtank lc_p lc_n dc 0 ac 1\n")
     body += f""".control
 ac lin 1 {rxbench.CARRIER_HZ} {rxbench.CARRIER_HZ}
 let leak = mag(v(rf_in))

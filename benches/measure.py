@@ -109,6 +109,116 @@ def operating_code(startup, offset, top=63):
     return code
 
 
+def nearest_code(value):
+    """Rounds halves up, as the datasheet's formula does, not to the even code."""
+    if not math.isfinite(value) or value < 0:
+        raise MeasurementError(f"{value} is not a code")
+    return int(math.floor(value + 0.5))
+
+
+def first_high_code(is_high, low, high):
+    """The first code in low..high at which is_high(code) holds, by bisection, for a test that is false
+    below some code and true from it on.
+
+    The ends are only tried when the search ends on them: a search that ends on low must see low - 1
+    false, and one that ends on high must see high true, or the code lies outside the bracket and it
+    fails. Returns the code and the codes tried with their results, in the order tried.
+    """
+    if low < 1 or high < low:
+        raise MeasurementError(f"the bracket {low} to {high} is empty or starts below code 1")
+    tried = {}
+
+    def test(code):
+        if code not in tried:
+            tried[code] = bool(is_high(code))
+        return tried[code]
+
+    below, above = low - 1, high
+    while above - below > 1:
+        middle = (below + above) // 2
+        if test(middle):
+            above = middle
+        else:
+            below = middle
+    if above == high and not test(high):
+        raise TrimRangeError(f"no code up to {high} is high")
+    if above == low and test(low - 1):
+        raise TrimRangeError(f"code {low - 1}, below the bracket, is already high")
+    return above, list(tried.items())
+
+
+# envelope margins against the slicing level
+
+def envelope(time, signal, period_s):
+    """Peak of |signal| over the last period_s at each sample: a causal peak detector with no droop
+    within one period."""
+    time, signal = _arrays(time, signal)
+    if np.any(np.diff(time) < 0) or period_s <= 0:
+        raise MeasurementError("time must not fall and the period must be positive")
+    magnitude = np.abs(signal)
+    found = np.empty_like(magnitude)
+    first = np.searchsorted(time, time - period_s, side="left")
+    for index in range(len(time)):
+        found[index] = magnitude[first[index]:index + 1].max()
+    return found
+
+
+def _window_envelopes(time, signal, starts, window_s, period_s):
+    if len(starts) == 0:
+        raise MeasurementError("no window to measure")
+    time, signal = _arrays(time, signal)
+    if starts[0] < time[0] or starts[-1] + window_s > time[-1]:
+        raise MeasurementError("the windows reach outside the simulated time")
+    keep = np.zeros(len(time), dtype=bool)
+    for start in starts:
+        keep |= (time >= start - period_s) & (time <= start + window_s)
+    peaks = np.zeros(len(time))
+    peaks[keep] = envelope(time[keep], signal[keep], period_s)
+    for start in starts:
+        inside = (time >= start) & (time <= start + window_s)
+        if inside.sum() < 2:
+            raise MeasurementError(f"the window at {start:.4g} s holds fewer than two samples")
+        yield start, time[inside], peaks[inside]
+
+
+def noise_margins(time, signal, starts, window_s, level, period_s):
+    """For each window, ln(level / the largest envelope in it), in nepers: how far the noise-only
+    envelope stays below the slicing level. Negative where it reaches the level."""
+    if not level > 0:
+        raise MeasurementError("the slicing level must be positive")
+    margins = []
+    for _, _, peaks in _window_envelopes(time, signal, starts, window_s, period_s):
+        largest = peaks.max()
+        if largest <= 0:
+            raise MeasurementError("the envelope is zero in a window")
+        margins.append(math.log(level / largest))
+    return margins
+
+
+def carrier_margins(time, signal, starts, window_s, level, period_s, approach=0.5):
+    """For each window, how early the carrier's envelope reaches the slicing level, in nepers: its own
+    growth rate over the last approach nepers below the level, times the time left to the window's end.
+    Where it never reaches the level it is ln(largest envelope / level), negative."""
+    if not level > 0 or not approach > 0:
+        raise MeasurementError("the slicing level and the approach must be positive")
+    margins = []
+    for start, times, peaks in _window_envelopes(time, signal, starts, window_s, period_s):
+        end = start + window_s
+        if peaks.max() < level:
+            margins.append(math.log(peaks.max() / level) if peaks.max() > 0 else -math.inf)
+            continue
+        lower = level * math.exp(-approach)
+        reach = crossings(times, peaks, level)[0] if peaks[0] < level else start
+        before = crossings(times, peaks, lower)
+        before = before[before <= reach]
+        if peaks[0] >= lower or len(before) == 0 or reach - before[-1] < period_s:
+            raise MeasurementError(f"the envelope of the window at {start:.4g} s reaches the level without growing to it")
+        before = before[-1]
+        rate = approach / (reach - before)
+        margins.append(rate * (end - reach))
+    return margins
+
+
 # noise
 
 def noise_figure_db(total_output, source_output, temperature_c):

@@ -8,7 +8,7 @@ import rxbench
 def main():
     bench = rxbench.Bench("noise")
     trims = bench.trims()
-    density, figure = bench.input_noise(trims.tune, max(trims.startup - 1, 0))
+    density, figure = bench.input_noise(trims.tune, trims.noise_code)
     rxbench.report(nf_db=figure, input_density_nv=density * 1e9, startup_code=trims.startup, tune_code=trims.tune)
 
 

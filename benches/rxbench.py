@@ -28,8 +28,22 @@ PERIODS_PER_BIT = 10
 TUNE_CODES = 16
 GAIN_CODES = 64
 
-# the datasheet's operating offset, in regeneration codes above the start-up code
-GAIN_OFFSET = 18
+# The datasheet's operating offset is a fixed share of the tail current at the calibrated start-up code.
+# The base tail of 88 uA is 44 legs of 2 uA, so code c carries 44 + c legs.
+BASE_LEGS = 44
+OFFSET_SHARE = 0.19
+
+
+def gain_offset(calibrated):
+    return measure.nearest_code(OFFSET_SHARE * (BASE_LEGS + calibrated))
+
+
+# calibration: the first code at which data is high in a window held open, searched from one to
+# CALIBRATION_SPAN codes above the small-signal start-up code
+CALIBRATION_SPAN = 8
+HELD_RELEASE_S = 100e-9
+HELD_STOP_S = 0.9e-6
+SLICING_LEVEL_V = 0.1
 
 SOURCE_OHMS = 50.0
 NOISE_STEP_S = 0.1e-9
@@ -182,6 +196,56 @@ cdata data 0 20f
         startup = measure.startup_code({code: found.conductance_s for code, found in by_gain.items()})
         return Trims(tune, tune_error, by_tune, by_gain, startup)
 
+    # calibration
+
+    def held_window(self, tune, gain, capacitance_f):
+        """Whether data is high at the end of a window held open at this code, and the tank's amplitude then.
+        The tank is kicked to about the slicing level just after the extinction switch lets go, so that the
+        envelope only has to settle to the code's own amplitude, from either side, instead of growing from
+        nothing; the run needs no noise."""
+        vdd = self.corner.vdd
+        release = HELD_RELEASE_S
+        kick = capacitance_f * SLICING_LEVEL_V / 0.7e-9
+        fixture = self.analog_fixture(tune, gain)
+        fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0")
+        fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}")
+        stop = HELD_STOP_S
+        body = fixture + f"""ikick lc_n lc_p pulse 0 {kick:.4g} {release + 10e-9} 0.2n 0.2n 0.5n 1
+.tran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}
+.control
+save v(lc_p) v(lc_n) v(data)
+run
+let vd = v(lc_p)-v(lc_n)
+meas tran held_amplitude max vd from={stop - 50e-9} to={stop}
+meas tran held_data avg v(data) from={stop - 50e-9} to={stop}
+.endc
+"""
+        values = ngspice.measures(self.run(body, label=f"held{gain}"))
+        if "held_amplitude" not in values or "held_data" not in values:
+            raise ngspice.SimulationError(f"the held-window run at code {gain} measured nothing; see {self.folder}")
+        return values["held_data"] > vdd / 2, values["held_amplitude"]
+
+    def calibrate(self, trims):
+        """The calibrated start-up code, found by transient at this bench's own corner and temperature."""
+        capacitance = trims.by_gain[trims.startup].capacitance_f
+        amplitudes = {}
+
+        def high(code):
+            if code > GAIN_CODES - 1:
+                raise measure.TrimRangeError(f"the calibration search passes the top code at {code}")
+            found, amplitudes[code] = self.held_window(trims.tune, code, capacitance)
+            return found
+
+        code, tried = measure.first_high_code(high, trims.startup + 1, trims.startup + CALIBRATION_SPAN)
+        runs = ", ".join(f"{gain} {'high' if data else 'low'} at {amplitudes[gain]:.3f} V" for gain, data in tried)
+        where = " ".join([self.name, self.corner.name] + self.extra_cards.split()[1:])
+        print(f"{where}: calibrated start-up code {code}, "
+              f"{code - trims.startup} above the small-signal code {trims.startup} ({runs})", file=sys.stderr)
+        return dataclasses.replace(trims, calibrated=code)
+
+    def operating_trims(self):
+        return self.calibrate(self.trims())
+
     # noise estimate
 
     def input_noise(self, tune, gain):
@@ -210,9 +274,24 @@ class Trims:
     by_tune: dict
     by_gain: dict
     startup: int
+    calibrated: int | None = None
 
-    def operating(self, offset=GAIN_OFFSET):
-        return measure.operating_code(self.startup, offset, GAIN_CODES - 1)
+    @property
+    def noise_code(self):
+        """The .noise estimate is taken one code below the small-signal start-up code."""
+        return max(self.startup - 1, 0)
+
+    @property
+    def offset(self):
+        return gain_offset(self._calibrated())
+
+    def operating(self):
+        return measure.operating_code(self._calibrated(), self.offset, GAIN_CODES - 1)
+
+    def _calibrated(self):
+        if self.calibrated is None:
+            raise measure.MeasurementError("the operating code needs the calibrated start-up code; use Bench.operating_trims")
+        return self.calibrated
 
     def log_gain(self, code):
         return self.by_gain[code].log_gain(WINDOW_S)

@@ -1,5 +1,5 @@
-"""startup: regeneration codes from the small-signal tank conductance, the critical tail current, and the
-settled amplitude at the operating code with the window held open."""
+"""startup: regeneration codes from the small-signal tank conductance, the calibrated start-up code, the
+critical tail current, and the settled amplitude at the operating code with the window held open."""
 
 import re
 import sys
@@ -44,41 +44,35 @@ meas tran data_end avg v(data) from={stop - 0.1e-6} to={stop}
     return values["settled"], values["data_end"] > vdd / 2
 
 
-def held_window_code(bench, tune, startup, operating):
-    """The first code above the small-signal start-up at which data is high in a window held open for 3 us,
-    as the product's calibration finds it, given that data is high at the operating code. Found by bisection,
-    since data rises monotonically with the code."""
-    low, high = startup, operating
-    while high - low > 1:
-        middle = (low + high) // 2
-        if settled_amplitude(bench, tune, middle, 3e-6)[1]:
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 def main():
     bench = rxbench.Bench("startup")
     trims = bench.trims()
-    operating = trims.startup + rxbench.GAIN_OFFSET
     conductance = {code: found.conductance_s for code, found in trims.by_gain.items()}
     lower, upper = max(trims.startup - 1, 0), trims.startup
     currents = tail_currents(bench, trims.tune, [lower, upper])
     span = conductance[lower] - conductance[upper]
     critical = currents[0] + (currents[1] - currents[0]) * conductance[lower] / span if span > 0 else currents[1]
     step = trims.log_gain(upper) - trims.log_gain(lower)
-    figures = dict(first_code=trims.startup, codes_above=rxbench.GAIN_CODES - 1 - operating, tune_code=trims.tune,
-                   critical_tail_ua=critical * 1e6, lsb_nat=step)
-    if operating <= rxbench.GAIN_CODES - 1:
-        figures["log_gain_nat"] = trims.log_gain(operating)
-    else:
-        print(f"the operating code {trims.startup} + {rxbench.GAIN_OFFSET} passes the top code", file=sys.stderr)
-    if not bench.corner.seed and operating <= rxbench.GAIN_CODES - 1:
-        amplitude, data_high = settled_amplitude(bench, trims.tune, operating)
-        figures |= dict(settled_amplitude_v=amplitude, data_high_when_settled=int(data_high))
-        if data_high:
-            figures["held_window_codes_above_startup"] = held_window_code(bench, trims.tune, trims.startup, operating) - trims.startup
+    figures = dict(first_code=trims.startup, tune_code=trims.tune, critical_tail_ua=critical * 1e6, lsb_nat=step)
+
+    # Mismatch samples skip the transient search: their headroom is taken from the top of its bracket.
+    if bench.corner.seed:
+        highest = trims.startup + rxbench.CALIBRATION_SPAN
+        figures["codes_above"] = rxbench.GAIN_CODES - 1 - highest - rxbench.gain_offset(highest)
+        rxbench.report(**figures)
+        return 0
+
+    trims = bench.calibrate(trims)
+    operating = trims.calibrated + trims.offset
+    figures |= dict(calibrated_code=trims.calibrated, calibrated_above_first=trims.calibrated - trims.startup,
+                    offset_codes=trims.offset, codes_above=rxbench.GAIN_CODES - 1 - operating)
+    if operating > rxbench.GAIN_CODES - 1:
+        rxbench.report(**figures)
+        print(f"the operating code {trims.calibrated} + {trims.offset} passes the top code", file=sys.stderr)
+        return 1
+    amplitude, data_high = settled_amplitude(bench, trims.tune, operating)
+    figures |= dict(gain_code=operating, log_gain_nat=trims.log_gain(operating), settled_amplitude_v=amplitude,
+                    data_high_when_settled=int(data_high))
     rxbench.report(**figures)
 
 

@@ -9,7 +9,7 @@ PERIODS = 6
 
 def main():
     bench = rxbench.Bench("supply")
-    trims = bench.trims()
+    trims = bench.operating_trims()
     operating = trims.operating()
     result = rxbench.run_transient(bench, trims.tune, operating, PERIODS, [1] * PERIODS, -70.0)
     start = result.windows[0] - rxbench.CLOCK_S

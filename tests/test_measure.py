@@ -91,6 +91,119 @@ class Trims(unittest.TestCase):
             measure.operating_code(46, 18)
 
 
+class Calibration(unittest.TestCase):
+    def search(self, first, low, high):
+        return measure.first_high_code(lambda code: code >= first, low, high)
+
+    def test_finds_every_code_of_the_bracket(self):
+        for first in range(12, 20):
+            code, tried = self.search(first, 12, 19)
+            self.assertEqual(code, first)
+            self.assertLessEqual(len(tried), 4)
+
+    def test_three_runs_inside_the_bracket(self):
+        code, tried = self.search(14, 12, 19)
+        self.assertEqual(code, 14)
+        self.assertEqual([code for code, _ in tried], [15, 13, 14])
+        self.assertEqual([high for _, high in tried], [True, False, True])
+
+    def test_outside_the_bracket_fails(self):
+        with self.assertRaises(measure.TrimRangeError):
+            self.search(20, 12, 19)
+        with self.assertRaises(measure.TrimRangeError):
+            self.search(11, 12, 19)
+
+    def test_empty_bracket_fails(self):
+        with self.assertRaises(measure.MeasurementError):
+            self.search(5, 8, 7)
+        with self.assertRaises(measure.MeasurementError):
+            self.search(1, 0, 7)
+
+    def test_nearest_code_rounds_halves_up(self):
+        self.assertEqual(measure.nearest_code(0.19 * 50), 10)   # 9.5
+        self.assertEqual(measure.nearest_code(10.5), 11)
+        self.assertEqual(measure.nearest_code(10.49), 10)
+        with self.assertRaises(measure.MeasurementError):
+            measure.nearest_code(float("nan"))
+
+
+class Margins(unittest.TestCase):
+    PERIOD = 1 / 433e6
+    WINDOW = 250e-9
+
+    def windows(self, finals, rate=16e6, step=0.05e-9):
+        """Windows of 250 ns, 1 us apart, each a carrier that grows at rate (1/s) to its final amplitude
+        at the window's end and is quiet between windows."""
+        starts = [1e-6 + index * 1e-6 for index in range(len(finals))]
+        time = np.arange(0, starts[-1] + 0.5e-6, step)
+        signal = np.zeros_like(time)
+        for start, final in zip(starts, finals):
+            inside = (time >= start) & (time <= start + self.WINDOW)
+            amplitude = final * np.exp(rate * (time[inside] - start - self.WINDOW))
+            signal[inside] = amplitude * np.sin(2 * np.pi * 433e6 * time[inside])
+        return time, signal, starts
+
+    def test_envelope_of_a_sine(self):
+        time = np.arange(0, 100e-9, 0.05e-9)
+        found = measure.envelope(time, 0.1 * np.sin(2 * np.pi * 433e6 * time), self.PERIOD)
+        self.assertAlmostEqual(found[-1], 0.1, delta=0.001)
+        self.assertLess(found[2], 0.05)
+
+    def test_noise_margin_known_and_worst_in_both_orders(self):
+        for finals in ([0.05, 0.08], [0.08, 0.05]):
+            time, signal, starts = self.windows(finals)
+            margins = measure.noise_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)
+            self.assertAlmostEqual(min(margins), math.log(0.1 / 0.08), delta=0.04)
+            self.assertAlmostEqual(max(margins), math.log(2), delta=0.04)
+
+    def test_noise_above_the_level_is_negative(self):
+        time, signal, starts = self.windows([0.2])
+        margins = measure.noise_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)
+        self.assertAlmostEqual(margins[0], -math.log(2), delta=0.04)
+
+    def test_carrier_margin_is_rate_times_time_left(self):
+        # an envelope that would reach 0.3 V at the window's end crosses 0.1 V ln(3) / rate before it
+        time, signal, starts = self.windows([0.3, 0.3], rate=16e6)
+        margins = measure.carrier_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)
+        for margin in margins:
+            self.assertAlmostEqual(margin, math.log(3), delta=0.04)
+        time, signal, starts = self.windows([0.3], rate=32e6)
+        margin = measure.carrier_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)[0]
+        self.assertAlmostEqual(margin, math.log(3), delta=0.08)
+
+    def test_carrier_worst_in_both_orders(self):
+        for finals in ([0.15, 0.4], [0.4, 0.15]):
+            time, signal, starts = self.windows(finals)
+            margins = measure.carrier_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)
+            self.assertAlmostEqual(min(margins), math.log(1.5), delta=0.04)
+            self.assertAlmostEqual(max(margins), math.log(4), delta=0.04)
+
+    def test_carrier_short_of_the_level_is_negative(self):
+        time, signal, starts = self.windows([0.05])
+        margin = measure.carrier_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)[0]
+        self.assertAlmostEqual(margin, -math.log(2), delta=0.04)
+
+    def test_window_that_starts_loud_fails(self):
+        time, signal, starts = self.windows([0.3], rate=1e6)
+        with self.assertRaises(measure.MeasurementError):
+            measure.carrier_margins(time, signal, starts, self.WINDOW, 0.1, self.PERIOD)
+
+    def test_missing_or_garbled_input_fails(self):
+        time, signal, starts = self.windows([0.3])
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_margins(time, signal, [], self.WINDOW, 0.1, self.PERIOD)
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_margins(time, signal, [starts[0] + 1e-6], self.WINDOW, 0.1, self.PERIOD)
+        garbled = signal.copy()
+        garbled[10] = float("nan")
+        with self.assertRaises(measure.MeasurementError):
+            measure.carrier_margins(time, garbled, starts, self.WINDOW, 0.1, self.PERIOD)
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_margins(time[:-1], signal, starts, self.WINDOW, 0.1, self.PERIOD)
+        with self.assertRaises(measure.MeasurementError):
+            measure.noise_margins(time, signal, starts, self.WINDOW, 0.0, self.PERIOD)
+
+
 class Noise(unittest.TestCase):
     def test_noiseless_front_end_is_0_db_at_290_k(self):
         self.assertAlmostEqual(measure.noise_figure_db(4e-18, 4e-18, 290 - 273.15), 0, places=9)

@@ -1,0 +1,72 @@
+# Regeneration gain and calibration
+
+The regeneration gain over the 250 ns window is exponential in the net negative conductance of the tank, and the pair's conductance at the operating point is only a few tenths of the tank loss. The system therefore calibrates the regeneration trim gain[5:0] on each part, once at power-up and again after the temperature step given below, and the receiver runs at a code above the calibrated one.
+
+## Calibrated start-up code
+
+The calibrated start-up code is the first regeneration code at which data is high in a receive window held open. The system raises en, gives 11 rising clk edges and stops clk low, which holds quench and extinct released (rtl/README.md). It then steps gain[5:0] up from code 0, holds each code for at least 20 us and takes the first code at which data is high. The tuning code is trimmed first.
+
+This code depends on the slicing level as well as on the pair. Near start-up the settled amplitude grows with the code, and data rises once that amplitude passes the slicing level (about 0.1 V differential peak at the tank), so the calibrated code lies 3 to 4 codes above the small-signal start-up code, the first code whose tank conductance at resonance is negative.
+
+## Operating code
+
+The operating code is the calibrated start-up code c plus an offset that is a fixed share of the tail current at c. The base tail of 88 uA is 44 legs of 2 uA, so code c carries 44 + c legs, and
+
+    offset = round(0.19 * (44 + c))        operating code = c + offset
+
+where round() takes the nearest integer and rounds halves up. An operating code above 63 means the part is out of trim: the system must report it and not clip the code.
+
+| c | 5 | 10 | 14 | 20 | 28 | 32 | 40 |
+|---|---|---|---|---|---|---|---|
+| offset | 9 | 10 | 11 | 12 | 14 | 14 | 16 |
+| operating code | 14 | 20 | 25 | 32 | 42 | 46 | 56 |
+
+A share of the current holds the gain where a fixed number of codes cannot. Near the operating point the log gain rises by about 16.4 nat per unit of ln tail current at every corner, so the offset adds about 16.4 ln(1.19) = 2.85 nat to the 0.6 to 1.0 nat that the calibrated start-up code already gives, whatever the current at start-up is. A fixed offset of 18 codes added 4.87 nat at tt and 3.47 to 5.79 nat after calibration at 0 C and 70 C.
+
+The share of 0.19 is set by the margins on both sides of the slicing level. With the carrier at -70 dBm, the tank's envelope must reach the slicing level early in the window. With noise alone, the largest envelope must stay below it. Both margins are measured in nepers on the tank's differential envelope over 20 windows (benches/mds.py):
+
+| Margin | Definition |
+|---|---|
+| carrier | the envelope's own growth rate over the last 0.5 nat below the slicing level, times the time from the crossing to the window's end, worst window |
+| noise | ln of the slicing level over the largest envelope in a window, worst window |
+
+Both are referred to the window's end. The 20 ns detector filter delays data by about 15 ns, or 0.25 nat of growth, so it takes that much from the carrier's margin and adds it to the noise margin. Each margin must be at least 0.3 nat at every corner.
+
+## Figures
+
+Measured at the operating code by benches/startup.py, benches/mds.py and benches/drift.py, each finding its own codes.
+
+| Corner | Small-signal start-up code | Calibrated start-up code | Offset | Operating code | Log gain (nat) | Carrier margin (nat) | Noise margin (nat) |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 14 | 11 | 25 | 3.94 | 0.88 | 0.62 |
+| ss_cold | 10 | 13 | 11 | 24 | 3.80 | 0.73 | 0.58 |
+| ff_hot | 28 | 32 | 14 | 46 | 4.19 | 1.10 | 0.43 |
+
+After a new calibration at another temperature, at the corner's process and supply:
+
+| Process and supply | Temperature | Small-signal start-up code | Calibrated start-up code | Operating code | Log gain (nat) |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 0 C | 4 | 8 | 18 | 4.23 |
+| tt, 1.8 V | 70 C | 23 | 26 | 39 | 3.62 |
+| ss, 1.62 V | 70 C | 26 | 29 | 43 | 3.23 |
+| ff, 1.98 V | 0 C | 2 | 6 | 16 | 4.64 |
+
+The gain per unit of tail current is lower at ss, 1.62 V and 70 C and higher at ff, 1.98 V and 0 C, so those two fall outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md). The margins were not measured there.
+
+## Temperature
+
+The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. A rise of 10 K moves it by -0.75 nat at tt, -0.64 nat at ss_cold and -1.17 nat at ff_hot, and a fall of 10 K by +0.76, +0.67 and +1.15 nat. The system must recalibrate after a temperature change of 2.5 K, at which ff_hot has moved by 0.3 nat (4 K at tt, 4.5 K at ss_cold). The compensation of the tail that was tried, and why it was not kept, is in doc/failures/bias-tail-temperature.md.
+
+## Noise estimate
+
+The transient benches add the front end's input-referred noise at the 50 ohm source, from a .noise run with the pair one code below the small-signal start-up code, where the tank is still stable. That code and the calibrated start-up code at each corner:
+
+| Corner | Small-signal start-up code | .noise at code | Calibrated start-up code |
+|---|---|---|---|
+| tt | 11 | 10 | 14 |
+| ss_cold | 10 | 9 | 13 |
+| ff_hot | 28 | 27 | 32 |
+
+## Calibration in the benches
+
+Every bench that needs an operating code finds it itself: the tuning code and the small-signal start-up code by .ac, then the calibrated start-up code by transient runs of rx_analog without noise (Bench.calibrate in benches/rxbench.py). The search is bracketed from one to eight codes above the small-signal code. Each run holds the window open, kicks the tank to about the slicing level 10 ns after the extinction switch lets go and reads data over the last 50 ns of 0.9 us, so the envelope only has to settle to the code's own amplitude. Bisection takes three runs, four when the code lies at an end of the bracket, and fails when it lies outside. The search costs about 30 CPU seconds at one corner and finds the same codes as a 3 us search with the tank starting from a small kick. Mismatch samples of the startup bench skip it and count their headroom from the top of the bracket.

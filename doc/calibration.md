@@ -21,7 +21,7 @@ where round() takes the nearest integer and rounds halves up. An operating code 
 | offset | 9 | 10 | 11 | 12 | 14 | 14 | 16 |
 | operating code | 14 | 20 | 25 | 32 | 42 | 46 | 56 |
 
-A share of the current holds the gain where a fixed number of codes cannot. Near the operating point the log gain rises by about 16.4 nat per unit of ln tail current at every corner, so the offset adds about 16.4 ln(1.19) = 2.85 nat to the 0.6 to 1.0 nat that the calibrated start-up code already gives, whatever the current at start-up is. A fixed offset of 18 codes added 4.87 nat at tt and 3.47 to 5.79 nat after calibration at 0 C and 70 C.
+A share of the current holds the gain where a fixed number of codes cannot. Near the operating point the log gain rises by about 16.4 nat per unit of ln tail current at each of the three corners, so the offset adds about 16.4 ln(1.19) = 2.85 nat to the 0.9 to 1.4 nat that the calibrated start-up code already gives, whatever the current at start-up is. A fixed offset of 18 codes added 4.87 nat at tt and 3.47 to 5.79 nat after calibration at 0 C and 70 C.
 
 The share of 0.19 is set by the margins on both sides of the slicing level. With the carrier at -70 dBm, the tank's envelope must reach the slicing level early in the window. With noise alone, the largest envelope must stay below it. Both margins are measured in nepers on the tank's differential envelope over 20 windows (benches/mds.py):
 

@@ -7,20 +7,21 @@ import sys
 import rxbench
 from rxbench import measure, ngspice
 
-TAIL = "@m.xrx.xcore.xosc.xmq.msky130_fd_pr__nfet_01v8[id]"
-
 
 def tail_currents(bench, tune, codes):
+    """The tail current at each code, as the supply current drawn with the quench released less that with the
+    tail off. The extracted core keeps no device names to probe, and the other blocks draw the same in both."""
     vdd = bench.corner.vdd
     control = []
     for code in codes:
         control += [f"alter vgain{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(6)]
-        control += ["op", f"print {TAIL}"]
+        for level in (vdd, 0):
+            control += [f"alter vquench_b dc={level}", "op", "print i(vdd)"]
     log = bench.run(bench.analog_fixture(tune, codes[0]) + ".control\n" + "\n".join(control) + "\n.endc\n", label="tail")
-    found = [float(value) for value in re.findall(r"(?m)^@m\S*\[id\]\s*=\s*(\S+)", log)]
-    if len(found) != len(codes):
-        raise ngspice.SimulationError(f"the tail current was printed {len(found)} times for {len(codes)} codes")
-    return found
+    found = [float(value) for value in re.findall(r"(?m)^i\(vdd\)\s*=\s*(\S+)", log)]
+    if len(found) != 2 * len(codes):
+        raise ngspice.SimulationError(f"the supply current was printed {len(found)} times for {len(codes)} codes")
+    return [found[2 * index + 1] - found[2 * index] for index in range(len(codes))]
 
 
 def settled_amplitude(bench, tune, gain, stop=2e-6):

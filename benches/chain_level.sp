@@ -1,6 +1,7 @@
 chain_level: slicing level and delay of rx_buf, rx_env and rx_slice
 
-.param shape=1 enable=1 level=0 start=50n window=250n extinct=330n ramp_time=4u
+.param shape=1 enable=1 level=0 held=0 edge=0.2n
+.param settle_at=0 window_at=250n window=250n extinct_at=500n period=1u ramp_time=4u
 .param amp_start=1m amp_stop=0.4 ramp_from=0.04 ramp_to=0.2
 .param cm={vdd-0.55} rate={ln(amp_stop/amp_start)/window}
 
@@ -19,9 +20,16 @@ ibuf vdd_buf ib_buf {enable*10u}
 ienv vdd_env ib_env {enable*10u}
 islice vdd_slice ib_slice {enable*10u}
 
-* tank drive, 1.8 kohm differential
-bamplitude amplitude vss V=(shape == 1 && time < extinct ? amp_start*exp(rate*min(max(time-start, 0), window)) : 0)
-+ + (shape == 2 ? ramp_from+(ramp_to-ramp_from)*min(max(time-start, 0)/ramp_time, 1) : 0)
+* sequencer phases from t = 0: settle, window, extinction, repeating every microsecond
+* held = 1 keeps the window open after the first settle, as in calibration
+vquench_b quench_src vss pulse({enable*vdd} 0 {extinct_at+held*10} {edge} {edge} {period-extinct_at} {period+held*20})
+vextinct extinct_src vss pulse({vdd} {(1-enable)*vdd} {window_at} {edge} {edge} {window+held*10} {period+held*20})
+rquench_b quench_src quench_b 100
+rextinct extinct_src extinct 100
+
+* tank drive, 1.8 kohm differential, quiet outside the window
+bamplitude amplitude vss V=(shape == 1 && time >= window_at && time < extinct_at ? amp_start*exp(rate*min(time-window_at, window)) : 0)
++ + (shape == 2 && time >= window_at ? ramp_from+(ramp_to-ramp_from)*min((time-window_at)/ramp_time, 1) : 0)
 bdrive_p drive_p vss V=enable > 0 ? cm+0.5*v(amplitude)*sin(2*pi*433e6*time) : level*vdd
 bdrive_n drive_n vss V=enable > 0 ? cm-0.5*v(amplitude)*sin(2*pi*433e6*time) : level*vdd
 rdrive_p drive_p lc_p 900
@@ -29,44 +37,46 @@ rdrive_n drive_n lc_n 900
 
 xbuf lc_p lc_n buf_p buf_n ib_buf bias_en bias_enb vdd_buf vss rx_buf
 xenv buf_p buf_n env env_ref ib_env bias_en bias_enb vdd_env vss rx_env
-xslice env env_ref data ib_slice bias_en bias_enb vdd_slice vss rx_slice
+xslice env env_ref data ib_slice quench_b extinct bias_en bias_enb vdd_slice vss rx_slice
 cdata data vss 20f
 
 .control
 save data half vbuf#branch venv#branch vslice#branch
 
-* slow ramp for the static slicing level
+* slow ramp in a held window for the static slicing level
 alterparam shape=2
+alterparam held=1
 reset
-tran 0.1n 4.15u 0 40p
+tran 0.1n 4.4u 0 40p
 meas tran t_ramp when v(data)=v(half) rise=1
-let slicing_level_v = 0.04+0.16*(t_ramp-50e-9)/4e-6
+let slicing_level_v = 0.04+0.16*(t_ramp-250e-9)/4e-6
 print slicing_level_v
 set level_found = "$&slicing_level_v"
 
-* growth of the oscillation in the window
+* growth of the oscillation in the first window, none in the second
 alterparam shape=1
+alterparam held=0
 reset
-tran 0.1n 450n 0 40p
+tran 0.1n 1.6u 0 40p
 meas tran t_growth when v(data)=v(half) rise=1
 meas tran t_release when v(data)=v(half) fall=1
-let release_ns = (t_release-330e-9)*1e9
-let amp_at_edge_v = 1e-3*exp(ln(400)*(t_growth-50e-9)/250e-9)
-let t_cross = 50e-9+250e-9*ln($level_found/1e-3)/ln(400)
+let release_ns = (t_release-500e-9)*1e9
+let amp_at_edge_v = 1e-3*exp(ln(400)*(t_growth-250e-9)/250e-9)
+let t_cross = 250e-9+250e-9*ln($level_found/1e-3)/ln(400)
 let delay_ns = (t_growth-t_cross)*1e9
 let high = v(data) gt v(half)
 let rises = (high[1,length(high)-1]-high[0,length(high)-2]) gt 0.5
 let growth_pulses = mean(rises)*length(rises)
 print amp_at_edge_v delay_ns growth_pulses release_ns
 
-* no carrier
+* three periods with no carrier
 alterparam shape=0
 reset
-tran 0.1n 400n 0 40p
+tran 0.1n 3u 0 40p
 meas tran quiet_data_max max v(data)
-meas tran i_buf avg vbuf#branch from=100n to=400n
-meas tran i_env avg venv#branch from=100n to=400n
-meas tran i_slice avg vslice#branch from=100n to=400n
+meas tran i_buf avg vbuf#branch from=1u to=3u
+meas tran i_env avg venv#branch from=1u to=3u
+meas tran i_slice avg vslice#branch from=1u to=3u
 let buf_current_ua = -i_buf*1e6
 let env_current_ua = -i_env*1e6
 let slice_current_ua = -i_slice*1e6

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 import rxbench
+import wake_edges
 from rxbench import measure
 
 
@@ -35,12 +36,13 @@ def main():
     print("recovered " + "".join("?" if bit is None else str(bit) for bit in received), file=sys.stderr)
     print("pulses    " + "".join("|" if flag else "." for flag in pulses), file=sys.stderr)
     edges = measure.crossings(result.time, result.data, result.vdd / 2)
+    early = wake_edges.wake_edges(result.time, result.data, result.vdd / 2, rxbench.ENABLE_S, result.windows[0])
     correct = [edge for edge in edges for index, start in enumerate(result.windows)
                if start <= edge < start + rxbench.QUENCH_S and carrier[index]]
     first = (correct[0] - rxbench.ENABLE_S) * 1e6 if correct else float("nan")
     figures = dict(bit_errors=measure.bit_errors(sent, received), pulses=sum(pulses), wrong_pulses=sum(
         1 for flag, on in zip(pulses, carrier) if flag and not on), missed_pulses=sum(
-        1 for flag, on in zip(pulses, carrier) if on and not flag), tune_code=trims.tune, gain_code=operating)
+        1 for flag, on in zip(pulses, carrier) if on and not flag), wake_edges=early, tune_code=trims.tune, gain_code=operating)
     if np.isfinite(first):
         figures["first_pulse_us"] = first
     rxbench.report(**figures)

@@ -4,7 +4,7 @@ xbias ibias ib_gm ib_osc ib_buf ib_env ib_slice bias_en bias_enb vdd vss rx_bias
 xcore rf_in lc_p lc_n ib_gm ib_osc quench_b extinct extinct_b tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb vdd vss rx_core
 xbuf lc_p lc_n buf_p buf_n ib_buf bias_en bias_enb vdd vss rx_buf
 xenv buf_p buf_n env env_ref ib_env bias_en bias_enb vdd vss rx_env
-xslice env env_ref data ib_slice bias_en bias_enb vdd vss rx_slice
+xslice env env_ref data ib_slice quench_b extinct bias_en bias_enb vdd vss rx_slice
 cw_lc_p lc_p vss 20f ; estimated wire from the core to the pads
 cw_lc_n lc_n vss 20f ; estimated wire from the core to the pads
 .ends rx_analog

@@ -2,16 +2,16 @@
 
 ## Failure
 
-In the first settle after wake-up, the parked detector-side storage node fell from 2.28 V by only 3 mV/ns, and the split at the second stage was still 566 mV instead of about 45 mV when the window opened.
+The storage nodes are parked about 1.6 V apart in power-down, and the first settle after wake-up must bring them to the storage levels. In a first version the detector-side node fell by only 3 mV/ns, and the split at the comparator was 566 mV instead of about 45 mV when the window opened. Later, with 1.8 pF storage capacitors behind the second pair, the split was 413 mV instead of about 110 mV.
 
 ## Cause
 
-The storage levels hung on a 61 kohm copy of the first-stage load. The parked charge could only leave through that resistor, and the level node rose by 0.2 V instead of holding.
+Two time constants were too long. The storage levels first hung on a 61 kohm copy of the first-stage load, so the parked charge could only leave through that resistor and the level node rose by 0.2 V instead of holding. With the levels fixed, the step on the comparator side of each capacitor pulled the second-stage output (amp_det) down to -0.3 V, and that node recovers only through its 63 kohm load, 113 ns with 1.8 pF, so a tenth of the step was left at the window edge.
 
 ## Fix
 
-level_ref is the drain of a diode-connected nfet_01v8_lvt at 10 uA (about 7 kohm), and level_det sits the designed-offset resistor above it. The parked nodes now settle within about 100 ns of the 250 ns settle phase.
+level_ref is the drain of a diode-connected nfet_01v8_lvt at 10 uA (about 7 kohm), and level_det sits the designed-offset resistor above it. The storage capacitors are 0.5 pF, twice the comparator's gate, which gives 32 ns with the load and leaves under 1 mV of the parked step after 250 ns of settle.
 
 ## Run
 
-benches/chain_wake.sp at tt with the storage nodes written out (window_split_mv).
+benches/chain_wake.sp at tt with the storage and second-stage nodes written out (window_split_mv 566 and 413 before the fixes, 85 after).

@@ -10,8 +10,17 @@ The envelope at the slicing level is only 5 mV at env, because the detector's sq
 
 ## Fix
 
-Not built. The proposal is a signed 5-bit offset-current trim on the first-stage outputs of rx_slice, with binary pfet legs from pgate. An LSB of 0.08 uA moves env by about 0.45 mV (about 4% of the slicing level), and the range of 1.2 uA either way covers three sigma. The trim would be set with the tank quiet and bias on, by stepping the code until data rises and then backing off by the codes of the designed offset, so that it cancels the whole offset of detector, replica and slicer. Larger devices help less: the detector and replica load the followers at 433 MHz, and the slicer pair is already 200 um wide.
+The offset is stored on capacitors once every quench period while the extinction switch holds the tank quiet. rx_slice has two resistor-loaded stages ahead of the storage: the pfet_01v8_lvt first stage (gain 7 to 9) and a degenerated second pair (gain near 3). In settle, when quench_b and extinct are both high, a nand of the two closes transmission gates that hold the comparator's gates at level_det and level_ref, and the 0.5 pF storage capacitors between the second stage and the comparator take up the offset of detector, replica and both stages. The gates open when extinct falls at the window edge, 250 ns after the tail's common-mode step, so the stored sample never ends on that step. The designed offset is the step between the two storage levels (10 uA through xrlevel_offset, about 85 mV at tt) and sits after the capacitors, so it is present from the first instant of the window and is never stored away. The comparator's own offset is not stored and is divided by the gain ahead of it, about 17. xmoffset is gone. Power-down and wake-up are covered in the notes on wake-up pulses and storage settling.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slicing level (V) | 0.0992 | SS_LEVEL | FF_LEVEL |
+| delay after the crossing (ns) | 30.2 | SS_DELAY | FF_DELAY |
+| chain current (uA) | 272.8 | SS_CURRENT | FF_CURRENT |
+| power-down current of the chain (nA) | 0.07 | SS_PD | FF_PD |
+
+Over ten mismatch samples at tt (seeds 1 to 10) the slicing level now lies between 0.0973 and 0.1035 V, that is from -2.7% to +3.5% of 0.1 V, with a sigma of 1.7%.
 
 ## Run
 
-benches/chain_level.sp at tt with the tt_mm section and .option seed=1 to 10 (slicing_level_v), and benches/env_cm_step.sp over the same seeds (cm_split_low_mv, supply_split_low_mv).
+benches/chain_level.sp at tt with ten mismatch samples (signoff sim signoff/rx.toml chain_level --corner tt, slicing_level_v) and at ss_cold and ff_hot without samples. benches/env_cm_step.sp drives the sequencer's phases and adds a run with the common-mode step on the window edge, where the storage is released.

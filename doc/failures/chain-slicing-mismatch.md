@@ -14,10 +14,10 @@ The offset is stored on capacitors once every quench period while the extinction
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| slicing level (V) | 0.0992 | SS_LEVEL | FF_LEVEL |
-| delay after the crossing (ns) | 30.2 | SS_DELAY | FF_DELAY |
-| chain current (uA) | 272.8 | SS_CURRENT | FF_CURRENT |
-| power-down current of the chain (nA) | 0.07 | SS_PD | FF_PD |
+| slicing level (V) | TT_LEVEL | 0.0883 | 0.1194 |
+| delay after the crossing (ns) | 30.2 | 33.1 | 27.0 |
+| chain current (uA) | 272.8 | 259.5 | 285.5 |
+| power-down current of the chain (nA) | 0.10 | 0.05 | 3.2 |
 
 Over ten mismatch samples at tt (seeds 1 to 10) the slicing level now lies between 0.0973 and 0.1035 V, that is from -2.7% to +3.5% of 0.1 V, with a sigma of 1.7%.
 

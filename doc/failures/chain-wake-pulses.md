@@ -10,8 +10,8 @@ Two faults of the chain's power-up overlap. First, rx_slice cleared stage2 to vs
 
 ## Fix
 
-stage2 is pulled to vdd in power-down (xmpreset2), so xmgain3 holds stage3 low while the bias comes up. The storage capacitors are parked in power-down with the detector side at vdd and the reference side at vss, a split of more than 0.4 V towards no carrier. The split stays above the designed offset through wake-up, and the first settle replaces it with the stored sample. The 17 mV lead of env over env_ref is still there, because it comes from the detector and replica themselves; a replica filter scaled to half the detector's (half the capacitance at twice the resistance, which needs a smaller slicer pair now that the pair's offset is stored) would remove its second part.
+stage2 is held high in power-down (xmpreset2, a follower from vdd, see the note on the power-down path), so xmgain3 holds stage3 low while the bias comes up. The comparator side of the storage capacitors is parked in power-down with the detector side at vdd and the reference side at vss, a split of more than 1.5 V towards no carrier. Through wake-up, with the lead included, the split at the comparator stays above 89 mV at every corner, and the first settle replaces it with the stored sample. The lead of env over env_ref is still there (17.4 mV at tt, 27.9 mV at ss_cold, 13.8 mV at ff_hot), because it comes from the detector and replica themselves. A replica filter scaled to half the detector's, with half the capacitance at twice the resistance, would remove its second part. That needs a smaller first-stage pair in rx_slice, which the storage now allows, and has not been tried.
 
 ## Run
 
-benches/chain_wake.sp (rx_bias, rx_buf, rx_env and rx_slice from enable to the first window, wake_edges, wake_env_peak_mv, wake_split_low_mv) at tt before and after the fix: 2 edges and then 0, with wake_env_peak_mv 17.8 and 17.4. benches/decode.py prints the same count for the whole receiver as wake_edges.
+benches/chain_wake.sp (rx_bias, rx_buf, rx_env and rx_slice from enable to the first window, wake_edges, wake_env_peak_mv, wake_split_low_mv) at tt before the fix (2 edges, wake_env_peak_mv 17.8) and at tt, ss_cold and ff_hot after it (0 edges, wake_split_low_mv 94, 99 and 89). benches/decode.py prints the same count for the whole receiver as wake_edges.

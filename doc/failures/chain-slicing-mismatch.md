@@ -14,12 +14,12 @@ The offset is stored on capacitors once every quench period while the extinction
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| slicing level (V) | TT_LEVEL | 0.0883 | 0.1194 |
+| slicing level (V) | 0.0989 | 0.0883 | 0.1194 |
 | delay after the crossing (ns) | 30.2 | 33.1 | 27.0 |
 | chain current (uA) | 272.8 | 259.5 | 285.5 |
 | power-down current of the chain (nA) | 0.10 | 0.05 | 3.2 |
 
-Over ten mismatch samples at tt (seeds 1 to 10) the slicing level now lies between 0.0973 and 0.1035 V, that is from -2.7% to +3.5% of 0.1 V, with a sigma of 1.7%.
+Over ten mismatch samples at tt (seeds 1 to 10) the slicing level now lies between 0.0980 and 0.1010 V, that is from -2.0% to +1.0% of 0.1 V, with a sigma of 1.0% of the mean. The corners spread it more than the old current offset did (0.092 to 0.112 V): the second stage's gain still holds a third of 1/gm, so the gm/ID of ss_cold and ff_hot reaches the slicing level twice. ff_hot lies 0.0056 V below the top of its row.
 
 ## Run
 

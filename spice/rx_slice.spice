@@ -36,7 +36,7 @@ xrload_amp_ref amp_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=132 ; 63 kohm,
 * capacitors, so the stored sample never cancels it.
 xmlevel level_det pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=1 nf=2 ad=2.103 as=4.205 pd=15.08 ps=30.16 ; 1:1, 10 uA
 xrlevel_offset level_det level_ref vss sky130_fd_pr__res_high_po w=0.69 l=18.15 ; designed offset, the width of xrload_det so that their ratio holds over corners
-xmlevel_diode level_ref level_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; gm/ID 14, near the first stage's rest level; 7 kohm, so that the storage settles in settle
+xmlevel_diode level_ref level_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; gm/ID 14, holds the comparator's gates near 0.6 V; 7 kohm, so that the storage settles within settle
 xcstore_det amp_det in2_det sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF, twice the comparator's gate; with xrload_amp_det 32 ns, so that the first settle after wake-up ends within 1 mV
 xcstore_ref amp_ref in2_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; copy of xcstore_det
 xmstore_det_n in2_det settle level_det vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, an nfet_01v8 is nearly off at 0.75 V and ss_cold; 0.5 um against leakage with the node parked at vdd

@@ -1,6 +1,7 @@
 """startup: regeneration codes from the small-signal tank conductance, the calibrated start-up code, the
 critical tail current, and the settled amplitude at the operating code with the window held open."""
 
+import os
 import re
 import sys
 
@@ -56,8 +57,9 @@ def main():
     step = trims.log_gain(upper) - trims.log_gain(lower)
     figures = dict(first_code=trims.startup, tune_code=trims.tune, critical_tail_ua=critical * 1e6, lsb_nat=step)
 
-    # Mismatch samples skip the transient search: their headroom is taken from the top of its bracket.
-    if bench.corner.seed:
+    # Mismatch samples skip the transient search, and their headroom is taken from the top of its bracket,
+    # unless RX_CALIBRATE_SAMPLES is set (make corners).
+    if bench.corner.seed and not os.environ.get("RX_CALIBRATE_SAMPLES"):
         highest = trims.startup + rxbench.CALIBRATION_SPAN
         figures["codes_above"] = rxbench.GAIN_CODES - 1 - highest - rxbench.gain_offset(highest)
         rxbench.report(**figures)

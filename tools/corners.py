@@ -35,18 +35,17 @@ CROSSINGS = [
 ]
 
 # the block decks that no configuration of signoff/ runs
-EXTRA_BENCHES = ["gm_block", "gm_levels", "gm_sleep"]
+EXTRA_BENCHES = ["gm_block", "gm_levels", "gm_sleep", "chain_droop"]
 
-BLOCK_BENCHES = ["tank", "startup", "noise", "chain_level", "env_cm_step", "wake_phases", "sleep"] + EXTRA_BENCHES
+BLOCK_BENCHES = ["tank", "startup", "noise", "chain_level", "chain_wake", "env_cm_step", "wake_phases", "sleep"] + EXTRA_BENCHES
 RECEIVER_BENCHES = ["decode", "typ"]
 MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
 MISMATCH_SAMPLES = 5
 
 # rows that hold the mismatch figures, judged only here
 MISMATCH_ROWS = [
-    ("corners_carrier_margin", "mds_carrier.carrier_margin_nat", "min = 0.3", "nat",
-     "carrier margin at -70 dBm, mismatch samples"),
-    ("corners_noise_margin", "mds_noise.noise_margin_nat", "min = 0.3", "nat", "noise-only margin, mismatch samples"),
+    ("corners_carrier_margin", "mds_carrier.margin_nat", "min = 0.3", "nat", "carrier margin at -70 dBm, mismatch samples"),
+    ("corners_noise_margin", "mds_noise.margin_nat", "min = 0.3", "nat", "noise-only margin, mismatch samples"),
     ("corners_calibrated_code", "startup.calibrated_code", "min = 1", "code", "calibrated start-up code, mismatch samples"),
 ]
 
@@ -91,7 +90,10 @@ def run(name, jobs):
     log = BUILD / f"{name}.log"
     started = time.time()
     with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        # the startup bench runs its calibration search on mismatch samples only when asked
+        environment = os.environ | {"RX_CALIBRATE_SAMPLES": "1"}
+        process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=environment)
         for line in process.stdout:
             handle.write(line)
             if line.startswith(("row ", "SIGNOFF", "Not a sign-off")) or " error" in line.lower():

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before design by reviewers who had no part in it, working concrete cases by hand (findings R1 to R13). A second reading of the plan and the specification gave six more cases (D1 to D6). Each finding is kept below with the case that fails, its severity, the fix taken, the test or run that covers it in this project and its result at the time of the run named in the README. A row of the project's own configuration is named as ``row name``; every such row is in signoff/rx.toml.
+The plan of the receiver was reviewed before design by reviewers who had no part in it, working concrete cases by hand (findings R1 to R13). A second reading of the plan and the specification gave six more cases (D1 to D6). The first cut on transistors and the revised plan were then read again (F1 to F3 from the netlists and waveforms of the first cut, S1 to S5 from the revised plan). Each finding is kept below with the case that fails, its severity, the fix taken, the test or run that covers it in this project and its result at the time of the run named in the README. A row of the project's own configuration is named as ``row name``; every such row is in signoff/rx.toml.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +31,7 @@ Findings of the first review
    * - R3
      - A 3.5% regeneration step moves the end-of-window amplitude by 7 dB, so one offset fails the carrier at one end of a code and fires on noise at the other.
      - serious
-     - 6-bit trim of 2 uA legs into the centre tap of the degeneration, 0.19 to 0.26 nat a code, monotonic under mismatch. Every bench finds its own start-up code, adds the offset of 18 codes and fails rather than clip.
+     - 6-bit trim of 2 uA legs into the centre tap of the degeneration, 0.19 to 0.29 nat a code, monotonic under mismatch. Every bench calibrates its own start-up code, adds the offset of doc/calibration.md and fails rather than clip.
      - ``mds_carrier_pulses``, ``mds_noise_pulses``, ``startup_headroom_mismatch``, ``operating_log_gain``
      - see the README's table
    * - R4
@@ -111,15 +111,15 @@ Cases of the second review
    * - D1
      - The product calibrates to the first code at which data rises in a held window, the benches to the first code with negative small-signal conductance. Near start-up the settled amplitude is small, so the two differ by a few codes, and the same offset adds a nat of gain in the product.
      - serious
-     - Measured, not fixed: the startup bench searches by transient for the first code at which data is high in a window held open for 3 us. It lies 3 codes above the small-signal code at tt and 4 at ff_hot. The datasheet offset must be stated from that code, and the benches must apply the distance found at their corner.
-     - startup bench, held_window_codes_above_startup; signoff/pending (calibration_offset)
-     - open
+     - The start-up code is defined once, as the product's calibration finds it: the first code at which data is high in a window held open. Every bench that needs an operating code finds it itself by short held-window transients of rx_analog, bracketed one to eight codes above its own small-signal code (benches/rxbench.py, Bench.calibrate). It lies 3 to 4 codes above the small-signal code. The datasheet offset is stated from it (doc/calibration.md).
+     - startup bench (calibrated_code, calibrated_above_first); ``operating_log_gain``, ``carrier_margin`` and ``noise_margin`` at every corner
+     - fixed; see the README's table
    * - D2
      - A code held from 27 C loses or gains about a nat at 37 C, because gm at a fixed tail current falls with temperature.
      - serious
-     - Measured, not fixed: with the codes held, 10 K of warming moves the log gain at the operating code by -0.76 nat at tt, -0.65 at ss_cold and -1.17 at ff_hot, and cooling by as much the other way. The tail is a fixed copy of ibias; a tail current that tracks gm is the fix and is not built, and no bench moves the supply with the codes held.
+     - Not fixed. Three tail compensations in rx_bias were simulated and none was kept (doc/failures/bias-tail-temperature.md): the best halved the drift at tt but spent the regeneration trim at ss_cold under mismatch. The datasheet states the temperature step after which the system must recalibrate (doc/calibration.md). No bench moves the supply with the codes held.
      - ``held_code_drift_hot`` and ``held_code_drift_cold`` (benches/drift.py)
-     - open, listed
+     - still open, listed with three attempts and their best figures
    * - D3
      - Calibration needs quench and extinct released for 20 us per code, and no port or state holds them.
      - serious
@@ -129,18 +129,80 @@ Cases of the second review
    * - D4
      - Detector, replica and slicer offsets of about 3 mV move the slicing level by a third of a nat or make data stick high.
      - serious
-     - Measured: over 10 mismatch samples the slicing level spreads from 0.074 to 0.139 V (sigma 21%), outside its budget. A signed 5-bit offset trim on the slicer is proposed and not built.
-     - ``slicing_level_mismatch``
-     - open, listed
+     - The offset of detector, replica and slicer is stored on capacitors in every settle phase, ending at the window edge, with the designed offset applied after the storage (doc/failures/chain-slicing-mismatch.md). No port was added.
+     - ``slicing_level_mismatch`` and ``slicing_level_matched`` (10 samples, within 5% of 0.1 V)
+     - fixed: 0.098 to 0.101 V over 10 samples at tt
    * - D5
      - A fixed code offset adds a fixed current, so the log gain it gives falls with temperature.
      - serious
-     - Measured, not fixed: after a new calibration at 0 C and 70 C the offset of 18 codes gives 5.28 and 4.04 nat at the tt process, 3.47 nat at ss and 70 C (slow and hot) and 5.79 nat at ff and 0 C (fast and cold). A tail step in proportion to the start-up current is not built.
+     - The operating offset is a share of 0.19 of the tail current at the calibrated start-up code, round(0.19 (44 + c)) codes (doc/calibration.md). The spread after recalibration fell from 3.47 to 5.79 nat to 3.23 to 4.64 nat; slow and hot and fast and cold still leave the band, because the gain per unit of tail current moves with process, supply and temperature (doc/failures/calibration-gain-spread.md).
      - ``operating_log_gain``, ``operating_log_gain_cold`` and ``operating_log_gain_hot`` (benches/drift.py)
-     - open, listed
+     - ``operating_log_gain`` met; the cold and hot rows still open, listed
    * - D6
      - The model bench simulates the core at the model's MDS and 2 dB either side, so three passing levels pass a model that is 10 dB wrong.
      - serious
      - For the model bench, not built: it must see a missed pulse at the model's MDS minus 2 dB and all 20 pulses at plus 2 dB, or extend the search, or fail.
      - listed in signoff/pending with the model
      - not built
+
+Cases of the review of the first cut
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - F1
+     - When bias_en rises, env less env_ref spikes and data pulses twice for about 8 ns, 0.54 and 0.55 us after en, long before the first window.
+     - serious
+     - Two causes (doc/failures/chain-wake-pulses.md): stage2 of rx_slice was cleared low in power-down, so stage3 rose before the comparator settled, and the replica lags the followers' 1 V step. stage2 is now held high in power-down and the storage is parked at no carrier, so data stays low until the first window. The env lead itself remains and no longer reaches data.
+     - ``decode_wake_edges`` (benches/decode.py, whole receiver) and ``chain_wake_edges`` (benches/chain_wake.sp) at every corner
+     - fixed: no data edge before the first window
+   * - F2
+     - The fixed offset gave 4.87 nat at tt, and noise-only windows with other seeds reached 0.129 V against the 0.1 V slicing level; at ff_hot the carrier side held less than 1.15 nat.
+     - serious
+     - The offset is a share of the tail current (D5), set by the margins on both sides, which the mds benches print in nat from their own runs.
+     - ``carrier_margin`` and ``noise_margin``, at least 0.3 nat at every corner; make corners over 5 mismatch samples (doc/corners.md)
+     - see the README's table and doc/corners.md
+   * - F3
+     - The pfet source of rx_gm had 0.055 V of saturation margin at ff_hot.
+     - minor
+     - xm3 and its mirror units now have 8.8 um fingers at L = 1.5 um (doc/failures/gm-source-margin-hot.md).
+     - make op (doc/operating_point.md) at the three corners and the crossings ss_hot and ff_cold
+     - fixed: 0.13 V at ff_hot; no device that is not a switch is under 0.1 V
+   * - S1
+     - The calibrated start-up code moves with the slicing level, so a level anywhere in its row still moves the log gain out of band.
+     - serious
+     - Offset storage in settle (D4).
+     - ``slicing_level_matched``, within 5% of 0.1 V over 10 samples; calibrated code over mismatch samples in make corners
+     - fixed at tt; see doc/corners.md for the calibrated codes of the samples
+   * - S2
+     - A 3 us held-window search in every bench would put CI over 12,000 CPU seconds.
+     - serious
+     - The search uses 0.9 us runs of rx_analog without noise, three or four by bisection in a bracket of eight codes, about 30 CPU seconds at one corner; mismatch samples of startup skip it in CI.
+     - the README's CPU table
+     - see the README
+   * - S3
+     - Series resistance in the tank wiring is not extracted; each ohm costs about 10 codes at ff_hot.
+     - serious
+     - lc_p and lc_n run on met5 straps over the tank capacitors, and layout/rx_core.py prints the loop resistance from its geometry.
+     - the script's printed loop resistance; a startup-code run at ff_hot with it in series with the tank (doc/layout.md)
+     - 0.132 ohm against 0.3; one code at ff_hot
+   * - S4
+     - Offset storage in the extinction phase would end on the tail's common-mode step and let the designed offset rebuild during it.
+     - serious (for that option)
+     - Storage in settle, released at the window edge; the designed offset sits after the storage.
+     - ``cm_step_release_pulses`` (benches/env_cm_step.sp with the step on the window edge) at every corner
+     - met, no pulse
+   * - S5
+     - Once the start-up code is the held-window code, one code below it is above small-signal start-up, so the .noise estimate would not be taken just below start-up.
+     - minor
+     - The .noise estimate is taken one code below the small-signal code from .ac (Trims.noise_code in benches/rxbench.py).
+     - noise bench; doc/calibration.md lists both codes
+     - fixed

@@ -20,13 +20,14 @@ caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 fo
 | rx_osc | spice/rx_osc.spice | cross-coupled pair on split, degenerated tails; gain[5:0] legs of 2 uA; quench switch; extinction switch; fixed MIM and tune[3:0] bank |
 | rx_buf | spice/rx_buf.spice | AC-coupled pfet_01v8_lvt source followers |
 | rx_env | spice/rx_env.spice | source-coupled square-law detector, 20 ns filter, replica reference |
-| rx_slice | spice/rx_slice.spice | resistor-loaded pair with a designed offset, comparator, two inverters |
+| rx_slice | spice/rx_slice.spice | two resistor-loaded pairs, offset storage on capacitors in the settle phase with the designed offset after it, comparator, two inverters |
 | rx_bias | spice/rx_bias.spice | 10 uA reference copied to every block |
-| rx_core, rx | spice/rx_core.spice, spice/rx.spice | the drawn core (rx_gm and rx_osc), and the top with rx_analog, its analog part |
+| rx_core | spice/rx_core.spice, layout/rx_core.py | the drawn core, rx_gm and rx_osc (doc/layout.md) |
+| rx | spice/rx.spice | the top, with rx_analog, its analog part |
 | rx_wake | rtl/rx_wake.sv | wake-up sequencer, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench |
 | tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
 
-The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the operating point of every device at three corners in doc/operating_point.md (make op), and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
+The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
 
 ## Results
 
@@ -83,13 +84,17 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 make typ                           # the whole receiver at tt, pattern 01 at -70 dBm, prints the bits sent and recovered
 make typ PATTERN=0110 PIN_DBM=-65  # another pattern and level
 make test                          # unit tests, then signoff run on every configuration in signoff/
+make layout                        # draws rx_core, extracts it, signoff run signoff/core.toml
+make corners                       # the receiver over corners and crossings, mismatch at tt, into doc/corners.md
+make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
+make op                            # operating point of every device, into doc/operating_point.md
 ```
 
-Both build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen) and its gate-level netlist (Yosys). `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
+They build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen), its gate-level netlist (Yosys), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings take about an hour of the machine's cores and are not part of CI. `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Benches
 
-Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the operating code 18 codes above it, failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below start-up, as seeded Gaussian samples every 0.1 ns. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
+Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
 
 CPU time of each bench at tt, one ngspice thread each, measured with tools/bench_times.py:
 

@@ -10,8 +10,8 @@ xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=1 nf=2 ad=2.103 as
 xmtail1 tail1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=29 l=1 nf=4 ad=4.205 as=6.308 pd=30.16 ps=45.24 ; 1:2, 20 uA
 xmin_det out_det env tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 ; gm/ID 18 at 10 uA; lvt, a pfet_01v8 Vsg of 1.15 V above env leaves tail1 no room at ss_cold
 xmin_ref out_ref env_ref tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 ; copy of xmin_det
-xrload_det out_det vss vss sky130_fd_pr__res_high_po w=0.69 l=128 ; 61 kohm, stage gain 7 to 9, 0.12 V margin at ff, 70 C, 1.62 V
-xrload_ref out_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=128 ; 61 kohm, stage gain 7 to 9, 0.12 V margin at ff, 70 C, 1.62 V
+xrload_det out_det vss vss sky130_fd_pr__res_high_po w=0.69 l=96 ; 46 kohm, stage gain 5 to 7, so that the pair keeps its margin at ff, 70 C and res high
+xrload_ref out_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=96 ; copy of xrload_det
 
 * The pair's wells go to vdd. The body effect lifts |Vt| by about 0.15 V, so that the drains
 * keep their margin when env sits at 0.3 V (ff, 1.62 V).
@@ -26,8 +26,8 @@ xmtail_amp_ref source_amp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=1 n
 xmamp_det amp_det out_ref source_amp_det source_amp_det sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; gm/ID 14 at 10 uA; lvt, a pfet_01v8 Vsg above 0.6 V leaves its tail no room at ss_cold
 xmamp_ref amp_ref out_det source_amp_ref source_amp_ref sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 ; copy of xmamp_det
 xrdegenerate source_amp_det source_amp_ref vss sky130_fd_pr__res_high_po w=0.35 l=27 ; 28 kohm, gm R/2 near 2, linear range three times wider
-xrload_amp_det amp_det vss vss sky130_fd_pr__res_high_po w=0.69 l=132 ; 63 kohm, stage gain near 3
-xrload_amp_ref amp_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=132 ; 63 kohm, stage gain near 3
+xrload_amp_det amp_det vss vss sky130_fd_pr__res_high_po w=0.69 l=105 ; 50 kohm, stage gain near 2.4, low enough for the margin of xmamp_det at ff, 70 C and res high
+xrload_amp_ref amp_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=105 ; copy of xrload_amp_det
 
 * offset storage
 * In settle (quench_b and extinct both high) the comparator's gates are held at level_det and
@@ -35,7 +35,7 @@ xrload_amp_ref amp_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=132 ; 63 kohm,
 * replica and both stages. The designed offset is the step between the two levels, after the
 * capacitors, so the stored sample never cancels it.
 xmlevel level_det pgate vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=1 nf=2 ad=2.103 as=4.205 pd=15.08 ps=30.16 ; 1:1, 10 uA
-xrlevel_offset level_det level_ref vss sky130_fd_pr__res_high_po w=0.69 l=18.15 ; designed offset, the width of xrload_det so that their ratio holds over corners
+xrlevel_offset level_det level_ref vss sky130_fd_pr__res_high_po w=0.69 l=11.8 ; designed offset, the width of xrload_det so that their ratio holds over corners
 xmlevel_diode level_ref level_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; gm/ID 14, holds the comparator's gates near 0.6 V; 7 kohm, so that the storage settles within settle
 xcstore_det amp_det in2_det sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; 0.5 pF, twice the comparator's gate; with xrload_amp_det 32 ns, so that the first settle after wake-up ends within 1 mV
 xcstore_ref amp_ref in2_ref sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 ; copy of xcstore_det

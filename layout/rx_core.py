@@ -45,9 +45,16 @@ STRIP_GAP = 2.0
 RESISTOR_SEGMENT_UM = 10.0
 LC = ("lc_p", "lc_n")
 
+# each half of the pair in 2-finger units, in this order, with a dummy finger at each end
+PAIRS = {"xosc.xmp": ("xosc.xmp_p", "xosc.xmp_n"), "xosc.xmn": ("xosc.xmn_p", "xosc.xmn_n")}
+PATTERN = "ABBA"
+
 ROWS = [
-    # pair, extinction switch and tuning switches
-    ["xosc.xmp_p", "xosc.xmp_n", "xosc.xmn_p", "xosc.xmn_n", "xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
+    # the pair halves, centred on the tank's axis
+    ["xosc.xmp"],
+    ["xosc.xmn"],
+    # extinction switch and tuning switches
+    ["xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
      *[f"xosc.xbank{bit}.{name}" for bit in range(4) for name in ("xsw", "xdn_a", "xdn_b", "xup_a", "xup_b")]],
     # pmos of the transconductor
     ["xgm.xhead", "xgm.xm3", "xgm.xdp", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
@@ -124,6 +131,39 @@ def flatten(subcircuits, name=TOP, prefix="", nets=None):
         else:
             devices.append((path, model.removeprefix("sky130_fd_pr__"), mapped, {k: float(v) for k, v in params.items()}))
     return devices
+
+
+def split_pairs(devices):
+    """The pair halves as interdigitated units with shorted dummies at the ends. Returns the devices to draw
+    and, for each pair, its units from left to right."""
+    byname = {path: (model, nets, params) for path, model, nets, params in devices}
+    split = [device for device in devices if device[0] not in sum(PAIRS.values(), ())]
+    order = {}
+    for prefix, (first, second) in PAIRS.items():
+        model, _, params = byname[first]
+        if byname[second][0] != model or byname[second][2] != params:
+            raise SystemExit(f"rx_core layout: {first} and {second} differ")
+        units = PATTERN.count("A")
+        nf = int(params.get("nf", 1))
+        if nf % units or PATTERN.count("B") != units:
+            raise SystemExit(f"rx_core layout: {nf} fingers of {first} do not split into {PATTERN}")
+        finger = params["w"] / nf
+        unit = {"w": params["w"] / units, "l": params["l"], "nf": nf // units}
+        # dummies: gate, source and drain on the body's rail, so that LVS drops them
+        rail = byname[first][1][3]
+        dummy = {"w": finger, "l": params["l"], "nf": 1}
+        order[prefix] = [f"{prefix}_dummy0"]
+        split.append((f"{prefix}_dummy0", model, [rail] * 4, dummy))
+        count = {"A": 0, "B": 0}
+        for letter in PATTERN:
+            half = first if letter == "A" else second
+            path = f"{half}.unit{count[letter]}"
+            count[letter] += 1
+            split.append((path, model, byname[half][1], unit))
+            order[prefix].append(path)
+        order[prefix].append(f"{prefix}_dummy1")
+        split.append((f"{prefix}_dummy1", model, [rail] * 4, dummy))
+    return split, order
 
 
 # device generators
@@ -445,7 +485,8 @@ def draw_tank(cell, placed, strip_width):
 
 def build(out):
     subcircuits = read_subcircuits()
-    devices = flatten(subcircuits)
+    devices, pair_units = split_pairs(flatten(subcircuits))
+    rows = [sum((pair_units.get(path, [path]) for path in row), []) for row in ROWS]
     calls = generator_calls(devices)
     cells = generate(calls, out.parent / "devices")
     library = gdstk.Library(TOP)
@@ -454,7 +495,7 @@ def build(out):
     top = gdstk.Cell(TOP)
     library.add(top)
 
-    listed = set(sum(ROWS, [])) | set(TANK_LEFT) | set(TANK_RIGHT)
+    listed = set(sum(rows, [])) | set(TANK_LEFT) | set(TANK_RIGHT)
     paths = {path for path, *_ in devices}
     if listed != paths:
         raise SystemExit(f"rx_core layout: placed but not in the netlist {sorted(listed - paths)}, "
@@ -473,7 +514,7 @@ def build(out):
     byname = {path: (model, nets, params) for path, model, nets, params in devices}
     y = tank_top
     all_rows = []
-    for row in ROWS:
+    for row in rows:
         items = []
         for path in row:
             model, nets, params = byname[path]

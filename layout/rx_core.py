@@ -25,6 +25,7 @@ TOP = "rx_core"
 LI, MCON = (67, 20), (67, 44)
 M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
 CAPM = (89, 44)
+TAP, LICON, PSDM = (65, 44), (66, 44), (94, 20)
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
 
@@ -58,14 +59,20 @@ ROWS = [
      *[f"xosc.xbank{bit}.{name}" for bit in range(4) for name in ("xsw", "xdn_a", "xdn_b", "xup_a", "xup_b")]],
     # pmos of the transconductor
     ["xgm.xhead", "xgm.xm3", "xgm.xdp", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
-    # nmos of the transconductor and the tail
+    # nmos of the transconductor
     ["xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2", "xgm.xoff_ib",
-     "xgm.xoff_vcas", "xgm.xoff_replica", "xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq",
+     "xgm.xoff_vcas", "xgm.xoff_replica"],
+    # tail mirror, base tail, quench switch and gain legs
+    ["xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq",
      *[f"xosc.xmg{bit}" for bit in range(6)], *[f"xosc.xsg{bit}" for bit in range(6)]],
     # resistors and the capacitors off the tank
     ["xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate", "xgm.xrfilter", "xgm.xrshift",
      "xgm.xrlevel", "xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
 ]
+# p+ rings tied to vss, each around a run of rows (first, last): the pair and the transconductor's transistors
+RINGS = [(0, 1), (3, 4)]
+RING_WIDTH = 0.17
+
 TANK_LEFT = ["xosc.xcf_p", *[f"xosc.xbank{bit}.xc_p" for bit in (3, 2, 1, 0)]]
 TANK_RIGHT = ["xosc.xcf_n", *[f"xosc.xbank{bit}.xc_n" for bit in (3, 2, 1, 0)]]
 
@@ -396,6 +403,26 @@ def resistor(name, device, nets, series):
     return Placed(cell, box, risers)
 
 
+def guard_ring(cell, x0, y0, x1, y1):
+    """A p+ tap ring on the centre line (x0, y0, x1, y1), contacted up to met1 on all four sides."""
+    half = RING_WIDTH / 2
+    sides = [(x0 - half, y0 - half, x1 + half, y0 + half), (x0 - half, y1 - half, x1 + half, y1 + half),
+             (x0 - half, y0 - half, x0 + half, y1 + half), (x1 - half, y0 - half, x1 + half, y1 + half)]
+    for sx0, sy0, sx1, sy1 in sides:
+        rect(cell, TAP, sx0, sy0, sx1, sy1)
+        rect(cell, LI, sx0, sy0, sx1, sy1)
+        rect(cell, PSDM, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        rect(cell, M1, sx0 - 0.03, sy0 - 0.03, sx1 + 0.03, sy1 + 0.03)
+    # contacts stop short of the corners, where the sides overlap
+    for sx0, sy0, sx1, sy1 in sides:
+        if sx1 - sx0 > sy1 - sy0:
+            via_array(cell, LICON, sx0 + 0.4, sy0, sx1 - 0.4, sy1, 0.17, 0.17)
+            via_array(cell, MCON, sx0 + 0.4, sy0, sx1 - 0.4, sy1, 0.17, 0.19)
+        else:
+            via_array(cell, LICON, sx0, sy0 + 0.4, sx1, sy1 - 0.4, 0.17, 0.17)
+            via_array(cell, MCON, sx0, sy0 + 0.4, sx1, sy1 - 0.4, 0.17, 0.19)
+
+
 # tank: capacitors in two columns under the lc straps
 
 def tank(devices, cells, strip_width):
@@ -538,12 +565,26 @@ def build(out):
     channel = channel_layout([net for net, *_ in tank_risers], y + ROW_GAP)
     risers_by_channel.append((channel, [(net, x, yy) for net, x, yy in tank_risers]))
     y = channel["top"]
-    for items in all_rows:
+    row_boxes = []
+    for index, items in enumerate(all_rows):
         width = sum(item.box[2] - item.box[0] for item in items) + DEVICE_GAP * (len(items) - 1)
         x = -width / 2
         y0 = y + ROW_GAP
         height = max(item.box[3] - item.box[1] for item in items)
+        row_boxes.append((x, y0, x + width, y0 + height))
         risers = []
+        for first, last in RINGS:
+            if index == last:
+                ring = (min(box[0] for box in row_boxes[first:]) - ROW_GAP / 2, row_boxes[first][1] - ROW_GAP / 2,
+                        max(box[2] for box in row_boxes[first:]) + ROW_GAP / 2, y0 + height + ROW_GAP / 2)
+                guard_ring(top, *ring)
+                # tie to vss: a via stack on the top side, past the row's end
+                rx, ry = snap(ring[2] - 0.3), snap(ring[3])
+                rect(top, M1, rx - 0.3, ry - 0.13, rx + 0.3, ry + 0.13)
+                rect(top, VIA1, rx - 0.075, ry - 0.075, rx + 0.075, ry + 0.075)
+                rect(top, M2, rx - 0.3, ry - 0.3, rx + 0.3, ry + 0.3)
+                riser_start(top, rx, ry)
+                risers.append(("vss", rx, ry))
         for item in items:
             dx, dy = x - item.box[0], y0 - item.box[1]
             top.add(gdstk.Reference(item.cell, (snap(dx), snap(dy))))

@@ -57,19 +57,20 @@ ROWS = [
     # extinction switch and tuning switches
     ["xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
      *[f"xosc.xbank{bit}.{name}" for bit in range(4) for name in ("xsw", "xdn_a", "xdn_b", "xup_a", "xup_b")]],
-    # pmos of the transconductor
-    ["xgm.xhead", "xgm.xm3", "xgm.xdp", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
+    # pmos of the transconductor, but for its dummy xdp, which evens out the two rows
+    ["xgm.xhead", "xgm.xm3", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
     # nmos of the transconductor
-    ["xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2", "xgm.xoff_ib",
-     "xgm.xoff_vcas", "xgm.xoff_replica"],
+    ["xgm.xdp", "xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2",
+     "xgm.xoff_ib", "xgm.xoff_vcas", "xgm.xoff_replica"],
     # tail mirror, base tail and gain legs, in rows of the unit array
     *[[f"tail_array{row}"] for row in range(4)],
-    # quench switch, mirror pull-down and leg switches
-    ["xosc.xmoff", "xosc.xmq", *[f"xosc.xsg{bit}" for bit in range(6)]],
-    # resistors and the capacitors off the tank
-    ["xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate", "xgm.xrfilter", "xgm.xrshift",
-     "xgm.xrlevel", "xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
+    # quench switch, mirror pull-down, leg switches and the resistors
+    ["xosc.xmoff", "xosc.xmq", *[f"xosc.xsg{bit}" for bit in range(6)], "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n",
+     "xosc.xrx_p", "xgm.xrgate", "xgm.xrfilter", "xgm.xrshift", "xgm.xrlevel"],
+    # capacitors off the tank
+    ["xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
 ]
+
 # 2/2 units of the tail around the mirror diode: every device with an even count of units has its centroid on
 # the array's centre, and the odd ones (xmd and the single unit of xmg0) take the innermost places
 ARRAY = ["xosc.xmd", "xosc.xmg0", "xosc.xmg1", "xosc.xmg2", "xosc.xmg3", ("xosc.xmbase_p", "xosc.xmbase_n"),

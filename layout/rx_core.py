@@ -672,14 +672,23 @@ def build(out):
     join_x = {net: right + index * RISER_PITCH for index, net in enumerate(joined)}
     strips = {"lc_p": (-1.0 - strip_width, -1.0), "lc_n": (1.0, 1.0 + strip_width)}
     labels = {}
-    for channel, risers in risers_by_channel:
-        for net, (ty, width) in channel["tracks"].items():
+    pair_channels = {index + 1 for index, row in enumerate(ROWS) if set(row) & set(PAIRS)}
+    for channel_index, (channel, risers) in enumerate(risers_by_channel):
+        extents = {}
+        for net in channel["tracks"]:
             xs = spans[(id(channel), net)]
             x0, x1 = min(xs) - 0.5, max(xs) + 0.5
             if net in join_x:
                 x1 = max(x1, join_x[net] + 0.5)
             if net in strips:
                 x0, x1 = min(x0, strips[net][0]), max(x1, strips[net][1])
+            extents[net] = (x0, x1)
+        # the pair's own channels only: elsewhere the longer track would pass over more of the other rows
+        if channel_index in pair_channels and set(LC) <= set(extents):
+            extents.update(zip(LC, mirrored(extents[LC[0]], extents[LC[1]])))
+        for net, (ty, width) in channel["tracks"].items():
+            x0, x1 = extents[net]
+            if net in strips:
                 via_array(top, VIA4, strips[net][0] + 0.4, ty - width / 2 + 0.19, strips[net][1] - 0.4, ty + width / 2 - 0.19, 0.8, 0.8)
             rect(top, M4, x0, ty - width / 2, x1, ty + width / 2)
             labels.setdefault(net, (M4, (x0 + x1) / 2 if net not in strips else x0 + 1.0, ty))
@@ -706,6 +715,14 @@ def build(out):
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = top.bounding_box()
     return loop_ohm, (x1 - x0) * (y1 - y0), (x1 - x0, y1 - y0)
+
+
+def mirrored(left, right):
+    """Spans of the lc_p and lc_n tracks of one channel, each the other's mirror about the tank's axis, and
+    covering both."""
+    outer = max(-left[0], right[1])
+    inner = max(left[1], -right[0])
+    return (-outer, inner), (-inner, outer)
 
 
 def channel_layout(nets, bottom):

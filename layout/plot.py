@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYERS = [
     ((64, 20), "nwell", "#e8e0a0"),
     ((65, 20), "diff", "#60b060"),
+    ((65, 44), "tap", "#206020"),
     ((66, 20), "poly", "#d04040"),
     ((89, 44), "mim", "#303030"),
     ((68, 20), "met1", "#4080ff"),
@@ -40,7 +41,7 @@ def main(source=ROOT / "build/layout/rx_core.gds", target=ROOT / "doc/rx_core_la
     axes.set_xlabel("um")
     axes.set_ylabel("um")
     axes.set_title("rx_core")
-    axes.legend(loc="upper left", fontsize=7, ncol=3)
+    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     return 0

@@ -5,7 +5,8 @@
 Devices come from spice/rx_core.spice and the blocks below it. The tank capacitors sit in two columns
 under the met5 straps of lc_p and lc_n. Every other device sits in a row and brings each terminal up
 on a met3 riser to a met4 track in the channel above its row; tracks of one net in several channels
-meet on a met3 column at the right edge, and the lc tracks on their met5 straps.
+meet on a met3 column at the right edge, and the lc tracks on their met5 straps. The pair halves are drawn as
+interdigitated units with dummies at the ends, and the tail as one array of 2/2 units.
 """
 
 import argparse

@@ -6,7 +6,7 @@ Devices come from spice/rx_core.spice and the blocks below it. The tank capacito
 under the met5 straps of lc_p and lc_n. Every other device sits in a row and brings each terminal up
 on a met3 riser to a met4 track in the channel above its row; tracks of one net in several channels
 meet on a met3 column at the right edge, and the lc tracks on their met5 straps. The pair halves are drawn as
-interdigitated units with dummies at the ends, and the tail as one array of 2/2 units.
+interdigitated units with dummies at the ends.
 """
 
 import argparse
@@ -63,21 +63,13 @@ ROWS = [
     # nmos of the transconductor
     ["xgm.xdp", "xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2",
      "xgm.xoff_ib", "xgm.xoff_vcas", "xgm.xoff_replica"],
-    # tail mirror, base tail and gain legs, in rows of the unit array
-    *[[f"tail_array{row}"] for row in range(4)],
-    # quench switch, mirror pull-down, leg switches and the resistors
-    ["xosc.xmoff", "xosc.xmq", *[f"xosc.xsg{bit}" for bit in range(6)], "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n",
-     "xosc.xrx_p", "xgm.xrgate", "xgm.xrfilter", "xgm.xrshift", "xgm.xrlevel"],
+    # tail mirror, base tail, quench switch, gain legs and their switches, and the resistors
+    ["xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq", *[f"xosc.xmg{bit}" for bit in range(6)],
+     *[f"xosc.xsg{bit}" for bit in range(6)], "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate",
+     "xgm.xrfilter", "xgm.xrshift", "xgm.xrlevel"],
     # capacitors off the tank
     ["xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
 ]
-
-# 2/2 units of the tail around the mirror diode: every device with an even count of units has its centroid on
-# the array's centre, and the odd ones (xmd and the single unit of xmg0) take the innermost places
-ARRAY = ["xosc.xmd", "xosc.xmg0", "xosc.xmg1", "xosc.xmg2", "xosc.xmg3", ("xosc.xmbase_p", "xosc.xmbase_n"),
-         "xosc.xmg4", "xosc.xmg5"]
-ARRAY_ROWS = 4
-UNIT = {"w": 2.0, "l": 2.0, "nf": 1}
 
 # p+ rings tied to vss, each around a run of rows (first, last): the pair and the transconductor's transistors
 RINGS = [(0, 1), (3, 4)]
@@ -181,56 +173,6 @@ def split_pairs(devices):
         order[prefix].append(f"{prefix}_dummy1")
         split.append((f"{prefix}_dummy1", model, [rail] * 4, dummy))
     return split, order
-
-
-def array_places(rows, columns):
-    """Places of the array, innermost first, each followed by its mirror through the centre."""
-    centre = ((rows - 1) / 2, (columns - 1) / 2)
-    order = sorted(((row, column) for row in range(rows) for column in range(columns)),
-                   key=lambda place: (math.hypot(place[0] - centre[0], place[1] - centre[1]), place))
-    places, used = [], set()
-    for row, column in order:
-        if (row, column) in used:
-            continue
-        mirror = (rows - 1 - row, columns - 1 - column)
-        places += [(row, column), mirror]
-        used |= {(row, column), mirror}
-    return places
-
-
-def split_array(devices):
-    """The tail devices as units of the array. Returns the devices to draw and the units of each array row
-    from left to right."""
-    byname = {path: (model, nets, params) for path, model, nets, params in devices}
-    members = [path for entry in ARRAY for path in ((entry,) if isinstance(entry, str) else entry)]
-    counts = {}
-    for path in members:
-        model, nets, params = byname[path]
-        units = params["w"] / UNIT["w"]
-        if model != "nfet_01v8" or params["l"] != UNIT["l"] or abs(units - round(units)) > 1e-6:
-            raise SystemExit(f"rx_core layout: {path} is no whole number of 2/2 units")
-        counts[path] = round(units)
-    total = sum(counts.values())
-    if total % ARRAY_ROWS:
-        raise SystemExit(f"rx_core layout: {total} units do not fill {ARRAY_ROWS} rows")
-    columns = total // ARRAY_ROWS
-    places = iter(array_places(ARRAY_ROWS, columns))
-    grid = {}
-    for entry in ARRAY:
-        if isinstance(entry, str):
-            for unit in range(counts[entry]):
-                grid[next(places)] = f"{entry}.unit{unit}"
-        else:
-            # matched devices take the mirrored pairs of places in turn
-            for unit in range(0, counts[entry[0]], 2):
-                for path in entry:
-                    for offset in range(min(2, counts[path] - unit)):
-                        grid[next(places)] = f"{path}.unit{unit + offset}"
-    kept = [device for device in devices if device[0] not in members]
-    units = [(grid[(row, column)], *byname[grid[(row, column)].rsplit(".", 1)[0]][:2], dict(UNIT))
-             for row in range(ARRAY_ROWS) for column in range(columns)]
-    rows = {f"tail_array{row}": [grid[(row, column)] for column in range(columns)] for row in range(ARRAY_ROWS)}
-    return kept + units, rows
 
 
 # device generators
@@ -573,9 +515,7 @@ def draw_tank(cell, placed, strip_width):
 def build(out):
     subcircuits = read_subcircuits()
     devices, pair_units = split_pairs(flatten(subcircuits))
-    devices, array_units = split_array(devices)
-    groups = {**pair_units, **array_units}
-    rows = [sum((groups.get(path, [path]) for path in row), []) for row in ROWS]
+    rows = [sum((pair_units.get(path, [path]) for path in row), []) for row in ROWS]
     calls = generator_calls(devices)
     cells = generate(calls, out.parent / "devices")
     library = gdstk.Library(TOP)

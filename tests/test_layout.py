@@ -59,46 +59,6 @@ class Pair(unittest.TestCase):
             rx_core.split_pairs(devices)
 
 
-def tail(base_width=44.0):
-    gate = {"l": 2.0, "nf": 1}
-    devices = [("xosc.xmd", "nfet_01v8", ["ib", "ib", "vss", "vss"], {"w": 10.0, **gate}),
-               ("xosc.xmbase_p", "nfet_01v8", ["src_p", "ib", "foot", "vss"], {"w": base_width, **gate}),
-               ("xosc.xmbase_n", "nfet_01v8", ["src_n", "ib", "foot", "vss"], {"w": base_width, **gate})]
-    for bit in range(6):
-        devices.append((f"xosc.xmg{bit}", "nfet_01v8", [f"tail_g{bit}", "ib", "foot", "vss"], {"w": 2.0 * 2 ** bit, **gate}))
-    return devices
-
-
-class Array(unittest.TestCase):
-    def test_places_come_in_mirrored_pairs(self):
-        places = rx_core.array_places(4, 6)
-        self.assertEqual(len(set(places)), 24)
-        for first, second in zip(places[0::2], places[1::2]):
-            self.assertEqual((first[0] + second[0], first[1] + second[1]), (3, 5))
-        self.assertIn(places[0], [(1, 2), (1, 3), (2, 2), (2, 3)])
-
-    def test_even_devices_on_the_centre(self):
-        devices, rows = rx_core.split_array(tail())
-        self.assertEqual(len(rows), rx_core.ARRAY_ROWS)
-        places = {}
-        for row, units in enumerate(rows[f"tail_array{index}"] for index in range(len(rows))):
-            for column, unit in enumerate(units):
-                places.setdefault(unit.rsplit(".", 1)[0], []).append((row, column))
-        columns = len(rows["tail_array0"])
-        self.assertEqual(len(places["xosc.xmg5"]), 32)
-        self.assertEqual(len(places["xosc.xmd"]), 5)
-        for path in ("xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmg1", "xosc.xmg3", "xosc.xmg5"):
-            row = sum(place[0] for place in places[path]) / len(places[path])
-            column = sum(place[1] for place in places[path]) / len(places[path])
-            self.assertAlmostEqual(row, (rx_core.ARRAY_ROWS - 1) / 2)
-            self.assertAlmostEqual(column, (columns - 1) / 2)
-        self.assertTrue(all(params == rx_core.UNIT for path, model, nets, params in devices if ".unit" in path))
-
-    def test_width_off_the_unit_fails(self):
-        with self.assertRaises(SystemExit):
-            rx_core.split_array(tail(base_width=43.0))
-
-
 class Tracks(unittest.TestCase):
     def test_mirrored_spans(self):
         self.assertEqual(rx_core.mirrored((-31.0, 10.0), (-9.0, 31.0)), ((-31.0, 10.0), (-10.0, 31.0)))

@@ -19,24 +19,14 @@ The rows above the tank are listed from the bottom up.
 | 3 | extinction switch, the four tuning switches with their pulls |
 | 4 | pmos of rx_gm: header, xm3, the mirror units and the power-down pulls |
 | 5 | nmos of rx_gm and its dummy pmos xdp |
-| 6 to 9 | unit array of the tail: mirror diode xmd, base tail xmbase_p and xmbase_n, gain legs xmg0 to xmg5 |
-| 10 | quench switch, mirror pull-down, leg switches, degeneration resistors side by side, release resistors, the bias resistors of rx_gm |
-| 11 | xcfilter, xcvcas and the four units of xcin |
+| 6 | tail mirror, base tail, quench switch, gain legs and their switches, degeneration resistors side by side, release resistors, the bias resistors of rx_gm |
+| 7 | xcfilter, xcvcas and the four units of xcin |
 
 Each half of the pair is drawn as 2-finger units in the order dummy, A, B, B, A, dummy (A is the _p device, B the _n device), centred on the tank's axis. Every unit carries half of its device's fingers, and each dummy is one finger of the same size with gate, source and drain on the half's body rail (vss for nmos, vdd for pmos), so that LVS drops it. The lc_p and lc_n tracks in the channels of rows 1 and 2 are mirror images about the axis, 2 um wide and of equal length (41.6 um in row 1, 43.6 um in row 2).
 
-The mirror diode, the two base tail halves and the six gain legs are one array of 112 units of 2/2 um in four rows of 28. The units are placed from the centre outwards in pairs of places that are mirrored through the array's centre, so every device with an even count of units has its centroid on the centre. The two devices with an odd count (the five units of xmd and the single unit of xmg0) take the six innermost places, and xmbase_p and xmbase_n take the mirrored pairs in turn, which puts them in a cross quad.
-
-| Array row | Units, left to right (D xmd, P xmbase_p, N xmbase_n, 0 to 5 xmg0 to xmg5) |
-|---|---|
-| 9 | `555544NNNNNN3103PPPPPP445555` |
-| 8 | `555544NNNNN32DD23PPPPP445555` |
-| 7 | `555544PPPPP32DD23NNNNN445555` |
-| 6 | `555544PPPPPP3D13NNNNNN445555` |
-
 Two p+ guard rings tied to vss enclose the pair (rows 1 and 2) and the transistors of rx_gm (rows 4 and 5), beside the generator's rings of the devices inside. Each ring is a 0.17 um tap line contacted to met1 along all four sides, drawn in the 1.5 um gaps between the rows and their channels, and reaches the vss track of the channel above its upper row through a via stack.
 
-Each transistor, and each unit of the pair and of the tail array, comes from the generator with its own guard ring (tied to vss for nmos, to vdd for pmos through the ring's met1) and gate contacts at the top, or at both ends where the fingers are too close. Sources and drains are joined by met2 straps across the fingers, one near each end of the fingers. Every terminal rises on a met3 riser (one every 8 um on wide devices) to a met4 track of its net in the channel above its row. Tracks of one net in several channels meet on a met3 column at the right edge, and the lc tracks meet the met5 straps through via4 where they cross them. Resistors longer than 10 um are drawn as equal segments in series, joined on met1, and the 4 pF input capacitor of rx_gm as four units of 22.35 um, which the schematic lists one by one.
+Each transistor, and each unit of the pair, comes from the generator with its own guard ring (tied to vss for nmos, to vdd for pmos through the ring's met1) and gate contacts at the top, or at both ends where the fingers are too close. Sources and drains are joined by met2 straps across the fingers, one near each end of the fingers. Every terminal rises on a met3 riser (one every 8 um on wide devices) to a met4 track of its net in the channel above its row. Tracks of one net in several channels meet on a met3 column at the right edge, and the lc tracks meet the met5 straps through via4 where they cross them. Resistors longer than 10 um are drawn as equal segments in series, joined on met1, and the 4 pF input capacitor of rx_gm as four units of 22.35 um, which the schematic lists one by one.
 
 ## Ports
 
@@ -55,10 +45,10 @@ Extraction is capacitance only, so the series resistance of the tank wiring is e
 
 | Figure | Value |
 |---|---|
-| size | 225.0 x 365.1 um, 82,162 um2 |
+| size | 241.0 x 301.4 um, 72,644 um2 |
 | DRC | no error in the KLayout deck nor in Magic's full rules |
 | LVS | the extracted layout matches the schematic |
-| extracted wiring capacitance | 4879 fF over all nets |
+| extracted wiring capacitance | 3772 fF over all nets |
 | tank loop resistance | 0.132 ohm |
 | fixed MIM | xcf_p and xcf_n 17.8 x 17.8 um (20.6 um on the schematic before extraction) |
 | wiring on lc_p and lc_n | 646 fF and 584 fF, of which 161 fF between the two |
@@ -67,15 +57,13 @@ The wiring adds about 0.4 pF across the tank (161 fF from lc_p to lc_n directly,
 
 | Corner | Tune code | Trimmed error | Untrimmed error (code 7) | Range |
 |---|---|---|---|---|
-| tt | 7 | +0.38% | +0.38% | 406.6 to 457.3 MHz |
-| ss_cold | 2 | +0.11% | -3.86% | 388.4 to 439.8 MHz |
-| ff_hot | 12 | -0.25% | +4.77% | 425.8 to 475.3 MHz |
+| tt | 7 | +0.12% | +0.12% | 405.7 to 455.9 MHz |
+| ss_cold | 2 | -0.19% | -4.11% | 387.5 to 438.4 MHz |
+| ff_hot | 12 | -0.45% | +4.54% | 425.0 to 474.0 MHz |
 
 The same bench on the placement in plain rows gives +0.80% at code 7 at tt and code 13 at ff_hot, so the fixed MIM keeps its size. The step from code 7 to code 8 is 2.2% at tt, against 1% on average, because the parasitic capacitance of the bank plates weighs more on the least bits.
 
-The core's own row (signoff/core.toml, benches/core_tank.sp) takes the resonance of the extracted rx_core with the tank model at tune code 7 and regeneration code 32: 435.3 MHz at tt, 417.0 MHz at ss_cold and 454.5 MHz at ff_hot, within the row's 405 to 465 MHz.
-
-Every unit of the tail array has a diffusion of its own, so the extracted base tail halves have 12.8 um2 of drain on src_p and src_n against the schematic's 6.4 um2, which assumes shared diffusion.
+The core's own row (signoff/core.toml, benches/core_tank.sp) takes the resonance of the extracted rx_core with the tank model at tune code 7 and regeneration code 32: 434.2 MHz at tt, 415.9 MHz at ss_cold and 453.6 MHz at ff_hot, within the row's 405 to 465 MHz.
 
 ## Start-up with the loop resistance
 
@@ -87,27 +75,42 @@ The small-signal start-up code at ff_hot was taken from the noise bench (it find
 
 | Tank | Start-up code at ff_hot | Noise figure |
 |---|---|---|
-| spice/tank_inductor.spice | 26 | 9.14 dB |
-| with 0.132 ohm more in series | 27 | 9.15 dB |
+| spice/tank_inductor.spice | 26 | 9.13 dB |
+| with 0.132 ohm more in series | 27 | 9.14 dB |
 
-One code for 0.13 ohm agrees with the estimate of about 10 codes per ohm. At tt the extracted core starts up at code 12 with a noise figure of 8.16 dB. The startup bench on the extracted core at tt (`signoff sim signoff/rx.toml startup --corner tt --samples 0`) gives a first code of 12, a calibrated code of 16, 36 codes of headroom, 4.08 nat of operating gain and a settled amplitude of 0.215 V, which meets its four rows.
+One code for 0.13 ohm agrees with the estimate of about 10 codes per ohm. At tt the noise bench finds start-up at code 12 with a noise figure of 8.15 dB. The placement in plain rows starts up at code 10 at tt and 24 at ff_hot on the same bench. The interdigitated pair alone gave 11 at tt and the pair with the guard rings 10, so the two codes came with the rearranged rows, whose wiring was not examined further.
 
-The placement in plain rows starts up at code 10 at tt and 24 at ff_hot on the same bench. The two codes are lost in the tail array, whose units are single fingers 2 um wide, while the schematic draws the base tail in 11 um fingers, the larger legs in 8 um fingers and xmd in 5 um fingers. The kit's models are binned by finger width, so the same total width carries a different current. With the extracted netlist's finger counts set back to the schematic's (and nothing else changed), the array starts up at code 9 at tt.
+The startup bench on the extracted core (`signoff sim signoff/rx.toml startup --corner CORNER --samples 0`) meets its four rows at the three corners.
+
+| Corner | First code | Calibrated code | Headroom | Operating gain | Settled amplitude |
+|---|---|---|---|---|---|
+| tt | 12 | 15 | 37 codes | 3.86 nat | 0.218 V |
+| ss_cold | 12 | 16 | 36 codes | 3.74 nat | 0.212 V |
+| ff_hot | 26 | 30 | 19 codes | 4.08 nat | 0.242 V |
 
 ## Simulation time
 
-The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (510 transistors, including the four dummies of the pair, against 64 on the schematic) and 654 wiring capacitors. The figures below were measured on the placement in plain rows (421 transistors) and were not repeated on this revision. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
+The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (425 transistors, including the four dummies of the pair, against 64 on the schematic) and 565 wiring capacitors. The figures below were measured on the placement in plain rows (421 transistors) and were not repeated on this revision. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
 
     /usr/bin/time -v signoff sim signoff/rx.toml mds_noise --corner tt --samples 0
 
 ## Matching plan not drawn
 
-The pair, the guard rings and the tail array are drawn as planned, with these limits.
+The pair and the two guard rings are drawn as planned, with these limits.
 
-- Each unit of the pair and of the tail array is a generator device with its own guard ring and diffusion, so the units sit 5.5 um apart (6.5 um for the pmos of the pair) instead of sharing diffusion, and the common rings are drawn beside the units' own rings, not in their place.
-- The tail array has no dummy units at its ends.
+- Each unit of the pair is a generator device with its own guard ring and diffusion, so the units sit 5.5 um apart (6.5 um for the pmos) instead of sharing diffusion, and the common rings are drawn beside the units' own rings, not in their place.
 - The rows of rx_gm are not symmetric about the tank's axis, which leaves lc_p with 62 fF more wiring capacitance than lc_n.
-- The tracks of each channel still run to a column at the right edge. The rows were rebalanced (xdp moved to the nmos row of rx_gm, the resistors beside the leg switches, the capacitors in a row of their own), which narrowed the layout from 277.6 um to 225.0 um, but with the pair split into two rows and the tail array in four, the layout takes 82,162 um2 against 74,580 um2 for the placement in plain rows.
+- The tracks of each channel still run to a column at the right edge. With the rows rebalanced (xdp in the nmos row of rx_gm, the resistors beside the tail, the capacitors in a row of their own) the layout takes 72,644 um2, against 74,580 um2 for the placement in plain rows.
+- The base tail, the gain legs and xmd are drawn as separate multi-finger devices beside each other in row 6, not as one array of 2/2 units around xmd.
+
+The unit array was drawn (112 units in four rows of 28, every device with an even count of units on the array's centre) and passed DRC, LVS and the core row, but it lowered the settled amplitude of the startup bench at ss_cold from 0.212 V to 0.199 V, under the specification's 0.2 V, so it is not part of this layout. The units are single fingers 2 um wide, while the schematic draws the base tail in 11 um fingers, the larger legs in 8 um fingers and xmd in 5 um fingers, and the kit's models are binned by finger width. With the finger counts of the extracted array set back to the schematic's, the amplitude was 0.205 V, so about half of the loss comes from the finger width and the rest from the array's wiring. The array can be drawn once the schematic lists one finger per unit and the amplitude at ss_cold is checked again (doc/failures/layout-tail-unit-width.md).
+
+| Extracted core | Start-up code at tt (noise bench) | Settled amplitude at ss_cold (startup bench) |
+|---|---|---|
+| placement in plain rows | 10 | 0.209 V |
+| this layout | 12 | 0.212 V |
+| unit array | 12 | 0.199 V |
+| unit array, extracted nf set back to the schematic's | 9 | 0.205 V |
 
 ## Planted fault
 

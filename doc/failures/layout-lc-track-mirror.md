@@ -1,6 +1,6 @@
 # Mirrored lc tracks in every channel
 
-Failure: with the lc_p and lc_n tracks of every channel drawn as mirror images about the tank's axis, the extracted wiring capacitance on lc_p rose from 646 fF to 694 fF and on lc_n from 584 fF to 603 fF, so the difference between the two grew from 62 fF to 91 fF, and the resonance at tt dropped from 435.3 MHz to 433.0 MHz.
+Failure: with the lc_p and lc_n tracks of every channel drawn as mirror images about the tank's axis, the extracted wiring capacitance on lc_p rose from 646 fF to 694 fF and on lc_n from 584 fF to 603 fF, so the difference between the two grew from 62 fF to 91 fF, and the resonance of the core row at tt dropped by 2.3 MHz.
 
 Cause: outside the pair's rows the two tracks of a channel reach very different lengths (in the row of the extinction and tuning switches lc_p ends at its strap while lc_n runs 80 um to the left), so mirroring extends each track over devices of rx_gm that only one side had under it.
 

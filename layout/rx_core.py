@@ -58,9 +58,9 @@ ROWS = [
     # extinction switch and tuning switches
     ["xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
      *[f"xosc.xbank{bit}.{name}" for bit in range(4) for name in ("xsw", "xdn_a", "xdn_b", "xup_a", "xup_b")]],
-    # pmos of the transconductor, but for its dummy xdp, which evens out the two rows
+    # pmos of the transconductor; its dummy xdp sits in the next row, which evens out the two widths
     ["xgm.xhead", "xgm.xm3", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
-    # nmos of the transconductor
+    # nmos of the transconductor and xdp
     ["xgm.xdp", "xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2",
      "xgm.xoff_ib", "xgm.xoff_vcas", "xgm.xoff_replica"],
     # tail mirror, base tail, quench switch, gain legs and their switches, and the resistors

@@ -5,7 +5,8 @@
 Devices come from spice/rx_core.spice and the blocks below it. The tank capacitors sit in two columns
 under the met5 straps of lc_p and lc_n. Every other device sits in a row and brings each terminal up
 on a met3 riser to a met4 track in the channel above its row; tracks of one net in several channels
-meet on a met3 column at the right edge, and the lc tracks on their met5 straps.
+meet on a met3 column at the right edge, and the lc tracks on their met5 straps. The pair halves are drawn as
+interdigitated units with dummies at the ends.
 """
 
 import argparse
@@ -25,6 +26,7 @@ TOP = "rx_core"
 LI, MCON = (67, 20), (67, 44)
 M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
 CAPM = (89, 44)
+TAP, LICON, PSDM = (65, 44), (66, 44), (94, 20)
 TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
 PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
 
@@ -45,20 +47,34 @@ STRIP_GAP = 2.0
 RESISTOR_SEGMENT_UM = 10.0
 LC = ("lc_p", "lc_n")
 
+# each half of the pair in 2-finger units, in this order, with a dummy finger at each end
+PAIRS = {"xosc.xmp": ("xosc.xmp_p", "xosc.xmp_n"), "xosc.xmn": ("xosc.xmn_p", "xosc.xmn_n")}
+PATTERN = "ABBA"
+
 ROWS = [
-    # pair, extinction switch and tuning switches
-    ["xosc.xmp_p", "xosc.xmp_n", "xosc.xmn_p", "xosc.xmn_n", "xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
+    # the pair halves, centred on the tank's axis
+    ["xosc.xmp"],
+    ["xosc.xmn"],
+    # extinction switch and tuning switches
+    ["xosc.xmx_n", "xosc.xmx_nr", "xosc.xmx_p", "xosc.xmx_pr",
      *[f"xosc.xbank{bit}.{name}" for bit in range(4) for name in ("xsw", "xdn_a", "xdn_b", "xup_a", "xup_b")]],
-    # pmos of the transconductor
-    ["xgm.xhead", "xgm.xm3", "xgm.xdp", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
-    # nmos of the transconductor and the tail
-    ["xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2", "xgm.xoff_ib",
-     "xgm.xoff_vcas", "xgm.xoff_replica", "xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq",
-     *[f"xosc.xmg{bit}" for bit in range(6)], *[f"xosc.xsg{bit}" for bit in range(6)]],
-    # resistors and the capacitors off the tank
-    ["xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate", "xgm.xrfilter", "xgm.xrshift",
-     "xgm.xrlevel", "xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
+    # pmos of the transconductor; its dummy xdp sits in the next row, which evens out the two widths
+    ["xgm.xhead", "xgm.xm3", "xgm.xmpd", "xgm.xmpc", "xgm.xmpr", "xgm.xoff_pdiode", "xgm.xoff_pgate"],
+    # nmos of the transconductor and xdp
+    ["xgm.xdp", "xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2",
+     "xgm.xoff_ib", "xgm.xoff_vcas", "xgm.xoff_replica"],
+    # tail mirror, base tail, quench switch, gain legs and their switches, and the resistors
+    ["xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq", *[f"xosc.xmg{bit}" for bit in range(6)],
+     *[f"xosc.xsg{bit}" for bit in range(6)], "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate",
+     "xgm.xrfilter", "xgm.xrshift", "xgm.xrlevel"],
+    # capacitors off the tank
+    ["xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
 ]
+
+# p+ rings tied to vss, each around a run of rows (first, last): the pair and the transconductor's transistors
+RINGS = [(0, 1), (3, 4)]
+RING_WIDTH = 0.17
+
 TANK_LEFT = ["xosc.xcf_p", *[f"xosc.xbank{bit}.xc_p" for bit in (3, 2, 1, 0)]]
 TANK_RIGHT = ["xosc.xcf_n", *[f"xosc.xbank{bit}.xc_n" for bit in (3, 2, 1, 0)]]
 
@@ -124,6 +140,39 @@ def flatten(subcircuits, name=TOP, prefix="", nets=None):
         else:
             devices.append((path, model.removeprefix("sky130_fd_pr__"), mapped, {k: float(v) for k, v in params.items()}))
     return devices
+
+
+def split_pairs(devices):
+    """The pair halves as interdigitated units with shorted dummies at the ends. Returns the devices to draw
+    and, for each pair, its units from left to right."""
+    byname = {path: (model, nets, params) for path, model, nets, params in devices}
+    split = [device for device in devices if device[0] not in sum(PAIRS.values(), ())]
+    order = {}
+    for prefix, (first, second) in PAIRS.items():
+        model, _, params = byname[first]
+        if byname[second][0] != model or byname[second][2] != params:
+            raise SystemExit(f"rx_core layout: {first} and {second} differ")
+        units = PATTERN.count("A")
+        nf = int(params.get("nf", 1))
+        if nf % units or PATTERN.count("B") != units:
+            raise SystemExit(f"rx_core layout: {nf} fingers of {first} do not split into {PATTERN}")
+        finger = params["w"] / nf
+        unit = {"w": params["w"] / units, "l": params["l"], "nf": nf // units}
+        # dummies: gate, source and drain on the body's rail, so that LVS drops them
+        rail = byname[first][1][3]
+        dummy = {"w": finger, "l": params["l"], "nf": 1}
+        order[prefix] = [f"{prefix}_dummy0"]
+        split.append((f"{prefix}_dummy0", model, [rail] * 4, dummy))
+        count = {"A": 0, "B": 0}
+        for letter in PATTERN:
+            half = first if letter == "A" else second
+            path = f"{half}.unit{count[letter]}"
+            count[letter] += 1
+            split.append((path, model, byname[half][1], unit))
+            order[prefix].append(path)
+        order[prefix].append(f"{prefix}_dummy1")
+        split.append((f"{prefix}_dummy1", model, [rail] * 4, dummy))
+    return split, order
 
 
 # device generators
@@ -356,6 +405,26 @@ def resistor(name, device, nets, series):
     return Placed(cell, box, risers)
 
 
+def guard_ring(cell, x0, y0, x1, y1):
+    """A p+ tap ring on the centre line (x0, y0, x1, y1), contacted up to met1 on all four sides."""
+    half = RING_WIDTH / 2
+    sides = [(x0 - half, y0 - half, x1 + half, y0 + half), (x0 - half, y1 - half, x1 + half, y1 + half),
+             (x0 - half, y0 - half, x0 + half, y1 + half), (x1 - half, y0 - half, x1 + half, y1 + half)]
+    for sx0, sy0, sx1, sy1 in sides:
+        rect(cell, TAP, sx0, sy0, sx1, sy1)
+        rect(cell, LI, sx0, sy0, sx1, sy1)
+        rect(cell, PSDM, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        rect(cell, M1, sx0 - 0.03, sy0 - 0.03, sx1 + 0.03, sy1 + 0.03)
+    # contacts stop short of the corners, where the sides overlap
+    for sx0, sy0, sx1, sy1 in sides:
+        if sx1 - sx0 > sy1 - sy0:
+            via_array(cell, LICON, sx0 + 0.4, sy0, sx1 - 0.4, sy1, 0.17, 0.17)
+            via_array(cell, MCON, sx0 + 0.4, sy0, sx1 - 0.4, sy1, 0.17, 0.19)
+        else:
+            via_array(cell, LICON, sx0, sy0 + 0.4, sx1, sy1 - 0.4, 0.17, 0.17)
+            via_array(cell, MCON, sx0, sy0 + 0.4, sx1, sy1 - 0.4, 0.17, 0.19)
+
+
 # tank: capacitors in two columns under the lc straps
 
 def tank(devices, cells, strip_width):
@@ -445,7 +514,8 @@ def draw_tank(cell, placed, strip_width):
 
 def build(out):
     subcircuits = read_subcircuits()
-    devices = flatten(subcircuits)
+    devices, pair_units = split_pairs(flatten(subcircuits))
+    rows = [sum((pair_units.get(path, [path]) for path in row), []) for row in ROWS]
     calls = generator_calls(devices)
     cells = generate(calls, out.parent / "devices")
     library = gdstk.Library(TOP)
@@ -454,7 +524,7 @@ def build(out):
     top = gdstk.Cell(TOP)
     library.add(top)
 
-    listed = set(sum(ROWS, [])) | set(TANK_LEFT) | set(TANK_RIGHT)
+    listed = set(sum(rows, [])) | set(TANK_LEFT) | set(TANK_RIGHT)
     paths = {path for path, *_ in devices}
     if listed != paths:
         raise SystemExit(f"rx_core layout: placed but not in the netlist {sorted(listed - paths)}, "
@@ -473,7 +543,7 @@ def build(out):
     byname = {path: (model, nets, params) for path, model, nets, params in devices}
     y = tank_top
     all_rows = []
-    for row in ROWS:
+    for row in rows:
         items = []
         for path in row:
             model, nets, params = byname[path]
@@ -497,12 +567,26 @@ def build(out):
     channel = channel_layout([net for net, *_ in tank_risers], y + ROW_GAP)
     risers_by_channel.append((channel, [(net, x, yy) for net, x, yy in tank_risers]))
     y = channel["top"]
-    for items in all_rows:
+    row_boxes = []
+    for index, items in enumerate(all_rows):
         width = sum(item.box[2] - item.box[0] for item in items) + DEVICE_GAP * (len(items) - 1)
         x = -width / 2
         y0 = y + ROW_GAP
         height = max(item.box[3] - item.box[1] for item in items)
+        row_boxes.append((x, y0, x + width, y0 + height))
         risers = []
+        for first, last in RINGS:
+            if index == last:
+                ring = (min(box[0] for box in row_boxes[first:]) - ROW_GAP / 2, row_boxes[first][1] - ROW_GAP / 2,
+                        max(box[2] for box in row_boxes[first:]) + ROW_GAP / 2, y0 + height + ROW_GAP / 2)
+                guard_ring(top, *ring)
+                # tie to vss: a via stack on the top side, past the row's end
+                rx, ry = snap(ring[2] - 0.3), snap(ring[3])
+                rect(top, M1, rx - 0.3, ry - 0.13, rx + 0.3, ry + 0.13)
+                rect(top, VIA1, rx - 0.075, ry - 0.075, rx + 0.075, ry + 0.075)
+                rect(top, M2, rx - 0.3, ry - 0.3, rx + 0.3, ry + 0.3)
+                riser_start(top, rx, ry)
+                risers.append(("vss", rx, ry))
         for item in items:
             dx, dy = x - item.box[0], y0 - item.box[1]
             top.add(gdstk.Reference(item.cell, (snap(dx), snap(dy))))
@@ -529,14 +613,23 @@ def build(out):
     join_x = {net: right + index * RISER_PITCH for index, net in enumerate(joined)}
     strips = {"lc_p": (-1.0 - strip_width, -1.0), "lc_n": (1.0, 1.0 + strip_width)}
     labels = {}
-    for channel, risers in risers_by_channel:
-        for net, (ty, width) in channel["tracks"].items():
+    pair_channels = {index + 1 for index, row in enumerate(ROWS) if set(row) & set(PAIRS)}
+    for channel_index, (channel, risers) in enumerate(risers_by_channel):
+        extents = {}
+        for net in channel["tracks"]:
             xs = spans[(id(channel), net)]
             x0, x1 = min(xs) - 0.5, max(xs) + 0.5
             if net in join_x:
                 x1 = max(x1, join_x[net] + 0.5)
             if net in strips:
                 x0, x1 = min(x0, strips[net][0]), max(x1, strips[net][1])
+            extents[net] = (x0, x1)
+        # the pair's own channels only: elsewhere the longer track would pass over more of the other rows
+        if channel_index in pair_channels and set(LC) <= set(extents):
+            extents.update(zip(LC, mirrored(extents[LC[0]], extents[LC[1]])))
+        for net, (ty, width) in channel["tracks"].items():
+            x0, x1 = extents[net]
+            if net in strips:
                 via_array(top, VIA4, strips[net][0] + 0.4, ty - width / 2 + 0.19, strips[net][1] - 0.4, ty + width / 2 - 0.19, 0.8, 0.8)
             rect(top, M4, x0, ty - width / 2, x1, ty + width / 2)
             labels.setdefault(net, (M4, (x0 + x1) / 2 if net not in strips else x0 + 1.0, ty))
@@ -563,6 +656,14 @@ def build(out):
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = top.bounding_box()
     return loop_ohm, (x1 - x0) * (y1 - y0), (x1 - x0, y1 - y0)
+
+
+def mirrored(left, right):
+    """Spans of the lc_p and lc_n tracks of one channel, each the other's mirror about the tank's axis, and
+    covering both."""
+    outer = max(-left[0], right[1])
+    inner = max(left[1], -right[0])
+    return (-outer, inner), (-inner, outer)
 
 
 def channel_layout(nets, bottom):

@@ -90,9 +90,11 @@ The startup bench on the extracted core (`signoff sim signoff/rx.toml startup --
 
 ## Simulation time
 
-The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (425 transistors, including the four dummies of the pair, against 64 on the schematic) and 565 wiring capacitors. The figures below were measured on the placement in plain rows (421 transistors) and were not repeated on this revision. The mds_noise bench at tt on the extracted core took 1786 s of user and 7 s of system CPU (29.8 minutes), against 725 s on the schematic, and still saw no pulse from noise alone (tune code 7, operating code 27, start-up code 9). This is over the 15 CPU minutes allowed for one transient run. The run:
+The extracted rx_core holds every finger of a multi-finger transistor as a device of its own (425 transistors, including the four dummies of the pair, against 64 on the schematic) and 565 wiring capacitors. On the placement in plain rows (421 transistors) the mds_noise bench at tt took 1786 s of user and 7 s of system CPU, against 725 s on the schematic, over the 15 CPU minutes allowed for one transient run.
 
-    /usr/bin/time -v signoff sim signoff/rx.toml mds_noise --corner tt --samples 0
+The receiver's benches therefore simulate Magic's extraction with the fingers of each transistor merged (layout/merge_fingers.py, `extracted` in signoff/rx.toml). Fingers with the same model, length, gate, bulk and pair of source and drain nets become one device with the summed width and nf fingers, and each net keeps the junction area and perimeter of every finger side that it touches. Every wiring capacitor is kept. On the placement in plain rows the supply bench at tt took 305 CPU s on the merged netlist against 741 s on the unmerged one, and the tank bench moved from +0.69% to +0.80% at tt. signoff/core.toml still checks and simulates Magic's own extraction. The runs:
+
+    /usr/bin/time -f "%U %S" signoff sim signoff/rx.toml supply --corner tt --samples 0
 
 ## Matching plan not drawn
 

@@ -55,12 +55,25 @@ RUNS = {
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
 }
 
+# each run's folder under build/corners
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples"}
 
-def make_config():
+
+def make_config(samples_only=False):
+    """signoff/rx.toml with the crossings, the block decks and the mismatch rows. With samples_only, the
+    specification's rows are left out, so that a mismatch run simulates the sampled rows alone."""
     text = (ROOT / "signoff" / "rx.toml").read_text()
     if 'name = "rx"\n' not in text:
         raise SystemExit("corners: signoff/rx.toml does not set name = \"rx\"")
     text = text.replace('name = "rx"\n', 'name = "rx_corners"\n', 1)
+    if samples_only:
+        limits = (ROOT / "signoff" / "rx.limits.toml").read_text()
+        head = [line for line in limits.split("[[corner]]")[0].splitlines() if line.strip() and not line.startswith("#")]
+        tables = head.index("[models]")
+        corners = "".join("[[corner]]" + block.split("[[spec]]")[0] for block in limits.split("[[corner]]")[1:])
+        rest = text.replace('include = "signoff/rx.limits.toml"\n', "", 1).replace('name = "rx_corners"\n', "", 1)
+        text = ("\n".join(head[:tables]) + '\nname = "rx_samples"\n' + "\n".join(head[tables:]) + "\n\n" + corners +
+                rest.split("[[spec]]")[0])
     parts = [text, "\n# crossings of the specification's ranges\n"]
     for name, process, vdd, temperature, passives in CROSSINGS:
         parts.append(f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temperature}\n')
@@ -74,20 +87,21 @@ def make_config():
                      f'corners = ["tt"]\nreason = "a short mismatch run of make corners"\nunit = "{unit}"\n'
                      f'about = "{about}"\n\n')
     BUILD.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("".join(parts))
-    return CONFIG
+    config = BUILD / ("rx_samples.toml" if samples_only else CONFIG.name)
+    config.write_text("".join(parts))
+    return config
 
 
 def run(name, jobs):
     benches, corners, samples = RUNS[name]
-    config = make_config()
-    out = BUILD / name
+    config = make_config(samples_only=bool(samples))
+    out = BUILD / FOLDERS[name]
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
                "-j", str(jobs), "--out", str(out.relative_to(ROOT)), "--samples", str(samples or 0)]
     print(f"corners: {name}: {len(benches)} benches at {len(corners)} corners" +
           (f", {samples} samples" if samples else "") + f" on {jobs} cores", flush=True)
     print("corners: " + " ".join(command), flush=True)
-    log = BUILD / f"{name}.log"
+    log = BUILD / f"{FOLDERS[name]}.log"
     started = time.time()
     with open(log, "w") as handle:
         # the startup bench runs its calibration search on mismatch samples only when asked
@@ -99,7 +113,7 @@ def run(name, jobs):
             if line.startswith(("row ", "SIGNOFF", "Not a sign-off")) or " error" in line.lower():
                 print(f"  [{time.time() - started:6.0f} s] {line.rstrip()}", flush=True)
         status = process.wait()
-    (BUILD / f"{name}.status").write_text(f"{status} {time.time() - started:.0f} {' '.join(command)}\n")
+    (BUILD / f"{FOLDERS[name]}.status").write_text(f"{status} {time.time() - started:.0f} {' '.join(command)}\n")
     print(f"corners: {name} ended with exit code {status} after {time.time() - started:.0f} s; log in {log}")
     return status
 
@@ -132,8 +146,8 @@ def _short(text):
 
 def section(name, title, text):
     benches, corners, samples = RUNS[name]
-    out = BUILD / name
-    status_file = BUILD / f"{name}.status"
+    out = BUILD / FOLDERS[name]
+    status_file = BUILD / f"{FOLDERS[name]}.status"
     lines = [f"## {title}", ""]
     if not status_file.exists():
         return "\n".join(lines + ["Not run yet.", ""])
@@ -146,13 +160,13 @@ def section(name, title, text):
         lines += ["Values by corner:", "", pivot(values, corners), ""]
     if table.exists():
         lines += ["Rows as signoff judged them over these corners:", "", table.read_text().strip(), ""]
-    log = BUILD / f"{name}.log"
+    log = BUILD / f"{FOLDERS[name]}.log"
     printed = [line.rstrip() for line in log.read_text().splitlines() if log.exists() and
                line.split(" ", 1)[0] in benches and ": " in line] if log.exists() else []
     if printed:
         lines += ["Figures as each bench printed them:", "", "```"] + printed + ["```", ""]
     if not values.exists() and not table.exists():
-        lines += ["The run left no table; its log is build/corners/" + name + ".log.", ""]
+        lines += ["The run left no table; its log is build/corners/" + FOLDERS[name] + ".log.", ""]
     return "\n".join(lines)
 
 

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # System packages and Python modules that the benches, tests and plots use. The EDA tools (ngspice,
-# verilator, yosys, signoff) and the PDK come with the machine; their absence stops the run here.
+# verilator, yosys, magic, signoff) and the PDK come with the machine; their absence stops the run here.
 set -euo pipefail
 
 missing=()
-for tool in ngspice verilator yosys signoff make g++ rsync; do
+for tool in ngspice verilator yosys magic signoff make g++ rsync; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

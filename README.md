@@ -76,7 +76,7 @@ Rows not met, and parts of the specification not built yet, are listed with thei
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every row of the specification on the project's benches at each corner. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 (with vlnggen), Verilator, Yosys, the sky130A PDK under $PDK_ROOT, GNU make and Python 3 with NumPy (and matplotlib for the plots). tools/install.sh checks for the tools and installs what is missing from Debian's packages and PyPI. matplotlib and NumPy come from PyPI, since the python3 on PATH is not Debian's.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every row of the specification on the project's benches at each corner. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 (with vlnggen), Verilator, Yosys, Magic (for the kit's device generators), the sky130A PDK under $PDK_ROOT, GNU make and Python 3 with NumPy, gdstk and matplotlib. tools/install.sh checks for the tools and installs what is missing from Debian's packages and PyPI. NumPy, gdstk and matplotlib come from PyPI, since the python3 on PATH is not Debian's.
 
 ## Use
 

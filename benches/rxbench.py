@@ -202,26 +202,23 @@ cdata data 0 20f
 
     # calibration
 
-    def held_window(self, tune, gain, capacitance_f):
-        """Whether data is high at the end of a window held open at this code, and the tank's amplitude then.
-        The tank is kicked to about the slicing level just after the extinction switch lets go, so that the
-        envelope only has to settle to the code's own amplitude, from either side, instead of growing from
-        nothing; the run needs no noise."""
+    def held_window(self, tune, gain, kick_a, stop=HELD_STOP_S, amplitude_span=50e-9, data_span=50e-9):
+        """Whether data is high at the end of a window held open at this code, and the tank's largest
+        amplitude over the last amplitude_span. The extinction switch lets go at HELD_RELEASE_S, and 10 ns
+        later a 0.7 ns pulse of kick_a sets the tank ringing; the run needs no noise."""
         vdd = self.corner.vdd
         release = HELD_RELEASE_S
-        kick = capacitance_f * SLICING_LEVEL_V / 0.7e-9
         fixture = self.analog_fixture(tune, gain)
         fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0")
         fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}")
-        stop = HELD_STOP_S
-        body = fixture + f"""ikick lc_n lc_p pulse 0 {kick:.4g} {release + 10e-9} 0.2n 0.2n 0.5n 1
+        body = fixture + f"""ikick lc_n lc_p pulse 0 {kick_a:.4g} {release + 10e-9} 0.2n 0.2n 0.5n 1
 .tran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}
 .control
 save v(lc_p) v(lc_n) v(data)
 run
 let vd = v(lc_p)-v(lc_n)
-meas tran held_amplitude max vd from={stop - 50e-9} to={stop}
-meas tran held_data avg v(data) from={stop - 50e-9} to={stop}
+meas tran held_amplitude max vd from={stop - amplitude_span} to={stop}
+meas tran held_data avg v(data) from={stop - data_span} to={stop}
 .endc
 """
         values = ngspice.measures(self.run(body, label=f"held{gain}"))
@@ -231,13 +228,15 @@ meas tran held_data avg v(data) from={stop - 50e-9} to={stop}
 
     def calibrate(self, trims):
         """The calibrated start-up code, found by transient at this bench's own corner and temperature."""
-        capacitance = trims.by_gain[trims.startup].capacitance_f
+        # a kick to about the slicing level, so that the envelope only has to settle to the code's own
+        # amplitude, from either side, instead of growing from nothing
+        kick = trims.by_gain[trims.startup].capacitance_f * SLICING_LEVEL_V / 0.7e-9
         amplitudes = {}
 
         def high(code):
             if code > GAIN_CODES - 1:
                 raise measure.TrimRangeError(f"the calibration search passes the top code at {code}")
-            found, amplitudes[code] = self.held_window(trims.tune, code, capacitance)
+            found, amplitudes[code] = self.held_window(trims.tune, code, kick)
             return found
 
         code, tried = measure.first_high_code(high, trims.startup + 1, trims.startup + CALIBRATION_SPAN)

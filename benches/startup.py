@@ -25,25 +25,10 @@ def tail_currents(bench, tune, codes):
     return [found[2 * index + 1] - found[2 * index] for index in range(len(codes))]
 
 
-def settled_amplitude(bench, tune, gain, stop=2e-6):
-    vdd = bench.corner.vdd
-    fixture = bench.analog_fixture(tune, gain)
-    fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} 100n {vdd} 100.3n 0")
-    fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 100n 0 100.3n {vdd}")
-    body = fixture + f"""ikick lc_n lc_p pulse 0 20u 110n 0.2n 0.2n 0.5n 1
-.tran 0.1n {stop} 0 {rxbench.TRAN_STEP_S}
-.control
-save v(lc_p) v(lc_n) v(data)
-run
-let vd = v(lc_p)-v(lc_n)
-meas tran settled max vd from={stop - 0.2e-6} to={stop}
-meas tran data_end avg v(data) from={stop - 0.1e-6} to={stop}
-.endc
-"""
-    values = ngspice.measures(bench.run(body, label=f"settled{gain}"))
-    if "settled" not in values or "data_end" not in values:
-        raise ngspice.SimulationError(f"the settled-amplitude run measured nothing; see {bench.folder}")
-    return values["settled"], values["data_end"] > vdd / 2
+def settled_amplitude(bench, tune, gain):
+    """The settled amplitude over the last 0.2 us of a window held open for 1.9 us, and whether data is high."""
+    data_high, amplitude = bench.held_window(tune, gain, 20e-6, stop=2e-6, amplitude_span=0.2e-6, data_span=0.1e-6)
+    return amplitude, data_high
 
 
 def main():

@@ -31,27 +31,27 @@ The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the 
 
 ## Results
 
-These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN), all on the schematic (no block is drawn yet) at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | MDS: pulses in 20 quench periods, carrier at -70 dBm from 50 ohm with the input-referred noise | at least 20 | 20 | pulses | tt pin_dbm=-70 | 20 | 20 | met on the schematic |
 | MDS: pulses in 20 quench periods with the noise seed alone | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 8.9957 | dB | ff_hot | 7.3663 | 8.9957 | met on the schematic |
+| front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 9.1301 | dB | ff_hot | 7.6858 | 9.1301 | met on the schematic |
 | pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7781 | us | ff_hot | 2.7598 | 2.7781 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.8001 | us | ff_hot | 2.7705 | 2.8001 | met on the schematic |
 | pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.13054 | % | ss_cold | -0.13054 | -0.048206 | met on the schematic |
-| tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | -0.055958 | % | tt | -5.1794 | 5.4947 | measured on the schematic (stretch) |
-| average active supply current | at most 2.2 | 1.0559 | mA | tt | 1.0559 | 1.0559 | met on the schematic |
-| power-down supply current | at most 1 | 0.072389 | uA | ff_hot | 0.072389 | 0.072389 | met on the schematic |
-| lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 10 | code | ss_cold | 10 | 28 | met on the schematic |
-| regeneration codes left above the calibrated operating code | at least 0 | 17 | codes | ff_hot | 17 | 35 | met on the schematic |
-| lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 2 | 5 | 19 | met on the schematic |
-| regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 26 | codes | tt sample 10 | 26 | 40 | met on the schematic |
+| tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.44642 | % | ff_hot | -0.44642 | 0.11571 | met on the schematic |
+| tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.11571 | % | tt | -4.1075 | 4.5427 | measured on the schematic (stretch) |
+| average active supply current | at most 2.2 | 1.0905 | mA | tt | 1.0905 | 1.0905 | met on the schematic |
+| power-down supply current | at most 1 | 0.081072 | uA | ff_hot | 0.081072 | 0.081072 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 12 | code | tt | 12 | 26 | met on the schematic |
+| regeneration codes left above the calibrated operating code | at least 0 | 19 | codes | ff_hot | 19 | 37 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 1 | 5 | 26 | met on the schematic |
+| regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 14 | codes | tt sample 7 | 14 | 39 | met on the schematic |
 | model MDS less the extracted core's MDS at typical | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 20 | pulses | tt pin_dbm=-80 | 20 | 20 | met on the schematic (stretch) |
-| reverse isolation from tank to antenna (stretch) | at least 40 | 86.157 | dB | ss_cold | 86.157 | 90.585 | met on the schematic (stretch) |
+| MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 3 | pulses | tt pin_dbm=-80 | 3 | 3 | missed on the schematic (stretch) |
+| reverse isolation from tank to antenna (stretch) | at least 40 | 73.064 | dB | ss_cold | 73.064 | 74.293 | met on the schematic (stretch) |
 | self-checking bench of the wake-up logic against its model | at most 0 |  |  |  |  |  | not measured |
 | outputs left unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
@@ -60,19 +60,25 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 | setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.092157 | V | ss_cold | 0.092157 | 0.11182 | met on the schematic |
-| slicing level over 10 mismatch samples, detector, replica and slicer offsets together | at least 0.08, at most 0.125 | 0.13889 | V | tt sample 10 | 0.074224 | 0.13889 | missed on the schematic |
+| data pulses when the tank's common-mode step falls on the window edge, where the offset storage is released (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.1177 | V | ff_hot | 0.089519 | 0.1177 | met on the schematic |
+| slicing level over 10 mismatch samples, detector, replica and slicer offsets together | at least 0.08, at most 0.125 | 0.098373 | V | tt sample 10 | 0.098373 | 0.10282 | met on the schematic |
+| slicing level over 10 mismatch samples with the offset stored in settle: within 5% of the nominal 0.1 V | at least 0.095, at most 0.105 | 0.10282 | V | tt sample 3 | 0.098373 | 0.10282 | met on the schematic |
 | data pulses of the detection chain with the tank quiet | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| data edges of the detection chain and its bias from enable to the first window, no carrier | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
+| data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | quench and extinct stay released while clk is stopped low in the window, 21 us (calibration) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | rising clk edges from en to the first settle phase | at least 10, at most 10 | 10 | edges | tt | 10 | 10 | met on the schematic |
-| small-signal log gain over the window at the start-up code plus the datasheet offset | at least 3.5, at most 4.3 | 4.8684 | nat | tt | 4.1939 | 4.8684 | missed on the schematic |
-| settled differential amplitude at the operating code, window held open: at least twice the slicing level | at least 0.2 | 0.24272 | V | ss_cold | 0.24272 | 0.24708 | met on the schematic |
-| change of the log gain at the operating code when the temperature rises 10 K with the codes held | at least -0.3, at most 0.3 | -1.1705 | nat | ff_hot | -1.1705 | -0.65371 | missed on the schematic |
-| change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.1462 | nat | ff_hot | 0.68374 | 1.1462 | missed on the schematic |
-| log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 5.7884 | nat | ff_hot | 4.7079 | 5.7884 | missed on the schematic |
-| log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4652 | nat | ss_cold | 3.4652 | 4.1939 | missed on the schematic |
+| small-signal log gain over the window at the start-up code plus the datasheet offset | at least 3.5, at most 4.3 | 4.0768 | nat | ff_hot | 3.7399 | 4.0768 | met on the schematic |
+| settled differential amplitude at the operating code, window held open: at least twice the slicing level | at least 0.2 | 0.21151 | V | ss_cold | 0.21151 | 0.24224 | met on the schematic |
+| change of the log gain at the operating code when the temperature rises 10 K with the codes held | at least -0.3, at most 0.3 | -1.0339 | nat | ff_hot | -1.0339 | -0.60702 | missed on the schematic |
+| change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.0109 | nat | ff_hot | 0.62481 | 1.0109 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3537 | nat | ff_hot | 3.7399 | 4.3537 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4617 | nat | ss_cold | 3.4617 | 4.0768 | missed on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 0.48905 | nat | ss_cold pin_dbm=-70 | 0.48905 | 1.0542 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.50982 | nat | ff_hot | 0.50982 | 0.73205 | met on the schematic |
 
-Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
+Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm, met by the first cut's fixed offset of 18 codes (4.87 nat at tt), is missed at the calibrated offset (3.86 nat at tt, 3 pulses in 20 windows); stretch rows gate nothing.
 
 ## Tools
 

@@ -34,38 +34,38 @@ Both are referred to the window's end. The 20 ns detector filter delays data by 
 
 ## Figures
 
-Measured at the operating code by benches/startup.py, benches/mds.py and benches/drift.py, each finding its own codes.
+From the clean-clone CI run of `signoff run signoff/rx.toml` on 2026-12-23, with rx_core simulated as its extraction (fingers merged) and the other blocks as schematics. Each bench found its own codes; the margins are those of the 20 windows of mds_carrier (-70 dBm) and mds_noise.
 
 | Corner | Small-signal start-up code | Calibrated start-up code | Offset | Operating code | Log gain (nat) | Carrier margin (nat) | Noise margin (nat) |
 |---|---|---|---|---|---|---|---|
-| tt | 11 | 14 | 11 | 25 | 3.94 | 0.88 | 0.62 |
-| ss_cold | 10 | 13 | 11 | 24 | 3.80 | 0.73 | 0.58 |
-| ff_hot | 28 | 32 | 14 | 46 | 4.19 | 1.10 | 0.43 |
+| tt | 12 | 15 | 11 | 26 | 3.86 | 1.05 | 0.67 |
+| ss_cold | 12 | 16 | 11 | 27 | 3.74 | 0.49 | 0.73 |
+| ff_hot | 26 | 30 | 14 | 44 | 4.08 | 0.58 | 0.51 |
 
-After a new calibration at another temperature, at the corner's process and supply:
+After a new calibration at another temperature, at the corner's process and supply (drift bench, same run):
 
-| Process and supply | Temperature | Small-signal start-up code | Calibrated start-up code | Operating code | Log gain (nat) |
-|---|---|---|---|---|---|
-| tt, 1.8 V | 0 C | 4 | 8 | 18 | 4.23 |
-| tt, 1.8 V | 70 C | 23 | 26 | 39 | 3.62 |
-| ss, 1.62 V | 70 C | 26 | 29 | 43 | 3.23 |
-| ff, 1.98 V | 0 C | 2 | 6 | 16 | 4.64 |
+| Process and supply | Temperature | Calibrated start-up code | Operating code | Log gain (nat) |
+|---|---|---|---|---|
+| tt, 1.8 V | 0 C | 9 | 19 | 4.03 |
+| tt, 1.8 V | 70 C | 26 | 39 | 3.55 |
+| ss, 1.62 V | 70 C | 28 | 42 | 3.46 |
+| ff, 1.98 V | 0 C | 6 | 16 | 4.35 |
 
-The gain per unit of tail current is lower at ss, 1.62 V and 70 C and higher at ff, 1.98 V and 0 C, so those two fall outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md). The margins were not measured there.
+The gain per unit of tail current is lower at ss, 1.62 V and 70 C and higher at ff, 1.98 V and 0 C, so those two fall outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md). The margins were not measured there. With the carrier at -80 dBm the carrier margin at tt is -0.13 nat (3 pulses in 20 windows), so the stretch row of -80 dBm is missed at this offset.
 
 ## Temperature
 
-The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. A rise of 10 K moves it by -0.75 nat at tt, -0.64 nat at ss_cold and -1.17 nat at ff_hot, and a fall of 10 K by +0.76, +0.67 and +1.15 nat. The system must recalibrate after a temperature change of 2.5 K, at which ff_hot has moved by 0.3 nat (4 K at tt, 4.5 K at ss_cold). The compensation of the tail that was tried, and why it was not kept, is in doc/failures/bias-tail-temperature.md.
+The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. In the same run, a rise of 10 K moves it by -0.71 nat at tt, -0.61 nat at ss_cold and -1.03 nat at ff_hot, and a fall of 10 K by +0.73, +0.62 and +1.01 nat. The system must recalibrate after a temperature change of 2.5 K: at ff_hot the log gain has then moved by less than 0.3 nat (the bench gives 2.9 K for 0.3 nat there, 4.1 K at tt and 4.8 K at ss_cold). The compensation of the tail that was tried, and why it was not kept, is in doc/failures/bias-tail-temperature.md.
 
 ## Noise estimate
 
-The transient benches add the front end's input-referred noise at the 50 ohm source, from a .noise run with the pair one code below the small-signal start-up code, where the tank is still stable. That code and the calibrated start-up code at each corner:
+The transient benches add the front end's input-referred noise at the 50 ohm source, from a .noise run with the pair one code below the small-signal start-up code, where the tank is still stable. That code and the calibrated start-up code at each corner, from the same run:
 
-| Corner | Small-signal start-up code | .noise at code | Calibrated start-up code |
-|---|---|---|---|
-| tt | 11 | 10 | 14 |
-| ss_cold | 10 | 9 | 13 |
-| ff_hot | 28 | 27 | 32 |
+| Corner | Small-signal start-up code | .noise at code | Calibrated start-up code | Input noise (nV/sqrt(Hz)) |
+|---|---|---|---|---|
+| tt | 12 | 11 | 15 | 2.29 |
+| ss_cold | 12 | 11 | 16 | 2.16 |
+| ff_hot | 26 | 25 | 30 | 2.59 |
 
 ## Calibration in the benches
 

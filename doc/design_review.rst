@@ -169,7 +169,7 @@ Cases of the review of the first cut
      - serious
      - The offset is a share of the tail current (D5), set by the margins on both sides, which the mds benches print in nat from their own runs.
      - ``carrier_margin`` and ``noise_margin``, at least 0.3 nat at every corner; make corners over 5 mismatch samples (doc/corners.md)
-     - see the README's table and doc/corners.md
+     - met at the three corners (at least 0.49 nat); over mismatch samples still open and listed, one sample missing the carrier (doc/failures/calibration-mismatch-margins.md)
    * - F3
      - The pfet source of rx_gm had 0.055 V of saturation margin at ff_hot.
      - minor
@@ -181,7 +181,7 @@ Cases of the review of the first cut
      - serious
      - Offset storage in settle (D4).
      - ``slicing_level_matched``, within 5% of 0.1 V over 10 samples; calibrated code over mismatch samples in make corners
-     - fixed at tt; see doc/corners.md for the calibrated codes of the samples
+     - slicing level fixed (0.098 to 0.103 V); the margins over mismatch samples still open, listed (doc/failures/calibration-mismatch-margins.md)
    * - S2
      - A 3 us held-window search in every bench would put CI over 12,000 CPU seconds.
      - serious

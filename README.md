@@ -102,23 +102,24 @@ They build what they need from source: the d_cosim library of rx_wake (ngspice v
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
 
-CPU time of each bench at tt, one ngspice thread each, measured with tools/bench_times.py:
+CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone after its CI run. make corners ran beside it, so that 12 to 16 simulations shared the 8 cores, and the figures may read higher than on an idle machine.
 
 | Bench | CPU at tt (s) | Content |
 |---|---|---|
-| tank | 3 | .ac over the 16 tune codes |
-| startup | 134 | trim search, settled amplitude, held-window search (mismatch samples take about 15 s each) |
-| noise | 9 | trim search and .noise |
-| isolation | 9 | trim search and .ac from the tank to rf_in |
-| drift | 25 | trim search at three temperatures, held codes at two more |
-| mds_carrier | 693 | trims, .noise, 22.75 us transient with carrier and noise |
-| mds_noise | 725 | the same with noise alone |
-| decode | 728 | the same with pattern 10 at -60 dBm from enable |
-| typ | 722 | pattern 01 at -70 dBm from enable |
-| supply | 267 | wake-up and 6 quench periods |
-| sleep | 155 | 2 us power-down with the gate-level sequencer |
-| chain_level | 43 | slicing level of rx_buf, rx_env and rx_slice |
-| env_cm_step | 3 | common-mode and supply steps, no carrier |
-| wake_phases | 16 | sequencer phases and the calibration hold |
+| tank | 7 | .ac over the 16 tune codes |
+| startup | 71 | trim search, calibration search, settled amplitude (each of the 10 mismatch samples adds about 15 s) |
+| noise | 15 | trim search and .noise |
+| isolation | 15 | trim search and .ac from the tank to rf_in |
+| drift | 138 | trim and calibration searches at three temperatures, held codes at two more |
+| mds_carrier | 920 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
+| mds_noise | 965 | the same with noise alone |
+| decode | 957 | the same with pattern 10 at -60 dBm from enable |
+| typ | 905 | pattern 01 at -70 dBm from enable |
+| supply | 347 | wake-up and 6 quench periods |
+| sleep | 165 | 2 us power-down with the gate-level sequencer |
+| chain_level | 82 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
+| chain_wake | 6 | the chain and its bias from enable to the first window |
+| env_cm_step | 10 | common-mode and supply steps, and the step on the window edge, no carrier |
+| wake_phases | 18 | sequencer phases and the calibration hold |
 
-The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer, `signoff run signoff/rx.toml`) took 1497 s on this machine's 8 cores and 9300 s of CPU.
+The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending.

@@ -53,10 +53,12 @@ RUNS = {
     "crossings": (BLOCK_BENCHES, [name for name, *_ in CROSSINGS], None),
     "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
+    # the carrier's first three samples again, for a mismatch run whose carrier runs timed out
+    "carrier_again": (["mds_carrier"], ["tt"], 3),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "carrier_again": "samples_carrier"}
 
 
 def make_config(samples_only=False):
@@ -102,6 +104,7 @@ def run(name, jobs):
           (f", {samples} samples" if samples else "") + f" on {jobs} cores", flush=True)
     print("corners: " + " ".join(command), flush=True)
     log = BUILD / f"{FOLDERS[name]}.log"
+    (BUILD / f"{FOLDERS[name]}.revision").write_text(revision() + "\n")
     started = time.time()
     with open(log, "w") as handle:
         # the startup bench runs its calibration search on mismatch samples only when asked
@@ -152,7 +155,9 @@ def section(name, title, text):
     if not status_file.exists():
         return "\n".join(lines + ["Not run yet.", ""])
     status, seconds, command = status_file.read_text().split(" ", 2)
-    lines += [text, "", f"Made by `python3 tools/corners.py {name}`, which ran `{command.strip()}` "
+    recorded = BUILD / f"{FOLDERS[name]}.revision"
+    made = f" on commit {recorded.read_text().strip()}" if recorded.exists() else ""
+    lines += [text, "", f"Made by `python3 tools/corners.py {name}`{made}, which ran `{command.strip()}` "
               f"(exit code {status}, {seconds} s of wall time).", ""]
     table = out / "spec" / "table.md"
     values = out / "spec" / "values.csv"
@@ -170,6 +175,17 @@ def section(name, title, text):
     return "\n".join(lines)
 
 
+# the committed runs began before their revision was recorded beside them
+REVISION = ("The runs below simulated the design of commit 84b56db (slicer loads of 46 and 50 kohm, the layout with the "
+            "pair in common centroid); the commits after it that the runs met changed only documents, make corners itself "
+            "and the startup bench's held-window run, which kept its timing.")
+
+
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
 def document():
     crossings = ", ".join(f"{name} ({process}, {vdd} V, {temperature} C" + (f", res and cap {passives})" if passives else ")")
                           for name, process, vdd, temperature, passives in CROSSINGS)
@@ -177,7 +193,8 @@ def document():
             "The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot "
             f"(1.98 V, 70 C, res and cap low). The crossings are {crossings}. Every figure below is a simulation "
             "of the netlist that signoff/rx.toml names for each block (the extracted layout where a block has one, "
-            "else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI.", "",
+            "else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI. "
+            + REVISION, "",
             section("crossings", "Blocks at the crossings",
                     "Each block's shortest bench once at every crossing: " + ", ".join(BLOCK_BENCHES) + "."),
             section("receiver", "Receiver from enable",
@@ -185,7 +202,10 @@ def document():
                     "with its own trim search at each corner and crossing."),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
-                    "margins in nat and the calibrated start-up code.")]
+                    "margins in nat and the calibrated start-up code."),
+            section("carrier_again", "Carrier over mismatch, again",
+                    "The first three samples of mds_carrier once more, where the mismatch run above timed out: its "
+                    "carrier runs were starved of the cores at nice 19 while CI ran and passed signoff's 40 minutes.")]
     DOC.write_text("\n".join(text).rstrip() + "\n")
     print(f"corners: wrote {DOC.relative_to(ROOT)}")
 

@@ -55,10 +55,14 @@ RUNS = {
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
     # the carrier's first three samples again, for a mismatch run whose carrier runs timed out
     "carrier_again": (["mds_carrier"], ["tt"], 3),
+    # the receiver runs that timed out, again
+    "decode_again": (["decode"], ["ss_passives_low", "ff_passives_high"], None),
+    "typ_again": (["typ"], ["tt", "ss_cold", "ff_hot", "ss_hot"], None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "carrier_again": "samples_carrier"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "carrier_again": "samples_carrier",
+           "decode_again": "receiver_decode", "typ_again": "receiver_typ"}
 
 
 def make_config(samples_only=False):
@@ -200,6 +204,10 @@ def document():
             section("receiver", "Receiver from enable",
                     "The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), "
                     "with its own trim search at each corner and crossing."),
+            section("decode_again", "Receiver runs again: decode",
+                    "The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more."),
+            section("typ_again", "Receiver runs again: typ",
+                    "The typ runs that timed out above, for the same reason, once more."),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code."),

@@ -169,7 +169,7 @@ Cases of the review of the first cut
      - serious
      - The offset is a share of the tail current (D5), set by the margins on both sides, which the mds benches print in nat from their own runs.
      - ``carrier_margin`` and ``noise_margin``, at least 0.3 nat at every corner; make corners over 5 mismatch samples (doc/corners.md)
-     - met at the three corners (at least 0.49 nat); over mismatch samples still open and listed, one sample missing the carrier and one pulsing on noise (doc/failures/calibration-mismatch-margins.md)
+     - met at the three corners (at least 0.49 nat); over mismatch samples still open and listed, four of five samples missing the carrier and one pulsing on noise (doc/failures/calibration-mismatch-margins.md)
    * - F3
      - The pfet source of rx_gm had 0.055 V of saturation margin at ff_hot.
      - minor

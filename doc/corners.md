@@ -154,6 +154,62 @@ typ ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, w
 typ ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=7.8822
 ```
 
+## Receiver runs again: decode
+
+The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more.
+
+Made by `python3 tools/corners.py decode_again` on commit 2c4d1d3-dirty, which ran `signoff sim build/corners/rx_corners.toml decode --corner ss_passives_low,ff_passives_high -j 2 --out build/corners/receiver_decode --samples 0` (exit code 0, 1032 s of wall time).
+
+Values by corner:
+
+| Row | Unit | ss_passives_low | ff_passives_high |
+|---|---|---|---|
+| decode_bit_errors | bits | 0 | 0 |
+| decode_first_pulse | us | 2.781 | 2.785 |
+| decode_wake_edges | edges | 0 | 0 |
+
+Rows as signoff judged them over these corners:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | ss_passives_low | 0 | 0 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7851 | us | ff_passives_high | 2.7809 | 2.7851 | met on the schematic |
+| data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | ss_passives_low | 0 | 0 | met on the schematic |
+
+Figures as each bench printed them:
+
+```
+decode ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=23, first_pulse_us=2.7809
+decode ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=2.7851
+```
+
+## Receiver runs again: typ
+
+The typ runs that timed out above, for the same reason, once more.
+
+Made by `python3 tools/corners.py typ_again` on commit 2c4d1d3-dirty, which ran `signoff sim build/corners/rx_corners.toml typ --corner tt,ss_cold,ff_hot,ss_hot -j 4 --out build/corners/receiver_typ --samples 0` (exit code 0, 1065 s of wall time).
+
+Values by corner:
+
+| Row | Unit | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|
+| typical_bit_errors | bits | 0 | 0 | 0 | 0 |
+
+Rows as signoff judged them over these corners:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+
+Figures as each bench printed them:
+
+```
+typ tt: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=26, first_pulse_us=7.8445
+typ ss_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=27, first_pulse_us=7.8649
+typ ff_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=44, first_pulse_us=7.8836
+typ ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=6, gain_code=40, first_pulse_us=7.8564
+```
+
 ## Mismatch at tt
 
 5 mismatch samples at tt of mds_carrier, mds_noise and startup, with the margins in nat and the calibrated start-up code.
@@ -185,4 +241,24 @@ startup tt mismatch: first_code=5..16(sigma 4.56), tune_code=7, critical_tail_ua
 
 ## Carrier over mismatch, again
 
-Not run yet.
+The first three samples of mds_carrier once more, where the mismatch run above timed out: its carrier runs were starved of the cores at nice 19 while CI ran and passed signoff's 40 minutes.
+
+Made by `python3 tools/corners.py carrier_again` on commit 53c102b-dirty, which ran `signoff sim build/corners/rx_samples.toml mds_carrier --corner tt -j 3 --out build/corners/samples_carrier --samples 3` (exit code 1, 1077 s of wall time).
+
+Values by corner:
+
+| Row | Unit | tt sample 1 | tt sample 2 | tt sample 3 |
+|---|---|---|---|---|
+| corners_carrier_margin | nat | -0.6977 | -0.8839 | -0.646 |
+
+Rows as signoff judged them over these corners:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| carrier margin at -70 dBm, mismatch samples | at least 0.3 | -0.88392 | nat | tt sample 2 | -0.88392 | -0.64597 | missed on the schematic |
+
+Figures as each bench printed them:
+
+```
+mds_carrier tt mismatch: pulses=0, margin_nat=-0.88392..-0.64597(sigma 0.125), tune_code=7, gain_code=18..20(sigma 1), startup_code=5..7(sigma 1.15), calibrated_code=8..10(sigma 1), offset_codes=10, log_gain_nat=3.7281..3.9498(sigma 0.113), noise_density_nv=2.1284..2.2175(sigma 0.0466), pin_dbm=-70
+```

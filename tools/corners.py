@@ -170,8 +170,8 @@ def section(name, title, text):
     if table.exists():
         lines += ["Rows as signoff judged them over these corners:", "", table.read_text().strip(), ""]
     log = BUILD / f"{FOLDERS[name]}.log"
-    printed = [line.rstrip() for line in log.read_text().splitlines() if log.exists() and
-               line.split(" ", 1)[0] in benches and ": " in line] if log.exists() else []
+    printed = [line.rstrip() for line in log.read_text().splitlines()
+               if line.split(" ", 1)[0] in benches and ": " in line] if log.exists() else []
     if printed:
         lines += ["Figures as each bench printed them:", "", "```"] + printed + ["```", ""]
     if not values.exists() and not table.exists():

@@ -10,7 +10,7 @@ include flow/rx_wake.mk
 CORE_GDS := build/layout/rx_core.gds
 CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
-.PHONY: all typ test unit signoff gmid op layout corners crossings clean check-pattern
+.PHONY: all typ test unit signoff gmid op layout corners crossings gm clean check-pattern
 
 all: rx_wake
 
@@ -57,6 +57,29 @@ corners: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 
 crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+
+# outside CI: the rx_gm decks on its schematic, which rx_core's extraction replaced in signoff/rx.toml
+GM_BENCHES := gm_block gm_levels gm_sleep
+GM_CORNERS := tt:tt:27:1.8:typ:typ ss_cold:ss:0:1.62:high:high ff_hot:ff:70:1.98:low:low
+
+# $(call block_bench,deck,corner): title line, corner models, then the rest with its includes made absolute
+define block_bench
+	rm -rf build/blocks/$(1)/$(word 1,$(subst :, ,$(2))) && mkdir -p build/blocks/$(1)/$(word 1,$(subst :, ,$(2)))
+	cd build/blocks/$(1)/$(word 1,$(subst :, ,$(2))) && printf 'set num_threads=1\n' > .spiceinit && \
+	{ head -n 1 $(CURDIR)/benches/$(1).sp; \
+	  python3 -c 'import sys; sys.path.insert(0, "$(CURDIR)/benches"); import ngspice; \
+	    corner = sys.argv[1:]; print(ngspice.corner_header(corner[0], float(corner[1]), float(corner[2]), *corner[3:]))' \
+	    $(wordlist 2,6,$(subst :, ,$(2))); \
+	  tail -n +2 $(CURDIR)/benches/$(1).sp | sed 's#^\.include spice/#.include $(CURDIR)/spice/#'; } > run.sp && \
+	SPICE_USERINIT_DIR=. OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1
+	! grep -iE '^ *error|cannot open|failed' build/blocks/$(1)/$(word 1,$(subst :, ,$(2)))/run.log
+	@echo "$(1) at $(word 1,$(subst :, ,$(2))):"
+	@grep -E '^[a-z_0-9]+ += +[-+.0-9e]+' build/blocks/$(1)/$(word 1,$(subst :, ,$(2)))/run.log
+
+endef
+
+gm: $(INSTALLED)
+	$(foreach deck,$(GM_BENCHES),$(foreach corner,$(GM_CORNERS),$(call block_bench,$(deck),$(corner))))
 
 clean: rx_wake_clean
 	rm -rf build

@@ -50,7 +50,15 @@ def main():
         rxbench.report(**figures)
         return 0
 
-    trims = bench.calibrate(trims)
+    # A design whose code 0 is already high, or which stays low over the bracket, has no calibrated code.
+    # That is a measured result: the figures found so far are printed, and the rows that need the rest
+    # fail with no value.
+    try:
+        trims = bench.calibrate(trims)
+    except measure.TrimRangeError as error:
+        rxbench.report(**figures)
+        print(f"no calibrated start-up code: {error}", file=sys.stderr)
+        return 0
     operating = trims.calibrated + trims.offset
     figures |= dict(calibrated_code=trims.calibrated, calibrated_above_first=trims.calibrated - trims.startup,
                     offset_codes=trims.offset, codes_above=rxbench.GAIN_CODES - 1 - operating)

@@ -14,7 +14,7 @@ RX_WAKE_GATES := $(RX_WAKE_BUILD)/rx_wake_gates.spice
 # d_cosim output delay stands for the clk-to-q of dfrtp_1 at tt
 RX_WAKE_COSIM_DELAY ?= 300p
 
-.PHONY: rx_wake rx_wake_cosim rx_wake_gates rx_wake_phases rx_wake_sleep rx_wake_clean
+.PHONY: rx_wake rx_wake_cosim rx_wake_gates rx_wake_phases rx_wake_sleep rx_wake_clean logic_bench logic_reset logic_flow
 
 rx_wake: rx_wake_cosim rx_wake_gates
 
@@ -64,6 +64,22 @@ rx_wake_phases: rx_wake_cosim
 
 rx_wake_sleep: rx_wake_gates
 	$(call rx_wake_bench,sleep,$(RX_WAKE_SLEEP_CORNER))
+
+# $(call logic_count,script,folder,figure): the figures are kept in the folder, and a count above zero fails
+define logic_count
+	mkdir -p build/$(2)
+	$(PYTHON) $(1) > build/$(2)/figures.txt; status=$$?; cat build/$(2)/figures.txt; \
+	test $$status -eq 0 && grep -qx '$(3) = 0' build/$(2)/figures.txt
+endef
+
+logic_bench:
+	$(call logic_count,benches/logic_bench.py,logic_bench,failures)
+
+logic_reset:
+	$(call logic_count,benches/logic_reset.py,logic_reset,unknown_outputs)
+
+logic_flow:
+	$(PYTHON) flow/rx_wake_orfs.py
 
 rx_wake_clean:
 	rm -rf $(RX_WAKE_BUILD)

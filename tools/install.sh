@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # System packages and Python modules that the benches, tests and plots use. The EDA tools (ngspice,
-# verilator, yosys, magic, signoff) and the PDK come with the machine; their absence stops the run here.
+# verilator, iverilog, yosys, openroad, sta, magic, signoff), the OpenROAD flow and the PDK come with
+# the machine; their absence stops the run here.
 set -euo pipefail
 
 missing=()
-for tool in ngspice verilator yosys magic signoff make g++ rsync; do
+for tool in ngspice verilator iverilog vvp yosys openroad sta magic signoff make g++ rsync; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -13,6 +14,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
   echo "install: PDK_ROOT must name a folder that holds sky130A" >&2
+  exit 1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+  echo "install: FLOW_HOME must name the OpenROAD flow's folder" >&2
   exit 1
 fi
 

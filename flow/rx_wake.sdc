@@ -1,0 +1,18 @@
+current_design rx_wake
+
+create_clock -name clk -period 250 [get_ports clk]
+set_clock_uncertainty 0.1 [get_clocks clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [all_inputs]
+set_load 0.002 [all_outputs]
+set_max_transition 1.5 [current_design]
+
+# en is asynchronous to clk. Its rise releases the reset while the clock gate still holds
+# gated_clk low, so only a bound is kept on it and no hold check.
+set_max_delay 5 -ignore_clock_latency -from [get_ports en]
+set_false_path -hold -from [get_ports en]
+
+set_output_delay -max 0 -clock clk [all_outputs]
+set_output_delay -min 0 -clock clk [all_outputs]

@@ -50,6 +50,9 @@ flow/rx_wake.mk is included by the project's Makefile and needs yosys, verilator
 | rx_wake_phases | benches/wake_phases.sp on the d_cosim model at `$(RX_WAKE_PHASES_CORNER)` |
 | rx_wake_sleep | benches/wake_sleep.sp on the gate-level netlist at `$(RX_WAKE_SLEEP_CORNER)` |
 | rx_wake_clean | removes `$(RX_WAKE_BUILD)` |
+| logic_bench | the Verilator testbench against the phase table; fails on any failure |
+| logic_reset | the Icarus reset test; fails on any unknown output |
+| logic_flow | the OpenROAD flow and the timing at each corner (build/logic_flow) |
 
 All outputs lie under `$(RX_WAKE_BUILD)` (default build/rx_wake). The d_cosim model takes one input vector {en, clk} and one output vector {bias_en, quench, extinct} through rtl/rx_wake_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt.
 
@@ -75,3 +78,62 @@ Runs of the two benches at the specification's corners and at the crossings (ss 
 The power-down current is the average over 2 us with en low and clk running. With clk held still it falls to 4.6 nA at ff_hot, so most of it is the clock-gate cell's own clock inverter. The clk pin charge is drawn from the clock's driver, not from this block's supply.
 
 The phase bench measures edges on the d_cosim model, whose bridge breakpoints keep the time steps short at each edge. The same deck on the gate-level netlist gives the same phases and edge counts at all five corners, but its edge figures need a maximum step of 50 ps (0.34 ns at ss_cold), because the default 5 ns step reads them up to 0.57 ns.
+
+## Verification
+
+### Logic testbench
+
+benches/rx_wake_bench.sv checks the RTL on Verilator against a reference model of the phase table. The model counts the rising clk edges since en rose and derives the three outputs from that count alone, so it shares no code with the sequencer. The clock gate is the kit's Verilog model of sky130_fd_sc_hd__dlclkp_1, compiled with FUNCTIONAL. The outputs are compared 50 ps after every edge of clk or en and every 10 ns in between, the output toggles are counted against the model's to expose glitches, and gated_clk must rise exactly once for every clk edge that the model counts and never while en is low.
+
+| Case | Stimulus |
+|---|---|
+| power-down | clk running for 20 periods with en low |
+| enable offsets | en rising 0.5, 1, 2, 5, 20, 62.5, 124.5, 125.5, 130, 200, 249 and 249.5 ns before a rising clk edge, and 0.5 ns after one |
+| en falling | en falling at six points from 1 to 249 ns after the rise of en and after edges 1, 2, 3, 5, 9 to 17 and 30, in both halves of the clk period, then waking again |
+| short low pulse | en low for 3 ns, 150 ns after the same edges |
+| calibration | clk stopped low in the window for 21 us, then restarted into the extinction |
+| clk stopped | clk stopped low for 2 us after each of edges 1 to 18 |
+| stopped power-down | en falling while clk is stopped, then clk running with en low |
+| long run | 200 quench periods |
+
+bias_en must rise on the 2nd edge, the first settle on the 10th and the first window on the 11th in every wake-up. The functional latch has no aperture, so en is never moved closer than 0.5 ns to a clk edge. benches/logic_bench.py builds the model from rtl/rx_wake.sv of the tree it runs in, prints each failure and then `failures = N`.
+
+### Reset test
+
+benches/rx_wake_reset.sv runs on Icarus with the kit's cell models as shipped. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. Every output of both is checked from 1 ps onward, and each one that turns X or Z is counted. benches/logic_reset.py prints each and then `unknown_outputs = N`.
+
+The registers clear on the falling edge of en in an event-driven simulator (doc/failures/wake-reset-at-start.md). A testbench that only declares en as 0 therefore sees known outputs in power-down, but unknown ones from the first gated clk edge after en rises. en must be driven, for example by an assignment at time zero.
+
+### Physical design
+
+flow/rx_wake_orfs.py takes rx_wake through the stock OpenROAD flow for sky130hd with flow/rx_wake_config.mk and flow/rx_wake.sdc, on one thread in build/logic_flow. It then loads the routed netlist and its extracted parasitics in OpenSTA once for each corner and reads the worst setup and hold slack from that run's report. The route violations come from the detailed router's DRC report and must agree with its metrics. Any missing or unreadable report fails the script.
+
+| Corner | Liberty | Covers |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | ss_cold (1.62 V, 0 C) |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | ff_hot (1.98 V, 70 C) for hold |
+
+The kit has no view at 1.62 V or 1.98 V. The slow view is the slower of the two at 1.60 V, and the fast one gave less hold slack than the other view at 1.95 V (0.10 against 0.12 ns). The clock gate is timed as a clock-gating cell, so every register behind it is clocked by clk. The timing run fails unless each register's clock pin carries exactly one clock.
+
+The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period.
+
+| Figure | Value |
+|---|---|
+| cells (fill and taps aside) | 45 |
+| die | 50 x 50 um |
+| route violations | 0 |
+| setup slack, slow (ns) | 3.48 |
+| hold slack, slow (ns) | 0.58 |
+| setup slack, fast (ns) | 4.52 |
+| hold slack, fast (ns) | 0.10 |
+
+The setup slack at both corners is that of the 5 ns bound from en to bias_en; the register paths have about 247 ns. The least hold slack is the direct path from enable_seen to bias_on.
+
+| Command | Wall time | CPU time |
+|---|---|---|
+| logic_bench | 11 s | 11 s |
+| logic_reset | 0.9 s | 1.2 s |
+| logic_flow | 53 s | 54 s |
+
+The times are those of `signoff sim signoff/rx.toml BENCH`, most of them spent building the Verilator model and in the flow.
+

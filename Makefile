@@ -10,7 +10,7 @@ include flow/rx_wake.mk
 CORE_GDS := build/layout/rx_core.gds
 CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
-.PHONY: all typ test unit signoff gmid op layout corners crossings clean check-pattern
+.PHONY: all typ test unit signoff gmid op layout corners crossings plots datasheet clean check-pattern
 
 all: rx_wake
 
@@ -57,6 +57,14 @@ corners: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 
 crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+
+# outside CI: the datasheet's curves on the extracted core, into doc/
+plots: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+	$(PYTHON) tools/plots.py
+
+# nothing is simulated here; the PDF is built from committed sources, tables and plots
+datasheet: $(INSTALLED)
+	$(PYTHON) tools/datasheet.py
 
 clean: rx_wake_clean
 	rm -rf build

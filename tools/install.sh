@@ -24,6 +24,6 @@ if [ ${#packages[@]} -gt 0 ]; then
 fi
 
 python=${PYTHON:-python3}
-for module in numpy matplotlib gdstk; do
+for module in numpy matplotlib gdstk rst2pdf; do
   "$python" -c "import $module" 2>/dev/null || "$python" -m pip install --quiet "$module"
 done

@@ -200,7 +200,7 @@ def write_tables(results, corners, seconds):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=",".join(CORNERS))
-    parser.add_argument("--supply-corner", default="tt", help="corners of the supply transient, or all")
+    parser.add_argument("--supply-corner", default="all", help="corners of the supply transient, or all")
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args()
     corners = options.corner.split(",")

@@ -177,7 +177,9 @@ The calibrated start-up code lies 3 to 4 codes above the small-signal start-up c
    :header-rows: 1
    :widths: 15 85
 
-.. csv-table:: Codes, log gain and margins (extracted, clean-clone CI run of signoff/rx.toml)
+.. include:: ../build/datasheet/tables/calibration_run.rst
+
+.. csv-table:: Codes, log gain and margins (extracted)
    :file: ../build/datasheet/tables/calibration_figures.csv
    :header-rows: 1
 
@@ -209,7 +211,7 @@ Electrical characteristics
 .. csv-table:: Results of signoff/rx.toml
    :file: ../build/datasheet/tables/results.csv
    :header-rows: 1
-   :widths: 34 11 8 6 11 8 8 14
+   :widths: 28 11 9 7 13 9 10 13
 
 Rows that are not met, and parts of the specification that are not built yet, are kept in signoff/pending with their best figures.
 
@@ -262,11 +264,11 @@ Supply current
 
    Extracted. Supply current from vdd of the receiver from enable, with the carrier at -70 dBm at the operating code, over wake-up and three quench periods at tt (benches/rxbench.py run_transient, the supply bench's transient). The logic is the d_cosim model, which draws no current, and before bias_en rises the analog blocks are still powered down. Made by |plots run|.
 
-.. csv-table:: Average supply current by phase, last quench period of the same run (extracted)
+.. csv-table:: Average supply current by phase at |supply corners| (extracted, same run)
    :file: supply_current_by_phase.csv
    :header-rows: 1
 
-The power-down current in the results table comes from the sleep bench, which simulates the logic as its gate-level netlist on kit cells.
+Each phase is averaged over its span in the last of the three quench periods, wake-up over its eight clk periods after bias_en rises, and the average over the first two quench periods. The power-down current in the results table comes from the sleep bench, which simulates the logic as its gate-level netlist on kit cells.
 
 Layout
 ======

@@ -39,6 +39,7 @@ TABLES = {
 # name: (file, heading, index of the paragraph in that section)
 PARAGRAPHS = {
     "results_run": ("README.md", "## Results", 0),
+    "calibration_run": ("doc/calibration.md", "## Figures", 0),
 }
 
 # name: (file, heading, index of the fenced block in that section)

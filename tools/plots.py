@@ -29,6 +29,9 @@ SCHEMATIC_LEAVES = ("rx_buf", "rx_env", "rx_slice", "rx_bias")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
+# the files whose last commit names the design that a run simulated
+SIMULATED = ["spice", "layout", "benches", "flow", "rtl", "tools/plots.py"]
+
 SUPPLY_PERIODS = 3
 SUPPLY_DBM = -70.0
 LOG_GAIN_BAND = (3.5, 4.3)
@@ -94,9 +97,18 @@ def simulate(corner_name, supply):
     return found
 
 
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"plots: git {' '.join(arguments)} failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    """The last commit that changed what the runs simulate, and whether those files differ from it."""
+    last = git("log", "-1", "--format=%h", "--", *SIMULATED)
+    changed = git("status", "--porcelain", "--", *SIMULATED)
+    return f"commit {last}" + (" with uncommitted changes" if changed else "")
 
 
 def figure():
@@ -118,6 +130,7 @@ def plot_log_gain(results):
         colour = COLOURS.get(found["corner"], "k")
         axes.plot(codes, gains, color=colour, label=f"{found['corner']} (tune {found['tune']})")
         axes.plot(found["operating"], found["log_gain"][found["operating"]], "o", color=colour)
+    axes.plot([], [], "o", color="0.4", label="operating code")
     axes.set_xlim(0, rxbench.GAIN_CODES - 1)
     axes.set_ylim(-4, None)
     axes.set_xlabel("regeneration code gain[5:0]")
@@ -138,6 +151,7 @@ def plot_tank_frequency(results):
         colour = COLOURS.get(found["corner"], "k")
         axes.plot(codes, frequencies, "o-", color=colour, markersize=3, label=found["corner"])
         axes.plot(found["tune"], found["frequency_mhz"][found["tune"]], "s", color=colour, markersize=7, fillstyle="none")
+    axes.plot([], [], "s", color="0.4", markersize=7, fillstyle="none", label="trimmed code")
     axes.set_xlabel("tuning code tune[3:0]")
     axes.set_ylabel("tank resonance (MHz)")
     axes.set_xticks(range(0, rxbench.TUNE_CODES, 3))
@@ -191,7 +205,7 @@ def write_tables(results, corners, seconds):
     # substitutions that the datasheet's captions use
     supply_corners = ", ".join(found["corner"] for found in results if "supply_ma" in found)
     (DOC / "plots_run.rst").write_text(
-        f".. |plots run| replace:: ``python3 tools/plots.py`` (make plots) on revision {revision()}, "
+        f".. |plots run| replace:: ``python3 tools/plots.py`` (make plots) on the design of {revision()}, "
         f"{seconds:.0f} CPU s\n"
         f".. |plots corners| replace:: {', '.join(corners)}\n"
         f".. |supply corners| replace:: {supply_corners}\n")

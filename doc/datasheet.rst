@@ -149,7 +149,7 @@ When en rises, rx_wake enables the bias and holds the tank's extinction switch c
 
 These counts hold when en rises at least 0.5 ns before a rising clk edge, which then counts as the first. data stays low from enable to the first window.
 
-.. csv-table:: Sequencer timing and power-down current (schematic, gate-level netlist on kit cells where stated)
+.. csv-table:: rx_wake alone: phases on the d_cosim model of the RTL, power-down current on the gate-level netlist on kit cells
    :file: ../build/datasheet/tables/wake_measured.csv
    :header-rows: 1
    :widths: 40 12 12 12 12 12
@@ -218,7 +218,11 @@ Rows that are not met, and parts of the specification that are not built yet, ar
 .. csv-table:: signoff/pending
    :file: ../build/datasheet/tables/pending.csv
    :header-rows: 1
-   :widths: 25 75
+   :widths: 28 72
+
+.. raw:: pdf
+
+   PageBreak
 
 Curves
 ======
@@ -227,20 +231,24 @@ Bit error rate and pulse probability
 ------------------------------------
 
 .. figure:: model_ber.png
-   :width: 14cm
+   :width: 12cm
 
    Model. Bit error rate against the available input power from 50 ohm, written by make model.
 
 .. figure:: model_pulse_probability.png
-   :width: 14cm
+   :width: 12cm
 
    Model. Probability of a data pulse in one quench period against the available input power from 50 ohm, written by make model.
+
+.. raw:: pdf
+
+   PageBreak
 
 Regeneration trim
 -----------------
 
 .. figure:: log_gain_per_code.png
-   :width: 14cm
+   :width: 12cm
 
    Extracted. Small-signal log gain over the 250 ns window per regeneration code, -G/(2C) times the window from the tank's admittance at resonance (.ac of rx_analog, Bench.trims in benches/rxbench.py), at the tuning code of each corner. The dots are the operating codes after calibration at the corner. Made by |plots run| at |plots corners|.
 
@@ -252,7 +260,7 @@ Tank frequency
 --------------
 
 .. figure:: tank_frequency_per_tune.png
-   :width: 14cm
+   :width: 12cm
 
    Extracted. Resonance of the tank per tuning code at regeneration code 32, from the .ac of rx_analog (Bench.admittances in benches/rxbench.py, as benches/tank.py runs it). The squares are the trimmed codes. Made by |plots run| at |plots corners|.
 
@@ -260,7 +268,7 @@ Supply current
 --------------
 
 .. figure:: supply_current_by_phase.png
-   :width: 14cm
+   :width: 12cm
 
    Extracted. Supply current from vdd of the receiver from enable, with the carrier at -70 dBm at the operating code, over wake-up and three quench periods at tt (benches/rxbench.py run_transient, the supply bench's transient). The logic is the d_cosim model, which draws no current, and before bias_en rises the analog blocks are still powered down. Made by |plots run|.
 
@@ -269,6 +277,10 @@ Supply current
    :header-rows: 1
 
 Each phase is averaged over its span in the last of the three quench periods, wake-up over its eight clk periods after bias_en rises, and the average over the first two quench periods. The power-down current in the results table comes from the sleep bench, which simulates the logic as its gate-level netlist on kit cells.
+
+.. raw:: pdf
+
+   PageBreak
 
 Layout
 ======

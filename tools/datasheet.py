@@ -166,8 +166,8 @@ def write_pending(path):
         key, _, reason = line.partition(" ")
         if not reason.strip():
             raise DatasheetError(f"signoff/pending: no reason for {key}")
-        # a key such as rx:spec:row would read as a URI
-        rows.append([f"``{key}``", inline(reason.strip())])
+        # escaped colons, or a key such as rx:spec:row reads as a URI
+        rows.append([inline(key).replace(":", "\\:"), inline(reason.strip())])
     with open(path, "w", newline="") as handle:
         csv.writer(handle).writerows(rows)
 

@@ -231,12 +231,12 @@ Bit error rate and pulse probability
 ------------------------------------
 
 .. figure:: model_ber.png
-   :width: 12cm
+   :width: 11.5cm
 
    Model. Bit error rate against the available input power from 50 ohm, written by make model.
 
 .. figure:: model_pulse_probability.png
-   :width: 12cm
+   :width: 11.5cm
 
    Model. Probability of a data pulse in one quench period against the available input power from 50 ohm, written by make model.
 
@@ -248,7 +248,7 @@ Regeneration trim
 -----------------
 
 .. figure:: log_gain_per_code.png
-   :width: 12cm
+   :width: 11.5cm
 
    Extracted. Small-signal log gain over the 250 ns window per regeneration code, -G/(2C) times the window from the tank's admittance at resonance (.ac of rx_analog, Bench.trims in benches/rxbench.py), at the tuning code of each corner. The dots are the operating codes after calibration at the corner. Made by |plots run| at |plots corners|.
 
@@ -256,11 +256,15 @@ Regeneration trim
    :file: trim_codes.csv
    :header-rows: 1
 
+.. raw:: pdf
+
+   PageBreak
+
 Tank frequency
 --------------
 
 .. figure:: tank_frequency_per_tune.png
-   :width: 12cm
+   :width: 11.5cm
 
    Extracted. Resonance of the tank per tuning code at regeneration code 32, from the .ac of rx_analog (Bench.admittances in benches/rxbench.py, as benches/tank.py runs it). The squares are the trimmed codes. Made by |plots run| at |plots corners|.
 
@@ -268,7 +272,7 @@ Supply current
 --------------
 
 .. figure:: supply_current_by_phase.png
-   :width: 12cm
+   :width: 11.5cm
 
    Extracted. Supply current from vdd of the receiver from enable, with the carrier at -70 dBm at the operating code, over wake-up and three quench periods at tt (benches/rxbench.py run_transient, the supply bench's transient). The logic is the d_cosim model, which draws no current, and before bias_en rises the analog blocks are still powered down. Made by |plots run|.
 
@@ -285,10 +289,10 @@ Each phase is averaged over its span in the last of the three quench periods, wa
 Layout
 ======
 
-rx_core (rx_gm and rx_osc) is drawn by layout/rx_core.py with the PDK's Magic device generators, placed and wired with gdstk, and checked by signoff/core.toml (DRC, LVS, extraction and the core's tank row). The tank capacitors sit at the bottom in two mirrored columns under met5 straps for lc_p and lc_n, with the oscillator pair, the switches, rx_gm and the tail array in rows above them. Each half of the pair is interdigitated with dummies at its ends, and p+ guard rings enclose the pair and rx_gm.
+rx_core (rx_gm and rx_osc) is drawn by layout/rx_core.py with the PDK's Magic device generators, placed and wired with gdstk, and checked by signoff/core.toml (DRC, LVS, extraction and the core's tank row). The tank capacitors sit at the bottom in two mirrored columns under met5 straps for lc_p and lc_n, with the oscillator pair, the switches, rx_gm and the tail devices in rows above them. Each half of the pair is interdigitated with dummies at its ends, and p+ guard rings enclose the pair and rx_gm.
 
 .. figure:: rx_core_layout.png
-   :width: 12cm
+   :width: 11.5cm
 
    Layout of rx_core, drawn by layout/plot.py from build/layout/rx_core.gds, the layout that signoff checked and extracted.
 

@@ -251,6 +251,15 @@ def noise_step_sigma(density, step_s, frequency_hz, interpolated=True):
     return density / math.sqrt(2 * step_s) / shape
 
 
+def trapezoidal_frequency(frequency_hz, step_s):
+    """Frequency of a source that a circuit integrated by the trapezoidal rule at a fixed step answers as a
+    real circuit answers frequency_hz. The rule maps an analog frequency w to (2 / h) atan(w h / 2), so at
+    0.1 ns a 433 MHz tank rings 0.6% low while its sources are sampled exactly."""
+    if not (frequency_hz > 0 and step_s > 0):
+        raise MeasurementError("frequency and step must be positive")
+    return math.atan(math.pi * frequency_hz * step_s) / (math.pi * step_s)
+
+
 def available_power_amplitude(dbm, source_ohms=50.0):
     """Open-circuit peak amplitude of a source whose available power is dbm."""
     watts = 1e-3 * 10 ** (dbm / 10)

@@ -50,6 +50,11 @@ NOISE_STEP_S = 0.1e-9
 NOISE_SEED = 1000
 TRAN_STEP_S = 0.1e-9
 
+# Every transient runs the trapezoidal rule at TRAN_STEP_S, whose tank rings 0.6% below its .ac
+# resonance (430.46 against 433.05 MHz at tt, doc/failures/bench-trapezoidal-detuning.md). The carrier
+# and the noise are therefore placed where the integrated tank answers as the real one does at 433 MHz.
+CARRIER_SOURCE_HZ = measure.trapezoidal_frequency(CARRIER_HZ, TRAN_STEP_S)
+
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
@@ -375,7 +380,7 @@ rclk clk_src clk 100
 ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 0.3e-9} {enable_level})
 ren en_src en 100
 iibias ibias 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 10e-9} {10e-6 if enable else 0})
-{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_HZ})
+{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_SOURCE_HZ:.7g})
 vgate gate 0 pwl({" ".join(f"{t:.6g} {v:g}" for t, v in gate)})
 bcarrier car 0 v=v(car_raw)*v(gate)
 {noise}rsrc rf_src rf_in {SOURCE_OHMS}
@@ -406,7 +411,7 @@ def write_noise(path, density, stop, seed):
     """Seeded Gaussian samples every NOISE_STEP_S, interpolated linearly by ngspice's filesource. trrandom
     is not used: with it, ngspice stopped at the first source breakpoint with 'timestep too small'."""
     count = int(stop / NOISE_STEP_S) + 2
-    sigma = measure.noise_step_sigma(density, NOISE_STEP_S, CARRIER_HZ)
+    sigma = measure.noise_step_sigma(density, NOISE_STEP_S, CARRIER_SOURCE_HZ)
     values = np.random.default_rng(seed).normal(0.0, sigma, count)
     times = np.arange(count) * NOISE_STEP_S
     np.savetxt(path, np.column_stack([times, values]), fmt="%.6e")

@@ -270,6 +270,35 @@ class Noise(unittest.TestCase):
                                math.sqrt(10), places=9)
 
 
+class TrapezoidalFrequency(unittest.TestCase):
+    def test_known_answer(self):
+        # atan(pi 433e6 1e-10) / (pi 1e-10), by hand: 430.358 MHz
+        self.assertAlmostEqual(measure.trapezoidal_frequency(433e6, 1e-10) / 1e6, 430.358, delta=0.002)
+
+    def test_integrated_resonator(self):
+        # a lossless LC stepped by the trapezoidal rule rings at the mapped frequency
+        step, omega = 1e-10, 2 * math.pi * 433e6
+        system = np.array([[0, 1], [-omega ** 2, 0]])
+        identity = np.eye(2)
+        update = np.linalg.solve(identity - system * step / 2, identity + system * step / 2)
+        state, signs = np.array([1.0, 0.0]), []
+        for _ in range(20000):
+            state = update @ state
+            signs.append(state[0] > 0)
+        rises = np.flatnonzero(np.diff(np.array(signs, dtype=int)) == 1)
+        ringing = (len(rises) - 1) / ((rises[-1] - rises[0]) * step)
+        self.assertAlmostEqual(ringing / measure.trapezoidal_frequency(433e6, step), 1, delta=2e-4)
+
+    def test_order_and_limit(self):
+        self.assertLess(measure.trapezoidal_frequency(433e6, 2e-10), measure.trapezoidal_frequency(433e6, 1e-10))
+        self.assertAlmostEqual(measure.trapezoidal_frequency(433e6, 1e-15) / 433e6, 1, places=9)
+
+    def test_bad_input(self):
+        for frequency, step in ((433e6, 0), (433e6, -1e-10), (0, 1e-10), (float("nan"), 1e-10)):
+            with self.assertRaises(measure.MeasurementError):
+                measure.trapezoidal_frequency(frequency, step)
+
+
 class Pulses(unittest.TestCase):
     def square(self, highs, period=1e-6, step=1e-9, vdd=1.8, edge_at=0.5e-6):
         time = np.arange(0, period * (len(highs) + 1), step)

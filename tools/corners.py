@@ -13,6 +13,7 @@ written into the document as it came out.
 import argparse
 import csv
 import os
+import re
 import subprocess
 import sys
 import time
@@ -53,15 +54,13 @@ RUNS = {
     "crossings": (BLOCK_BENCHES, [name for name, *_ in CROSSINGS], None),
     "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
-    # the carrier's first three samples again, for a mismatch run whose carrier runs timed out
-    "carrier_again": (["mds_carrier"], ["tt"], 3),
     # the receiver runs that timed out, again
     "decode_again": (["decode"], ["ss_passives_low", "ff_passives_high"], None),
     "typ_again": (["typ"], ["tt", "ss_cold", "ff_hot", "ss_hot"], None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "carrier_again": "samples_carrier",
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples",
            "decode_again": "receiver_decode", "typ_again": "receiver_typ"}
 
 
@@ -151,12 +150,23 @@ def _short(text):
         return text
 
 
-def section(name, title, text):
+def committed_sections():
+    """The sections of the committed doc/corners.md by title, kept for runs whose results are not in build/
+    (a run made on another machine, or before make clean)."""
+    if not DOC.exists():
+        return {}
+    parts = re.split(r"^## ", DOC.read_text(), flags=re.MULTILINE)[1:]
+    return {part.split("\n", 1)[0].strip(): "## " + part.rstrip() + "\n" for part in parts}
+
+
+def section(name, title, text, committed=None):
     benches, corners, samples = RUNS[name]
     out = BUILD / FOLDERS[name]
     status_file = BUILD / f"{FOLDERS[name]}.status"
     lines = [f"## {title}", ""]
     if not status_file.exists():
+        if committed and title in committed:
+            return committed[title]
         return "\n".join(lines + ["Not run yet.", ""])
     status, seconds, command = status_file.read_text().split(" ", 2)
     recorded = BUILD / f"{FOLDERS[name]}.revision"
@@ -179,10 +189,11 @@ def section(name, title, text):
     return "\n".join(lines)
 
 
-# the committed runs began before their revision was recorded beside them
-REVISION = ("The runs below simulated the design of commit 84b56db (slicer loads of 46 and 50 kohm, the layout with the "
-            "pair in common centroid); the commits after it that the runs met changed only documents, make corners itself "
-            "and the startup bench's held-window run, which kept its timing.")
+# the first committed runs began before their revision was recorded beside them
+REVISION = ("A section that names no commit comes from a run of the design of commit 84b56db (slicer loads of 46 and "
+            "50 kohm, the layout with the pair in common centroid); the commits after it that those runs met changed only "
+            "documents, make corners itself and the startup bench's held-window run, which kept its timing. A section "
+            "whose run is not in build/corners is kept as it was committed.")
 
 
 def revision():
@@ -191,6 +202,7 @@ def revision():
 
 
 def document():
+    committed = committed_sections()
     crossings = ", ".join(f"{name} ({process}, {vdd} V, {temperature} C" + (f", res and cap {passives})" if passives else ")")
                           for name, process, vdd, temperature, passives in CROSSINGS)
     text = ["# Corners, crossings and mismatch", "",
@@ -200,20 +212,17 @@ def document():
             "else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI. "
             + REVISION, "",
             section("crossings", "Blocks at the crossings",
-                    "Each block's shortest bench once at every crossing: " + ", ".join(BLOCK_BENCHES) + "."),
+                    "Each block's shortest bench once at every crossing: " + ", ".join(BLOCK_BENCHES) + ".", committed),
             section("receiver", "Receiver from enable",
                     "The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), "
-                    "with its own trim search at each corner and crossing."),
+                    "with its own trim search at each corner and crossing.", committed),
             section("decode_again", "Receiver runs again: decode",
-                    "The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more."),
+                    "The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more.", committed),
             section("typ_again", "Receiver runs again: typ",
-                    "The typ runs that timed out above, for the same reason, once more."),
+                    "The typ runs that timed out above, for the same reason, once more.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
-                    "margins in nat and the calibrated start-up code."),
-            section("carrier_again", "Carrier over mismatch, again",
-                    "The first three samples of mds_carrier once more, where the mismatch run above timed out: its "
-                    "carrier runs were starved of the cores at nice 19 while CI ran and passed signoff's 40 minutes.")]
+                    "margins in nat and the calibrated start-up code.", committed)]
     DOC.write_text("\n".join(text).rstrip() + "\n")
     print(f"corners: wrote {DOC.relative_to(ROOT)}")
 

@@ -1,6 +1,6 @@
 # Corners, crossings and mismatch
 
-The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). The crossings are ss_hot (ss, 1.62 V, 70 C), ff_cold (ff, 1.98 V, 0 C), ff_hot_low (ff, 1.62 V, 70 C), ss_passives_low (ss, 1.62 V, 0 C, res and cap low), ff_passives_high (ff, 1.98 V, 70 C, res and cap high). Every figure below is a simulation of the netlist that signoff/rx.toml names for each block (the extracted layout where a block has one, else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI. The runs below simulated the design of commit 84b56db (slicer loads of 46 and 50 kohm, the layout with the pair in common centroid); the commits after it that the runs met changed only documents, make corners itself and the startup bench's held-window run, which kept its timing.
+The specification's corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). The crossings are ss_hot (ss, 1.62 V, 70 C), ff_cold (ff, 1.98 V, 0 C), ff_hot_low (ff, 1.62 V, 70 C), ss_passives_low (ss, 1.62 V, 0 C, res and cap low), ff_passives_high (ff, 1.98 V, 70 C, res and cap high). Every figure below is a simulation of the netlist that signoff/rx.toml names for each block (the extracted layout where a block has one, else the schematic); the noise added at the source is a .noise estimate. Runs are not part of CI. A section that names no commit comes from a run of the design of commit 84b56db (slicer loads of 46 and 50 kohm, the layout with the pair in common centroid); the commits after it that those runs met changed only documents, make corners itself and the startup bench's held-window run, which kept its timing. A section whose run is not in build/corners is kept as it was committed.
 
 ## Blocks at the crossings
 
@@ -237,28 +237,4 @@ Figures as each bench printed them:
 mds_carrier tt mismatch: 3 of 5 runs failed: the command of bench mds_carrier had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/samples/spec/mds_carrier/tt_sample_1/command.log
 mds_noise tt mismatch: pulses=0..1(sigma 0.447), margin_nat=-0.21468..2.9073(sigma 1.29), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
 startup tt mismatch: first_code=5..16(sigma 4.56), tune_code=7, critical_tail_ua=104.6..117.75(sigma 5.13), lsb_nat=0.25888..0.32634(sigma 0.0281), calibrated_code=8..20(sigma 4.82), calibrated_above_first=3..4(sigma 0.548), offset_codes=10..12(sigma 0.894), codes_above=31..45(sigma 5.68), gain_code=18..32(sigma 5.68), log_gain_nat=3.7281..3.965(sigma 0.108), settled_amplitude_v=0.21013..0.22067(sigma 0.00472), data_high_when_settled=1
-```
-
-## Carrier over mismatch, again
-
-The first three samples of mds_carrier once more, where the mismatch run above timed out: its carrier runs were starved of the cores at nice 19 while CI ran and passed signoff's 40 minutes.
-
-Made by `python3 tools/corners.py carrier_again` on commit 53c102b-dirty, which ran `signoff sim build/corners/rx_samples.toml mds_carrier --corner tt -j 3 --out build/corners/samples_carrier --samples 3` (exit code 1, 1077 s of wall time).
-
-Values by corner:
-
-| Row | Unit | tt sample 1 | tt sample 2 | tt sample 3 |
-|---|---|---|---|---|
-| corners_carrier_margin | nat | -0.6977 | -0.8839 | -0.646 |
-
-Rows as signoff judged them over these corners:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| carrier margin at -70 dBm, mismatch samples | at least 0.3 | -0.88392 | nat | tt sample 2 | -0.88392 | -0.64597 | missed on the schematic |
-
-Figures as each bench printed them:
-
-```
-mds_carrier tt mismatch: pulses=0, margin_nat=-0.88392..-0.64597(sigma 0.125), tune_code=7, gain_code=18..20(sigma 1), startup_code=5..7(sigma 1.15), calibrated_code=8..10(sigma 1), offset_codes=10, log_gain_nat=3.7281..3.9498(sigma 0.113), noise_density_nv=2.1284..2.2175(sigma 0.0466), pin_dbm=-70
 ```

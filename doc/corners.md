@@ -214,27 +214,28 @@ typ ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges
 
 5 mismatch samples at tt of mds_carrier, mds_noise and startup, with the margins in nat and the calibrated start-up code.
 
-Made by `python3 tools/corners.py mismatch`, which ran `signoff sim build/corners/rx_samples.toml mds_carrier mds_noise startup --corner tt -j 3 --out build/corners/samples --samples 5` (exit code 1, 5382 s of wall time).
+Made by `python3 tools/corners.py mismatch` on commit b1f0a28, which ran `signoff sim build/corners/rx_samples.toml mds_carrier mds_noise startup --corner tt -j 3 --out build/corners/samples --samples 5` (exit code 0, 6909 s of wall time).
 
 Values by corner:
 
 | Row | Unit | tt sample 1 | tt sample 2 | tt sample 3 | tt sample 4 | tt sample 5 |
 |---|---|---|---|---|---|---|
-| corners_noise_margin | nat | 2.785 | 2.907 | 2.547 | 2.018 | -0.2147 |
+| corners_carrier_margin | nat | 1.612 | 1.453 | 1.429 | 1.595 | 1.379 |
+| corners_noise_margin | nat | 0.7671 | 1.001 | 0.7713 | 0.7007 | 1.034 |
 | corners_calibrated_code | code | 9 | 10 | 8 | 12 | 20 |
 
 Rows as signoff judged them over these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| carrier margin at -70 dBm, mismatch samples | at least 0.3 |  | nat |  |  |  | not measured |
-| noise-only margin, mismatch samples | at least 0.3 | -0.21468 | nat | tt sample 5 | -0.21468 | 2.9073 | missed on the schematic |
+| carrier margin at -70 dBm, mismatch samples | at least 0.3 | 1.3788 | nat | tt sample 5 | 1.3788 | 1.6122 | met on the schematic |
+| noise-only margin, mismatch samples | at least 0.3 | 0.70074 | nat | tt sample 4 | 0.70074 | 1.0345 | met on the schematic |
 | calibrated start-up code, mismatch samples | at least 1 | 8 | code | tt sample 3 | 8 | 20 | met on the schematic |
 
 Figures as each bench printed them:
 
 ```
-mds_carrier tt mismatch: 3 of 5 runs failed: the command of bench mds_carrier had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/samples/spec/mds_carrier/tt_sample_1/command.log
-mds_noise tt mismatch: pulses=0..1(sigma 0.447), margin_nat=-0.21468..2.9073(sigma 1.29), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
+mds_carrier tt mismatch: pulses=20, margin_nat=1.3788..1.6122(sigma 0.104), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
+mds_noise tt mismatch: pulses=0, margin_nat=0.70074..1.0345(sigma 0.152), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
 startup tt mismatch: first_code=5..16(sigma 4.56), tune_code=7, critical_tail_ua=104.6..117.75(sigma 5.13), lsb_nat=0.25888..0.32634(sigma 0.0281), calibrated_code=8..20(sigma 4.82), calibrated_above_first=3..4(sigma 0.548), offset_codes=10..12(sigma 0.894), codes_above=31..45(sigma 5.68), gain_code=18..32(sigma 5.68), log_gain_nat=3.7281..3.965(sigma 0.108), settled_amplitude_v=0.21013..0.22067(sigma 0.00472), data_high_when_settled=1
 ```

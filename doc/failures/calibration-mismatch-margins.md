@@ -6,12 +6,16 @@ In the mismatch run of make corners (five samples at tt, doc/corners.md), the ca
 
 ## Cause
 
-Not found yet. The small-signal start-up code spreads from 5 to 26 over the ten samples of startup_code_mismatch, and the calibrated code follows it three to four codes above, so the search itself works; what does not hold is the log gain at the calibrated code plus the offset. Candidates not yet simulated: a differential dc offset of the mismatched pair, which the held-window search reads as part of the envelope, and a gain per unit of tail current that moves with the pair's mismatch as it does with process (doc/failures/calibration-gain-spread.md).
+The transients and the trim searches simulated different dies. ngspice draws each mismatched device's deviation in the order in which the netlist's devices are instantiated. The trim search and the calibration run rx_analog alone, while the receiver transients ran spice/rx.spice, where rx_wake's gate-level cells came before rx_analog, so the analog devices of a sample received other draws than in the searches. A test deck with two extra dummy devices ahead of the receiver moved the conductance at code 12 of one sample from -125 to -54 uS; the same devices placed after it changed nothing. The operating code that the search found was therefore right for one die and applied to another, which moved the log gain by more than a nat either way.
 
 ## Fix
 
-None yet. The rows carrier_margin and noise_margin hold at the three corners without mismatch; the mismatch samples are listed in signoff/pending.
+spice/rx.spice instantiates rx_analog ahead of rx_wake, so that a mismatch sample gives the receiver transients the die that the searches saw. The transient benches also place the carrier at the frequency at which the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); that change came into the same run.
+
+## Result
+
+The mismatch run of make corners on commit b1f0a28 (doc/corners.md, five samples at tt, extracted core): carrier margins at -70 dBm of 1.38 to 1.61 nat with 20 pulses in 20 windows in every sample, noise margins of 0.70 to 1.03 nat with no noise pulse, calibrated start-up codes 8 to 20. Both rows are at least 0.3 nat on every sample, and the pending row is removed.
 
 ## Run
 
-python3 tools/corners.py mismatch (signoff sim of mds_carrier, mds_noise and startup at tt with five samples, the startup bench searching its samples).
+python3 tools/corners.py mismatch (signoff sim of mds_carrier, mds_noise and startup at tt with five samples, the startup bench searching its samples), then python3 tools/corners.py doc.

@@ -10,7 +10,7 @@ include flow/rx_wake.mk
 CORE_GDS := build/layout/rx_core.gds
 CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
-.PHONY: all typ test unit signoff gmid op layout corners crossings clean check-pattern
+.PHONY: all typ test unit signoff gmid op layout corners crossings model clean check-pattern
 
 all: rx_wake
 
@@ -57,6 +57,20 @@ corners: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 
 crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+
+# The fit runs through a copy of signoff/rx.toml with one bench more, so that its blocks are simulated
+# as the benches simulate them, on the extracted core.
+MODEL_CONFIG := build/model/rx_model.toml
+MODEL_FIT := build/model/fit.json
+
+model: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+	mkdir -p build/model
+	sed 's/^name = "rx"$$/name = "rx_model"/' signoff/rx.toml > $(MODEL_CONFIG)
+	grep -q '^name = "rx_model"$$' $(MODEL_CONFIG)
+	printf '\n[[bench]]\nname = "model_fit"\ncommand = "$(PYTHON) benches/model_mds.py --fit --write $(MODEL_FIT)"\ncell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 15\n' >> $(MODEL_CONFIG)
+	rm -f $(MODEL_FIT)
+	signoff sim $(MODEL_CONFIG) model_fit --corner tt
+	$(PYTHON) model/plot.py $(MODEL_FIT)
 
 clean: rx_wake_clean
 	rm -rf build

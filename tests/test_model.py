@@ -1,0 +1,208 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_mds  # noqa: E402
+from model import blocks, regen  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def receiver(**changes):
+    values = dict(capacitance_f=2.41e-12, conductance_s=-77e-6, detuning_hz=0.0, transconductance_s=5e-3,
+                  noise_density=2.3e-9, slicing_level_v=0.1, filter_s=20e-9, detector_law=2.0, window_s=250e-9)
+    return regen.Receiver(**(values | changes))
+
+
+class Distributions(unittest.TestCase):
+    def test_rice_without_carrier_is_rayleigh(self):
+        for b in (0.3, 1.0, 2.5, 5.0):
+            self.assertAlmostEqual(regen.rice_tail(0.0, b) / regen.rayleigh_tail(b), 1, delta=1e-9)
+        self.assertAlmostEqual(regen.rayleigh_tail(2.0), math.exp(-2), delta=1e-15)
+
+    def test_rice_at_its_mean(self):
+        # Q1(a, a) = (1 + exp(-a^2) I0(a^2)) / 2
+        for a in (1.0, 2.0, 4.0):
+            self.assertAlmostEqual(regen.rice_tail(a, a), (1 + math.exp(-a * a) * np.i0(a * a)) / 2, delta=1e-9)
+
+    def test_rice_in_both_orders(self):
+        # Q1(a, b) + Q1(b, a) = 1 + exp(-(a^2 + b^2) / 2) I0(a b)
+        total = regen.rice_tail(1.0, 3.0) + regen.rice_tail(3.0, 1.0)
+        self.assertAlmostEqual(total, 1 + math.exp(-5) * np.i0(3.0), delta=1e-9)
+        self.assertLess(regen.rice_tail(1.0, 3.0), 0.1)
+        self.assertGreater(regen.rice_tail(3.0, 1.0), 0.9)
+
+    def test_rice_far_tail(self):
+        # a large seed over a high threshold: Q1 tends to the Gaussian tail of (b - a), corrected by sqrt(b/a)
+        a, b = 30.0, 36.0
+        gaussian = 0.5 * math.erfc((b - a) / math.sqrt(2))
+        self.assertAlmostEqual(regen.rice_tail(a, b) / gaussian, 1, delta=0.12)
+        self.assertLess(regen.rice_tail(a, b), 2e-9)
+
+    def test_garbled_arguments_fail(self):
+        for a, b in ((-1.0, 1.0), (1.0, float("nan")), (float("inf"), 1.0)):
+            with self.assertRaises(regen.ModelError):
+                regen.rice_tail(a, b)
+        with self.assertRaises(regen.ModelError):
+            regen.rayleigh_tail(-0.1)
+
+
+class Manchester(unittest.TestCase):
+    def test_one_window_a_half(self):
+        # an error when the carrier half misses, or when both halves pulse (a tie)
+        self.assertAlmostEqual(regen.manchester_error(0.9, 0.2, 1), 0.1 + 0.9 * 0.2, delta=1e-12)
+        self.assertAlmostEqual(regen.manchester_error(0.2, 0.9, 1), 0.8 + 0.2 * 0.9, delta=1e-12)
+
+    def test_ends(self):
+        self.assertEqual(regen.manchester_error(1.0, 0.0, 5), 0.0)
+        self.assertEqual(regen.manchester_error(0.0, 0.0, 5), 1.0)
+
+    def test_five_windows(self):
+        # with no noise pulse, only a carrier half with no pulse at all ties
+        self.assertAlmostEqual(regen.manchester_error(0.5, 0.0, 5), 0.5 ** 5, delta=1e-12)
+
+    def test_bad_probability_fails(self):
+        with self.assertRaises(regen.ModelError):
+            regen.manchester_error(1.2, 0.0, 5)
+        with self.assertRaises(regen.ModelError):
+            regen.manchester_error(0.5, float("nan"), 5)
+
+
+class Search(unittest.TestCase):
+    def test_logistic_curve(self):
+        def curve(dbm):
+            return 1 / (1 + math.exp(-(dbm + 75)))
+        self.assertAlmostEqual(regen.mds_search(curve, 0.5, -100, -50), -75, delta=0.02)
+        self.assertAlmostEqual(regen.mds_search(curve, 0.9, -100, -50), -75 + math.log(9), delta=0.02)
+
+    def test_out_of_range_fails(self):
+        def curve(dbm):
+            return 1 / (1 + math.exp(-(dbm + 75)))
+        with self.assertRaises(regen.ModelError):
+            regen.mds_search(curve, 0.5, -70, -50)
+        with self.assertRaises(regen.ModelError):
+            regen.mds_search(curve, 0.5, -100, -80)
+
+
+class Receiver(unittest.TestCase):
+    def test_growth(self):
+        found = receiver()
+        self.assertAlmostEqual(found.growth_rate, 77e-6 / (2 * 2.41e-12), delta=1)
+        self.assertAlmostEqual(found.log_gain, 3.994, delta=0.002)
+        self.assertAlmostEqual(found.filter_lag_nat, math.log1p(2 * found.growth_rate * 20e-9) / 2, delta=1e-12)
+
+    def test_long_window_seeds(self):
+        # with the window long against 1 / sigma, the carrier's seed is Gm V / |G| and the noise's
+        # variance S / 4 C |G|
+        found = receiver(window_s=20e-6)
+        volts = regen.available_amplitude(-70)
+        self.assertAlmostEqual(volts, 2e-4, delta=1e-9)
+        self.assertAlmostEqual(found.carrier_seed(-70) / (5e-3 * volts / 77e-6), 1, delta=1e-6)
+        expected = math.sqrt((5e-3 * 2.3e-9) ** 2 / (4 * 2.41e-12 * 77e-6))
+        self.assertAlmostEqual(found.noise_seed / expected, 1, delta=1e-6)
+
+    def test_detuning_lowers_the_seed(self):
+        tuned, detuned = receiver(), receiver(detuning_hz=2e6)
+        self.assertLess(detuned.carrier_seed(-70), tuned.carrier_seed(-70))
+        self.assertAlmostEqual(receiver(detuning_hz=-2e6).carrier_seed(-70), detuned.carrier_seed(-70), delta=1e-12)
+
+    def test_probability_and_mds(self):
+        found = receiver()
+        mds = found.mds_dbm()
+        self.assertAlmostEqual(found.pulse_probability(mds) ** 20, 0.5, delta=0.01)
+        self.assertLess(found.pulse_probability(mds - 2), found.pulse_probability(mds))
+        # twice the transconductance with half the noise density leaves the noise seed as it was, and moves
+        # the MDS down by 6 dB
+        stronger = receiver(transconductance_s=10e-3, noise_density=1.15e-9)
+        self.assertAlmostEqual(stronger.noise_seed / found.noise_seed, 1, delta=1e-9)
+        self.assertAlmostEqual(stronger.mds_dbm() - mds, -20 * math.log10(2), delta=0.05)
+        self.assertLess(found.bit_error_rate(mds + 3), found.bit_error_rate(mds - 3))
+
+    def test_noise_alone_above_the_level_fails(self):
+        with self.assertRaises(regen.ModelError):
+            receiver(noise_density=2e-7).mds_dbm()
+
+    def test_no_regeneration_fails(self):
+        with self.assertRaises(regen.ModelError):
+            receiver(conductance_s=5e-6)
+        with self.assertRaises(regen.ModelError):
+            receiver(slicing_level_v=float("nan"))
+
+
+class BlockRuns(unittest.TestCase):
+    def test_noise_transfer(self):
+        log = "inoise_spectrum = 2.0e-09\nonoise_spectrum = 4.0e-06\n"
+        self.assertAlmostEqual(blocks.noise_transfer(log), 2000, delta=1e-6)
+
+    def test_noise_log_without_input_referred_density_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.noise_transfer((CASES / "noise_no_input_referred.log").read_text())
+
+    def test_ramp_level(self):
+        self.assertAlmostEqual(blocks.ramp_level("t_ramp              =  2.25e-06\n"), 0.12, delta=1e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.ramp_level("t_ramp_other = 1e-6\n")
+        with self.assertRaises(blocks.BlockError):
+            blocks.ramp_level("t_ramp = 5e-06\n")
+
+    def test_step_response(self):
+        time = np.arange(0, 700e-9, 0.1e-9)
+        signal = 0.3 + np.where(time >= 250e-9, 5e-3 * (1 - np.exp(-(time - 250e-9) / 20e-9)), 0.0)
+        change, constant = blocks.step_response(time, signal, 250e-9)
+        self.assertAlmostEqual(change / 5e-3, 1, delta=1e-3)
+        self.assertAlmostEqual(constant / 20e-9, 1, delta=0.01)
+        falling = 0.3 - (signal - 0.3)
+        change, constant = blocks.step_response(time, falling, 250e-9)
+        self.assertAlmostEqual(change / -5e-3, 1, delta=1e-3)
+        self.assertAlmostEqual(constant / 20e-9, 1, delta=0.01)
+
+    def test_flat_or_short_step_fails(self):
+        time = np.arange(0, 700e-9, 0.1e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.step_response(time, np.full_like(time, 0.3), 250e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.step_response(time[:100], time[:100], 250e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.step_response(time, np.where(time > 1, np.nan, 0.0), 250e-9)
+
+    def test_detector_law(self):
+        self.assertAlmostEqual(blocks.detector_law(0.07, 0.07 ** 2, 0.14, 0.14 ** 2), 2.0, delta=1e-12)
+        self.assertAlmostEqual(blocks.detector_law(0.07, 0.07, 0.14, 0.14), 1.0, delta=1e-12)
+        with self.assertRaises(blocks.BlockError):
+            blocks.detector_law(0.14, 0.14 ** 2, 0.07, 0.07 ** 2)
+
+    def test_admittance_at(self):
+        table = {"x": np.array([400e6, 450e6]), "g": np.array([1e-5, 3e-5]), "b": np.array([-1e-3, 1e-3])}
+        self.assertAlmostEqual(blocks.admittance_at(table, 425e6), complex(2e-5, 0), delta=1e-12)
+        with self.assertRaises(blocks.BlockError):
+            blocks.admittance_at(table, 500e6)
+
+
+class CoreMds(unittest.TestCase):
+    def test_bracket(self):
+        self.assertEqual(model_mds.core_mds({-80.0: 15, -76.0: 20}), -76.0)
+        self.assertEqual(model_mds.core_mds({-76.0: 20, -80.0: 15}), -76.0)
+
+    def test_widening(self):
+        self.assertEqual(model_mds.core_mds({-80.0: 20, -76.0: 20}), "below")
+        self.assertEqual(model_mds.core_mds({-80.0: 3, -76.0: 19}), "above")
+        self.assertEqual(model_mds.core_mds({-84.0: 2, -80.0: 20, -76.0: 20}), -80.0)
+
+    def test_the_highest_run_of_full_counts(self):
+        self.assertEqual(model_mds.core_mds({-84.0: 20, -80.0: 15, -76.0: 20}), -76.0)
+
+    def test_garbled_counts_fail(self):
+        for pulses in ({}, {-80.0: 21}, {-80.0: -1}, {-80.0: 19.5}, {float("nan"): 20}):
+            with self.assertRaises(measure.MeasurementError):
+                model_mds.core_mds(pulses)
+
+
+if __name__ == "__main__":
+    unittest.main()

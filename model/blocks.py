@@ -30,6 +30,15 @@ STEP_STOP_S = 700e-9
 STEP_SETTLED_S = 50e-9
 
 
+# the receiver's window held open at the operating code with the carrier and no noise
+WINDOW_DBM = -70.0
+WINDOW_HOLD_S = 500e-9
+# the start of regeneration is fitted where the pair is still linear
+EARLY_LOW_V = 1e-3
+EARLY_HIGH_V = 10e-3
+LIMITING_POINTS = 60
+
+
 class BlockError(ValueError):
     pass
 
@@ -98,6 +107,42 @@ def detector_law(low_v, low_change, high_v, high_change):
     return math.log(high_change / low_change) / math.log(high_v / low_v)
 
 
+def start_delay(time, envelope, linear, low=EARLY_LOW_V, high=EARLY_HIGH_V):
+    """The delay after the extinction switch's edge at which the carrier's envelope would have started
+    from zero to be where it is: linear(u) is the envelope u after that start, rising. Taken as the
+    median over the samples between low and high."""
+    time, envelope = np.asarray(time, dtype=float), np.asarray(envelope, dtype=float)
+    early = (envelope >= low) & (envelope <= high) & (time > 0)
+    # only the first rise through the range counts
+    if not np.any(early):
+        raise BlockError(f"the envelope never lies between {low:.3g} and {high:.3g} V")
+    first = np.nonzero(early)[0][0]
+    rise = first + np.argmax(~early[first:]) if not early[first:].all() else len(early)
+    if rise - first < 5:
+        raise BlockError("fewer than five samples in the early envelope")
+    grid = np.linspace(0.0, time[rise - 1] * 2, 20001)
+    curve = linear(grid)
+    if np.any(np.diff(curve) <= 0):
+        raise BlockError("the linear envelope must rise")
+    elapsed = np.interp(envelope[first:rise], curve, grid)
+    return float(np.median(time[first:rise] - elapsed))
+
+
+def limiting_table(time, envelope, linear, start, points=LIMITING_POINTS):
+    """Pairs of linear-equivalent and actual amplitude from the envelope of one held window: the linear
+    one is linear(t - start), the actual one the envelope's running maximum, sampled evenly in log."""
+    time, envelope = np.asarray(time, dtype=float), np.asarray(envelope, dtype=float)
+    keep = time > start + 1e-9
+    if keep.sum() < points:
+        raise BlockError("too few samples after the start of regeneration")
+    actual = np.maximum.accumulate(envelope[keep])
+    equivalent = linear(time[keep] - start)
+    if not np.all(np.isfinite(equivalent)) or np.any(np.diff(equivalent) <= 0) or actual[0] <= 0:
+        raise BlockError("the linear envelope must rise from a positive envelope")
+    marks = np.exp(np.linspace(np.log(max(equivalent[0], EARLY_LOW_V)), np.log(equivalent[-1]), points))
+    return tuple((float(mark), float(np.interp(mark, equivalent, actual))) for mark in marks)
+
+
 # simulations
 
 @dataclasses.dataclass
@@ -119,7 +164,8 @@ class Fit:
                     detuning_mhz=receiver.detuning_hz * 1e-6, transconductance_ms=receiver.transconductance_s * 1e3,
                     noise_density_nv=receiver.noise_density * 1e9, slicing_level_v=receiver.slicing_level_v,
                     filter_ns=receiver.filter_s * 1e9, detector_law=receiver.detector_law,
-                    filter_lag_nat=receiver.filter_lag_nat, noise_seed_uv=receiver.noise_seed * 1e6,
+                    start_ns=receiver.start_s * 1e9, filter_lag_nat=receiver.filter_lag_nat,
+                    decision_excess_nat=receiver.decision_excess_nat, limited_amplitude_v=receiver.limiting[-1][1], noise_seed_uv=receiver.noise_seed * 1e6,
                     seed_threshold_uv=receiver.seed_threshold_v * 1e6,
                     noise_pulse_probability=receiver.noise_pulse_probability)
 
@@ -161,15 +207,51 @@ def chain(bench):
     return level, time_constant, law
 
 
+def held_window(bench, tune, gain, dbm=WINDOW_DBM):
+    """Time after the extinction switch's edge and the tank's envelope, with the window held open at this
+    code and the carrier on, as in calibration but with the carrier in place of the kick."""
+    vdd = bench.corner.vdd
+    release = rxbench.HELD_RELEASE_S
+    stop = release + WINDOW_HOLD_S
+    amplitude = rxbench.measure.available_power_amplitude(dbm, rxbench.SOURCE_OHMS)
+    fixture = bench.analog_fixture(tune, gain)
+    fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0")
+    fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}")
+    fixture = fixture.replace("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_HZ})")
+    if "sin(0" not in fixture or "pwl 0 0" not in fixture:
+        raise BlockError("the analog fixture no longer holds the sources that the window run replaces")
+    body = fixture + f""".tran {rxbench.TRAN_STEP_S} {stop} 0 {rxbench.TRAN_STEP_S}
+.control
+save v(lc_p) v(lc_n)
+run
+set wr_vecnames=0
+let tank = v(lc_p)-v(lc_n)
+wrdata window.dat tank
+.endc
+"""
+    bench.run(body, label="window")
+    table = ngspice.read_table(bench.folder / "window.dat", ["tank"])
+    keep = table["x"] >= release - 2 / rxbench.CARRIER_HZ
+    time = table["x"][keep] - release
+    envelope = rxbench.measure.envelope(time, table["tank"][keep], 1 / rxbench.CARRIER_HZ)
+    return time, envelope
+
+
 def fit(bench, trims):
     """The model at the bench's corner, from trims with their calibrated start-up code."""
     operating = trims.operating()
     density, transfer, admittance = front_end(bench, trims)
     level, time_constant, law = chain(bench)
     tank = trims.by_gain[operating]
-    receiver = regen.Receiver(
+    linear = regen.Receiver(
         capacitance_f=tank.capacitance_f, conductance_s=tank.conductance_s,
         detuning_hz=rxbench.CARRIER_HZ - tank.frequency_hz, transconductance_s=transfer * abs(admittance),
         noise_density=density, slicing_level_v=level, filter_s=time_constant, detector_law=law,
         window_s=rxbench.WINDOW_S)
+
+    # start of regeneration and the pair's limiting, from the carrier's envelope in a held window
+    time, envelope = held_window(bench, trims.tune, operating)
+    start = start_delay(time, envelope, lambda elapsed: linear.envelope(WINDOW_DBM, elapsed))
+    table = limiting_table(time, envelope, lambda elapsed: linear.envelope(WINDOW_DBM, elapsed), start)
+    receiver = dataclasses.replace(linear, start_s=start, limiting=table)
     return Fit(trims.tune, trims.startup, trims.calibrated, operating, tank.frequency_hz, transfer, admittance, receiver)

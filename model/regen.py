@@ -12,6 +12,7 @@ sensitivity function that is a plain exponential because the quench is a step.
 """
 
 import dataclasses
+import functools
 import math
 
 import numpy as np
@@ -52,6 +53,9 @@ class Receiver:
     filter_s: float
     detector_law: float
     window_s: float = 250e-9
+    start_s: float = 0.0
+    # pairs of linear-equivalent and actual tank amplitude, both rising; empty for a linear pair
+    limiting: tuple = ()
 
     def __post_init__(self):
         _positive(capacitance_f=self.capacitance_f, transconductance_s=self.transconductance_s,
@@ -61,8 +65,15 @@ class Receiver:
             raise ModelError("the detuning must be a number")
         if not (math.isfinite(self.filter_s) and self.filter_s >= 0):
             raise ModelError("the filter time constant must not be negative")
+        if not (math.isfinite(self.start_s) and 0 <= self.start_s < self.window_s / 2):
+            raise ModelError(f"the start of regeneration {self.start_s!r} s must lie in the window's first half")
         if not self.conductance_s < 0:
             raise ModelError(f"the net conductance {self.conductance_s:.3g} S does not regenerate")
+        object.__setattr__(self, "limiting", tuple(tuple(float(value) for value in pair) for pair in self.limiting))
+        if self.limiting:
+            linear, actual = np.array(self.limiting).T
+            if len(linear) < 2 or np.any(np.diff(linear) <= 0) or np.any(np.diff(actual) < 0) or np.any(actual <= 0):
+                raise ModelError("the limiting table must rise in both columns and stay positive")
 
     # growth
 
@@ -72,30 +83,77 @@ class Receiver:
         return -self.conductance_s / (2 * self.capacitance_f)
 
     @property
+    def regeneration_s(self):
+        """The window less the delay before the extinction switch lets the tank grow."""
+        return self.window_s - self.start_s
+
+    @property
     def log_gain(self):
-        return self.growth_rate * self.window_s
+        return self.growth_rate * self.regeneration_s
+
+    def limited(self, linear):
+        """Tank amplitude for a linear-equivalent amplitude: the pair's limiting, measured on the block."""
+        linear = np.asarray(linear, dtype=float)
+        if not self.limiting:
+            return linear
+        table = np.array(self.limiting)
+        inside = np.interp(np.log(np.maximum(linear, 1e-30)), np.log(table[:, 0]), np.log(table[:, 1]))
+        # below the table the pair is linear
+        return np.where(linear < table[0, 0], linear * table[0, 1] / table[0, 0], np.exp(inside))
+
+    def _linear(self, elapsed):
+        """Growth of the carrier's envelope from zero, per unit of Gm V / 2C, after `elapsed` of regeneration."""
+        rate = complex(self.growth_rate, -2 * math.pi * self.detuning_hz)
+        return np.abs((1 - np.exp(-rate * elapsed)) / rate) * np.exp(self.growth_rate * elapsed)
+
+    def detected(self, seed):
+        """The filtered detector output at the window's end, in the units of A^k, for a seed of this
+        magnitude: the limited envelope seed exp(sigma t), raised to the detector's law k and passed
+        through the first-order filter."""
+        elapsed = np.linspace(0.0, self.regeneration_s, 2001)
+        power = self.limited(seed * np.exp(self.growth_rate * elapsed)) ** self.detector_law
+        if self.filter_s == 0:
+            return float(power[-1])
+        weight = np.exp(-(elapsed[-1] - elapsed) / self.filter_s) / self.filter_s
+        return float(np.trapezoid(power * weight, elapsed))
+
+    @functools.cached_property
+    def seed_threshold_v(self):
+        """The seed whose envelope, limited, detected and filtered, reaches the slicing level at the
+        window's end, by bisection on its logarithm."""
+        target = self.slicing_level_v ** self.detector_law
+        low, high = math.log(1e-12), math.log(10 * self.slicing_level_v)
+        if self.detected(math.exp(high)) < target:
+            raise ModelError("the limited envelope never reaches the slicing level")
+        while high - low > 1e-6:
+            middle = (low + high) / 2
+            if self.detected(math.exp(middle)) >= target:
+                high = middle
+            else:
+                low = middle
+        return math.exp(high)
 
     @property
     def filter_lag_nat(self):
-        """The detector's output grows as A^k at k sigma, and a first-order filter of time constant tau
+        """For a linear pair: the detector's output grows as A^k at k sigma, and a first-order filter
         passes an exponential 1 + k sigma tau times smaller, so the tank must stand ln(1 + k sigma tau) / k
         higher than the static slicing level when the window closes."""
         k = self.detector_law
         return math.log1p(k * self.growth_rate * self.filter_s) / k
 
     @property
-    def seed_threshold_v(self):
-        """The seed that grows to the slicing level, filter lag included, by the window's end."""
-        return self.slicing_level_v * math.exp(self.filter_lag_nat - self.log_gain)
+    def decision_excess_nat(self):
+        """How far the linear-equivalent envelope must exceed the slicing level at the window's end: the
+        filter's lag and the pair's limiting together."""
+        return math.log(self.seed_threshold_v / self.slicing_level_v) + self.log_gain
 
     # seeds
 
     def carrier_seed(self, dbm):
-        """Magnitude of the carrier's seed at the window's end, referred back to the window's start:
+        """Magnitude of the carrier's seed at the window's end, referred back to the start of regeneration:
         Gm V / 2C times |1 - exp(-(sigma - j dw) W)| / |sigma - j dw|."""
-        rate = complex(self.growth_rate, -2 * math.pi * self.detuning_hz)
-        share = abs((1 - np.exp(-rate * self.window_s)) / rate)
-        return self.transconductance_s * available_amplitude(dbm) / (2 * self.capacitance_f) * share
+        return self.transconductance_s * available_amplitude(dbm) / (2 * self.capacitance_f) * float(
+            self._linear(self.regeneration_s)) * math.exp(-self.log_gain)
 
     @property
     def noise_seed(self):
@@ -103,21 +161,29 @@ class Receiver:
         the regenerative bandwidth, gives S / 4C^2 times (1 - exp(-2 sigma W)) / 2 sigma."""
         sigma = self.growth_rate
         density = (self.transconductance_s * self.noise_density) ** 2
-        return math.sqrt(density / (4 * self.capacitance_f ** 2) * -math.expm1(-2 * sigma * self.window_s) / (2 * sigma))
+        return math.sqrt(density / (4 * self.capacitance_f ** 2) * -math.expm1(-2 * sigma * self.regeneration_s) / (2 * sigma))
 
-    def envelope_v(self, dbm):
-        """Carrier envelope at the window's end with no noise, before any limiting."""
-        return self.carrier_seed(dbm) * math.exp(self.log_gain)
+    def envelope(self, dbm, elapsed):
+        """The carrier's tank envelope with no noise, `elapsed` after the start of regeneration."""
+        scale = self.transconductance_s * available_amplitude(dbm) / (2 * self.capacitance_f)
+        return self.limited(scale * self._linear(np.asarray(elapsed, dtype=float)))
 
-    def carrier_margin_nat(self, dbm):
-        """ln of the carrier's end-of-window envelope over the slicing level, with no noise and no lag: the
-        growth rate times the time left after the level is reached, as benches/mds.py measures it."""
-        return math.log(self.envelope_v(dbm) / self.slicing_level_v)
+    def carrier_margin_nat(self, dbm, approach=0.5):
+        """The carrier's margin as benches/mds.py measures it on the tank with no noise: the envelope's own
+        growth rate over the last `approach` nepers below the slicing level, times the time left to the
+        window's end. Negative (ln of the largest envelope over the level) where it never gets there."""
+        elapsed = np.linspace(0.0, self.regeneration_s, 5001)
+        trace = self.envelope(dbm, elapsed)
+        if trace[-1] < self.slicing_level_v:
+            return math.log(trace[-1] / self.slicing_level_v)
+        reach = np.interp(self.slicing_level_v, trace, elapsed)
+        before = np.interp(self.slicing_level_v * math.exp(-approach), trace, elapsed)
+        return approach / (reach - before) * (self.regeneration_s - reach)
 
     # pulse probabilities
 
     def pulse_probability(self, dbm):
-        """Probability of a pulse in one window with the carrier (Rice)."""
+        """Probability of a pulse in one window with carrier (Rice)."""
         return rice_tail(self.carrier_seed(dbm) / self.noise_seed, self.seed_threshold_v / self.noise_seed)
 
     @property

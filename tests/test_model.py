@@ -125,6 +125,34 @@ class Receiver(unittest.TestCase):
         self.assertAlmostEqual(stronger.mds_dbm() - mds, -20 * math.log10(2), delta=0.05)
         self.assertLess(found.bit_error_rate(mds + 3), found.bit_error_rate(mds - 3))
 
+    def test_linear_threshold_is_the_filter_lag(self):
+        found = receiver()
+        excess = math.log(found.seed_threshold_v / found.slicing_level_v) + found.log_gain
+        self.assertAlmostEqual(excess, found.filter_lag_nat, delta=2e-3)
+        self.assertAlmostEqual(found.decision_excess_nat, found.filter_lag_nat, delta=2e-3)
+        self.assertAlmostEqual(receiver(filter_s=0.0).decision_excess_nat, 0.0, delta=1e-5)
+
+    def test_limiting_raises_the_threshold(self):
+        table = [(linear, linear / math.sqrt(1 + (linear / 0.2) ** 2)) for linear in np.geomspace(1e-3, 10, 50)]
+        limited = receiver(limiting=table)
+        self.assertAlmostEqual(float(limited.limited(0.1)), 0.1 / math.sqrt(1.25), delta=2e-4)
+        self.assertAlmostEqual(float(limited.limited(1e-4)), 1e-4, delta=1e-8)
+        self.assertGreater(limited.seed_threshold_v, receiver().seed_threshold_v * 1.1)
+        self.assertGreater(limited.mds_dbm(), receiver().mds_dbm())
+
+    def test_start_shortens_the_window(self):
+        late = receiver(start_s=10e-9)
+        self.assertAlmostEqual(late.log_gain, late.growth_rate * 240e-9, delta=1e-9)
+        self.assertGreater(late.mds_dbm(), receiver().mds_dbm())
+
+    def test_garbled_limiting_fails(self):
+        with self.assertRaises(regen.ModelError):
+            receiver(limiting=[(1e-3, 1e-3), (1e-2, 5e-3), (5e-3, 6e-3)])
+        with self.assertRaises(regen.ModelError):
+            receiver(limiting=[(1e-3, 1e-3), (1e-2, 5e-3), (2e-2, 4e-3)])
+        with self.assertRaises(regen.ModelError):
+            receiver(start_s=-1e-9)
+
     def test_noise_alone_above_the_level_fails(self):
         with self.assertRaises(regen.ModelError):
             receiver(noise_density=2e-7).mds_dbm()
@@ -183,6 +211,35 @@ class BlockRuns(unittest.TestCase):
         self.assertAlmostEqual(blocks.admittance_at(table, 425e6), complex(2e-5, 0), delta=1e-12)
         with self.assertRaises(blocks.BlockError):
             blocks.admittance_at(table, 500e6)
+
+
+class HeldWindow(unittest.TestCase):
+    found = receiver()
+
+    def linear(self, elapsed):
+        return self.found.envelope(-70, elapsed)
+
+    def test_start_delay(self):
+        time = np.arange(0, 300e-9, 0.1e-9)
+        for delay in (3e-9, 8e-9):
+            envelope = np.where(time > delay, self.linear(np.maximum(time - delay, 0)), 1e-5)
+            self.assertAlmostEqual(blocks.start_delay(time, envelope, self.linear), delay, delta=0.1e-9)
+
+    def test_start_delay_without_an_early_envelope_fails(self):
+        time = np.arange(0, 300e-9, 0.1e-9)
+        with self.assertRaises(blocks.BlockError):
+            blocks.start_delay(time, np.full_like(time, 0.05), self.linear)
+
+    def test_limiting_table(self):
+        time = np.arange(0, 500e-9, 0.1e-9)
+        linear = self.linear(np.maximum(time - 5e-9, 0))
+        envelope = linear / np.sqrt(1 + (linear / 0.2) ** 2)
+        table = np.array(blocks.limiting_table(time, envelope, self.linear, 5e-9))
+        self.assertTrue(np.all(np.diff(table[:, 0]) > 0))
+        self.assertAlmostEqual(np.interp(0.1, table[:, 0], table[:, 1]), 0.1 / math.sqrt(1.25), delta=2e-3)
+        self.assertLess(table[-1, 1], 0.2)
+        with self.assertRaises(blocks.BlockError):
+            blocks.limiting_table(time[:10], envelope[:10], self.linear, 5e-9)
 
 
 class CoreMds(unittest.TestCase):

@@ -27,7 +27,7 @@ caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 fo
 | rx_wake | rtl/rx_wake.sv | wake-up sequencer, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench |
 | tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
 
-The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
+The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, the model of errors and noise with its fit at tt in doc/model.md, and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
 
 ## Results
 
@@ -93,6 +93,7 @@ make test                          # unit tests, then signoff run on every confi
 make layout                        # draws rx_core, extracts it, signoff run signoff/core.toml
 make corners                       # the receiver over corners and crossings, mismatch at tt, into doc/corners.md
 make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
+make model                         # the model of errors and noise fitted at tt, its MDS, doc/model_ber.png and doc/model_pulse_probability.png
 make op                            # operating point of every device, into doc/operating_point.md
 ```
 
@@ -121,5 +122,6 @@ CPU time of each bench at tt without mismatch samples, one ngspice thread each, 
 | chain_wake | 6 | the chain and its bias from enable to the first window |
 | env_cm_step | 10 | common-mode and supply steps, and the step on the window edge, no carrier |
 | wake_phases | 18 | sequencer phases and the calibration hold |
+| model | 1425 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
 
-The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending.
+The model bench was timed on its own with `time signoff sim signoff/rx.toml model --corner tt` while other simulations shared the machine; the fit alone took 96 CPU s (make model), so each of its two transients took about 665 CPU s. The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending.

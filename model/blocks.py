@@ -30,12 +30,15 @@ STEP_STOP_S = 700e-9
 STEP_SETTLED_S = 50e-9
 
 
-# the receiver's window held open at the operating code with the carrier and no noise
-WINDOW_DBM = -70.0
+# the carrier in the window run, with no noise, low enough that the pair stays linear for most of the
+# window, and the hold that lets the envelope reach its limit
+WINDOW_DBM = -78.0
 WINDOW_HOLD_S = 500e-9
-# the start of regeneration is fitted where the pair is still linear
-EARLY_LOW_V = 1e-3
-EARLY_HIGH_V = 10e-3
+# the first window opens after a settle phase from the operating point
+FIRST_WINDOW_S = 250e-9
+# the growth is fitted where the pair is still linear
+LINEAR_LOW_V = 1e-3
+LINEAR_HIGH_V = 15e-3
 LIMITING_POINTS = 60
 
 
@@ -107,29 +110,44 @@ def detector_law(low_v, low_change, high_v, high_change):
     return math.log(high_change / low_change) / math.log(high_v / low_v)
 
 
-def start_delay(time, envelope, linear, low=EARLY_LOW_V, high=EARLY_HIGH_V):
-    """The delay after the extinction switch's edge at which the carrier's envelope would have started
-    from zero to be where it is: linear(u) is the envelope u after that start, rising. Taken as the
-    median over the samples between low and high."""
+def growth_fit(time, envelope, scale, rate, detuning_hz, low=LINEAR_LOW_V, high=LINEAR_HIGH_V):
+    """Growth rate and start of regeneration that fit the carrier's envelope where the pair is still
+    linear (from low to high, first rise), by least squares on its logarithm over a grid of rates from
+    0.5 to 1.2 times `rate` and starts from 0 to 30 ns, refined once. scale is Gm V / 2C."""
     time, envelope = np.asarray(time, dtype=float), np.asarray(envelope, dtype=float)
-    early = (envelope >= low) & (envelope <= high) & (time > 0)
-    # only the first rise through the range counts
-    if not np.any(early):
+    inside = (envelope >= low) & (envelope <= high) & (time > 0)
+    if not np.any(inside):
         raise BlockError(f"the envelope never lies between {low:.3g} and {high:.3g} V")
-    first = np.nonzero(early)[0][0]
-    rise = first + np.argmax(~early[first:]) if not early[first:].all() else len(early)
-    if rise - first < 5:
-        raise BlockError("fewer than five samples in the early envelope")
-    grid = np.linspace(0.0, time[rise - 1] * 2, 20001)
-    curve = linear(grid)
-    if np.any(np.diff(curve) <= 0):
-        raise BlockError("the linear envelope must rise")
-    elapsed = np.interp(envelope[first:rise], curve, grid)
-    return float(np.median(time[first:rise] - elapsed))
+    first = np.nonzero(inside)[0][0]
+    rise = first + np.argmax(~inside[first:]) if not inside[first:].all() else len(inside)
+    if rise - first < 20:
+        raise BlockError("fewer than 20 samples in the linear envelope")
+    picks = np.linspace(first, rise - 1, 200).astype(int)
+    times, measured = time[picks], np.log(envelope[picks])
+
+    def error(rates, starts):
+        grid = np.empty((len(rates), len(starts)))
+        for index, value in enumerate(rates):
+            model = regen.linear_growth(scale, value, detuning_hz, times[None, :] - starts[:, None])
+            grid[index] = np.sum((np.log(np.maximum(model, 1e-30)) - measured[None, :]) ** 2, axis=1)
+        return grid
+
+    rates, starts = np.linspace(0.5 * rate, 1.2 * rate, 141), np.linspace(0.0, 30e-9, 151)
+    grid = error(rates, starts)
+    best_rate, best_start = np.unravel_index(np.argmin(grid), grid.shape)
+    if best_rate in (0, len(rates) - 1) or best_start in (0, len(starts) - 1):
+        raise BlockError("the growth fit ends on the edge of its grid")
+    for _ in range(2):
+        rate_step, start_step = rates[1] - rates[0], starts[1] - starts[0]
+        rates = np.linspace(rates[best_rate] - 2 * rate_step, rates[best_rate] + 2 * rate_step, 41)
+        starts = np.linspace(starts[best_start] - 2 * start_step, starts[best_start] + 2 * start_step, 41)
+        grid = error(rates, starts)
+        best_rate, best_start = np.unravel_index(np.argmin(grid), grid.shape)
+    return float(rates[best_rate]), float(starts[best_start])
 
 
 def limiting_table(time, envelope, linear, start, points=LIMITING_POINTS):
-    """Pairs of linear-equivalent and actual amplitude from the envelope of one held window: the linear
+    """Pairs of linear-equivalent and actual amplitude from the envelope of one window run: the linear
     one is linear(t - start), the actual one the envelope's running maximum, sampled evenly in log."""
     time, envelope = np.asarray(time, dtype=float), np.asarray(envelope, dtype=float)
     keep = time > start + 1e-9
@@ -139,7 +157,7 @@ def limiting_table(time, envelope, linear, start, points=LIMITING_POINTS):
     equivalent = linear(time[keep] - start)
     if not np.all(np.isfinite(equivalent)) or np.any(np.diff(equivalent) <= 0) or actual[0] <= 0:
         raise BlockError("the linear envelope must rise from a positive envelope")
-    marks = np.exp(np.linspace(np.log(max(equivalent[0], EARLY_LOW_V)), np.log(equivalent[-1]), points))
+    marks = np.exp(np.linspace(np.log(max(equivalent[0], LINEAR_LOW_V)), np.log(equivalent[-1]), points))
     return tuple((float(mark), float(np.interp(mark, equivalent, actual))) for mark in marks)
 
 
@@ -152,6 +170,7 @@ class Fit:
     calibrated: int
     operating: int
     frequency_hz: float
+    ac_conductance_s: float
     transfer: float
     admittance_s: complex
     receiver: regen.Receiver
@@ -159,7 +178,9 @@ class Fit:
     def figures(self):
         receiver = self.receiver
         return dict(tune_code=self.tune, startup_code=self.startup, calibrated_code=self.calibrated,
-                    gain_code=self.operating, log_gain_nat=receiver.log_gain, growth_per_us=receiver.growth_rate * 1e-6,
+                    gain_code=self.operating, ac_log_gain_nat=-self.ac_conductance_s * rxbench.WINDOW_S / (2 * receiver.capacitance_f),
+                    ac_conductance_us=self.ac_conductance_s * 1e6, log_gain_nat=receiver.log_gain,
+                    growth_per_us=receiver.growth_rate * 1e-6,
                     tank_capacitance_pf=receiver.capacitance_f * 1e12, tank_conductance_us=receiver.conductance_s * 1e6,
                     detuning_mhz=receiver.detuning_hz * 1e-6, transconductance_ms=receiver.transconductance_s * 1e3,
                     noise_density_nv=receiver.noise_density * 1e9, slicing_level_v=receiver.slicing_level_v,
@@ -207,20 +228,34 @@ def chain(bench):
     return level, time_constant, law
 
 
-def held_window(bench, tune, gain, dbm=WINDOW_DBM):
-    """Time after the extinction switch's edge and the tank's envelope, with the window held open at this
-    code and the carrier on, as in calibration but with the carrier in place of the kick."""
+def second_window(bench, tune, gain, dbm=WINDOW_DBM):
+    """Time after the extinction switch's edge and the tank's envelope in the second of two windows at this
+    code, with the carrier on throughout. The first window regenerates to the pair's full amplitude, as a
+    window with carrier does in the receiver, and is followed by the extinction and settle phases; the
+    second is held open for WINDOW_HOLD_S so that the envelope reaches its limit."""
     vdd = bench.corner.vdd
-    release = rxbench.HELD_RELEASE_S
-    stop = release + WINDOW_HOLD_S
+    edge = 0.3e-9
+    first = FIRST_WINDOW_S
+    close = first + rxbench.WINDOW_S
+    second = close + rxbench.QUENCH_S - rxbench.WINDOW_S
+    reopen = second - rxbench.CLOCK_S
+    stop = second + WINDOW_HOLD_S
+
+    def pwl(*points):
+        return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
+
+    extinct = [(0, vdd), (first, vdd), (first + edge, 0), (close, 0), (close + edge, vdd), (second, vdd), (second + edge, 0)]
+    quench_b = [(0, vdd), (close, vdd), (close + edge, 0), (reopen, 0), (reopen + edge, vdd)]
     amplitude = rxbench.measure.available_power_amplitude(dbm, rxbench.SOURCE_OHMS)
     fixture = bench.analog_fixture(tune, gain)
-    fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0")
-    fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}")
-    fixture = fixture.replace("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_HZ})")
-    if "sin(0" not in fixture or "pwl 0 0" not in fixture:
-        raise BlockError("the analog fixture no longer holds the sources that the window run replaces")
-    body = fixture + f""".tran {rxbench.TRAN_STEP_S} {stop} 0 {rxbench.TRAN_STEP_S}
+    for old, new in ((f"vquench_b quench_b 0 {vdd}", f"vquench_b quench_b 0 {pwl(*quench_b)}"),
+                     ("vextinct extinct 0 0", f"vextinct extinct 0 {pwl(*extinct)}"),
+                     (f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 {pwl(*[(time, vdd - level) for time, level in extinct])}"),
+                     ("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_HZ})")):
+        if old not in fixture:
+            raise BlockError(f"the analog fixture no longer holds '{old}'")
+        fixture = fixture.replace(old, new)
+    body = fixture + f""".tran {rxbench.TRAN_STEP_S} {stop:.6g} 0 {rxbench.TRAN_STEP_S}
 .control
 save v(lc_p) v(lc_n)
 run
@@ -231,8 +266,10 @@ wrdata window.dat tank
 """
     bench.run(body, label="window")
     table = ngspice.read_table(bench.folder / "window.dat", ["tank"])
-    keep = table["x"] >= release - 2 / rxbench.CARRIER_HZ
-    time = table["x"][keep] - release
+    if table["x"][-1] < stop - rxbench.TRAN_STEP_S:
+        raise BlockError(f"the window run stopped at {table['x'][-1]:.4g} s")
+    keep = table["x"] >= second - 2 / rxbench.CARRIER_HZ
+    time = table["x"][keep] - second
     envelope = rxbench.measure.envelope(time, table["tank"][keep], 1 / rxbench.CARRIER_HZ)
     return time, envelope
 
@@ -249,9 +286,12 @@ def fit(bench, trims):
         noise_density=density, slicing_level_v=level, filter_s=time_constant, detector_law=law,
         window_s=rxbench.WINDOW_S)
 
-    # start of regeneration and the pair's limiting, from the carrier's envelope in a held window
-    time, envelope = held_window(bench, trims.tune, operating)
-    start = start_delay(time, envelope, lambda elapsed: linear.envelope(WINDOW_DBM, elapsed))
-    table = limiting_table(time, envelope, lambda elapsed: linear.envelope(WINDOW_DBM, elapsed), start)
-    receiver = dataclasses.replace(linear, start_s=start, limiting=table)
-    return Fit(trims.tune, trims.startup, trims.calibrated, operating, tank.frequency_hz, transfer, admittance, receiver)
+    # growth rate, start of regeneration and the pair's limiting, from the carrier's envelope in a window
+    # that follows a regenerated one
+    time, envelope = second_window(bench, trims.tune, operating)
+    scale = linear.transconductance_s * regen.available_amplitude(WINDOW_DBM) / (2 * linear.capacitance_f)
+    rate, start = growth_fit(time, envelope, scale, linear.growth_rate, linear.detuning_hz)
+    table = limiting_table(time, envelope, lambda elapsed: regen.linear_growth(scale, rate, linear.detuning_hz, elapsed), start)
+    receiver = dataclasses.replace(linear, conductance_s=-2 * linear.capacitance_f * rate, start_s=start, limiting=table)
+    return Fit(trims.tune, trims.startup, trims.calibrated, operating, tank.frequency_hz, tank.conductance_s, transfer,
+               admittance, receiver)

@@ -102,9 +102,7 @@ class Receiver:
         return np.where(linear < table[0, 0], linear * table[0, 1] / table[0, 0], np.exp(inside))
 
     def _linear(self, elapsed):
-        """Growth of the carrier's envelope from zero, per unit of Gm V / 2C, after `elapsed` of regeneration."""
-        rate = complex(self.growth_rate, -2 * math.pi * self.detuning_hz)
-        return np.abs((1 - np.exp(-rate * elapsed)) / rate) * np.exp(self.growth_rate * elapsed)
+        return linear_growth(1.0, self.growth_rate, self.detuning_hz, elapsed)
 
     def detected(self, seed):
         """The filtered detector output at the window's end, in the units of A^k, for a seed of this
@@ -201,6 +199,14 @@ class Receiver:
         if quiet < RUN_PROBABILITY:
             raise ModelError(f"noise alone pulses in {WINDOWS_COUNTED} windows with probability {1 - quiet:.3g}")
         return mds_search(lambda dbm: self.pulse_probability(dbm) ** WINDOWS_COUNTED, RUN_PROBABILITY, low, high)
+
+
+def linear_growth(scale, rate, detuning_hz, elapsed):
+    """Envelope of a linear tank driven from zero by a carrier detuned by detuning_hz, `elapsed` after the
+    start of regeneration: scale |exp((sigma - j dw) t) - 1| / |sigma - j dw|, with scale = Gm V / 2C."""
+    pole = complex(rate, -2 * math.pi * detuning_hz)
+    elapsed = np.maximum(np.asarray(elapsed, dtype=float), 0.0)
+    return scale * np.abs(np.expm1(pole * elapsed)) / abs(pole)
 
 
 # distributions

@@ -219,16 +219,23 @@ class HeldWindow(unittest.TestCase):
     def linear(self, elapsed):
         return self.found.envelope(-70, elapsed)
 
-    def test_start_delay(self):
+    def test_growth_fit(self):
         time = np.arange(0, 300e-9, 0.1e-9)
-        for delay in (3e-9, 8e-9):
-            envelope = np.where(time > delay, self.linear(np.maximum(time - delay, 0)), 1e-5)
-            self.assertAlmostEqual(blocks.start_delay(time, envelope, self.linear), delay, delta=0.1e-9)
+        scale = 5e-3 * regen.available_amplitude(-78) / (2 * 2.41e-12)
+        for rate, start in ((10e6, 3e-9), (17e6, 8e-9)):
+            envelope = np.maximum(regen.linear_growth(scale, rate, -0.4e6, time - start), 1e-5)
+            found_rate, found_start = blocks.growth_fit(time, envelope, scale, 15e6, -0.4e6)
+            self.assertAlmostEqual(found_rate / rate, 1, delta=0.005)
+            self.assertAlmostEqual(found_start, start, delta=0.2e-9)
 
-    def test_start_delay_without_an_early_envelope_fails(self):
+    def test_growth_fit_out_of_its_range_fails(self):
         time = np.arange(0, 300e-9, 0.1e-9)
+        scale = 5e-3 * regen.available_amplitude(-78) / (2 * 2.41e-12)
         with self.assertRaises(blocks.BlockError):
-            blocks.start_delay(time, np.full_like(time, 0.05), self.linear)
+            blocks.growth_fit(time, np.full_like(time, 0.05), scale, 15e6, 0.0)
+        slow = np.maximum(regen.linear_growth(scale, 5e6, 0.0, time - 3e-9), 1e-5)
+        with self.assertRaises(blocks.BlockError):
+            blocks.growth_fit(time, slow, scale, 15e6, 0.0)
 
     def test_limiting_table(self):
         time = np.arange(0, 500e-9, 0.1e-9)

@@ -188,7 +188,7 @@ class Fit:
                     start_ns=receiver.start_s * 1e9, filter_lag_nat=receiver.filter_lag_nat,
                     decision_excess_nat=receiver.decision_excess_nat, limited_amplitude_v=receiver.limiting[-1][1], noise_seed_uv=receiver.noise_seed * 1e6,
                     seed_threshold_uv=receiver.seed_threshold_v * 1e6,
-                    noise_pulse_probability=receiver.noise_pulse_probability)
+                    noise_pulse_probability=receiver.noise_pulse_probability, noise_margin_nat=receiver.noise_margin_nat())
 
 
 def front_end(bench, trims):
@@ -251,7 +251,7 @@ def second_window(bench, tune, gain, dbm=WINDOW_DBM):
     for old, new in ((f"vquench_b quench_b 0 {vdd}", f"vquench_b quench_b 0 {pwl(*quench_b)}"),
                      ("vextinct extinct 0 0", f"vextinct extinct 0 {pwl(*extinct)}"),
                      (f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 {pwl(*[(time, vdd - level) for time, level in extinct])}"),
-                     ("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_HZ})")):
+                     ("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_SOURCE_HZ:.7g})")):
         if old not in fixture:
             raise BlockError(f"the analog fixture no longer holds '{old}'")
         fixture = fixture.replace(old, new)

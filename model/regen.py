@@ -178,6 +178,13 @@ class Receiver:
         before = np.interp(self.slicing_level_v * math.exp(-approach), trace, elapsed)
         return approach / (reach - before) * (self.regeneration_s - reach)
 
+    def noise_margin_nat(self):
+        """ln of the slicing level over the largest noise-only envelope of WINDOWS_COUNTED windows, as
+        benches/mds.py measures it on the tank, for the median run: the largest of the Rayleigh seeds is
+        exceeded in a run with probability RUN_PROBABILITY."""
+        largest = self.noise_seed * math.sqrt(-2 * math.log(1 - RUN_PROBABILITY ** (1 / WINDOWS_COUNTED)))
+        return math.log(self.slicing_level_v / float(self.limited(largest * math.exp(self.log_gain))))
+
     # pulse probabilities
 
     def pulse_probability(self, dbm):

@@ -153,6 +153,13 @@ class Receiver(unittest.TestCase):
         with self.assertRaises(regen.ModelError):
             receiver(start_s=-1e-9)
 
+    def test_noise_margin(self):
+        found = receiver()
+        # the median of the largest of 20 Rayleigh samples is 2.60 times their scale
+        largest = found.noise_seed * 2.600 * math.exp(found.log_gain)
+        self.assertAlmostEqual(found.noise_margin_nat(), math.log(0.1 / largest), delta=2e-3)
+        self.assertGreater(receiver(noise_density=1e-9).noise_margin_nat(), found.noise_margin_nat() + 0.8)
+
     def test_noise_alone_above_the_level_fails(self):
         with self.assertRaises(regen.ModelError):
             receiver(noise_density=2e-7).mds_dbm()

@@ -141,9 +141,9 @@ Cases of the second review
    * - D6
      - The model bench simulates the core at the model's MDS and 2 dB either side, so three passing levels pass a model that is 10 dB wrong.
      - serious
-     - For the model bench, not built: it must see a missed pulse at the model's MDS minus 2 dB and all 20 pulses at plus 2 dB, or extend the search, or fail.
-     - listed in signoff/pending with the model
-     - not built
+     - The model bench (benches/model_mds.py) runs the receiver at the model's MDS less and plus 2 dB and takes the core's MDS only where a level with a missed pulse lies below the lowest level with 20 pulses; otherwise it widens in 2 dB steps, up to 8 dB, and fails beyond. core_mds is unit-tested with levels that do not bracket the MDS on either side.
+     - ``model_mds_agreement`` (model bench at tt); tests/test_model.py
+     - fixed: 10 pulses at -81.6 dBm, 20 at -77.6 dBm, error -2.05 dB (doc/model.md)
 
 Cases of the review of the first cut
 ------------------------------------
@@ -169,7 +169,7 @@ Cases of the review of the first cut
      - serious
      - The offset is a share of the tail current (D5), set by the margins on both sides, which the mds benches print in nat from their own runs.
      - ``carrier_margin`` and ``noise_margin``, at least 0.3 nat at every corner; make corners over 5 mismatch samples (doc/corners.md)
-     - met at the three corners (at least 0.49 nat); over mismatch samples still open and listed, four of five samples missing the carrier and one pulsing on noise (doc/failures/calibration-mismatch-margins.md)
+     - met at the three corners; over five mismatch samples at tt met after the die order was mended (B1): carrier margins 1.38 to 1.61 nat, noise margins 0.70 to 1.03 nat (doc/corners.md)
    * - F3
      - The pfet source of rx_gm had 0.055 V of saturation margin at ff_hot.
      - minor
@@ -181,7 +181,7 @@ Cases of the review of the first cut
      - serious
      - Offset storage in settle (D4).
      - ``slicing_level_matched``, within 5% of 0.1 V over 10 samples; calibrated code over mismatch samples in make corners
-     - slicing level fixed (0.098 to 0.103 V); the margins over mismatch samples still open, listed (doc/failures/calibration-mismatch-margins.md)
+     - slicing level fixed (0.098 to 0.103 V); calibrated codes 8 to 20 over five mismatch samples, with both margins at least 0.70 nat (doc/corners.md)
    * - S2
      - A 3 us held-window search in every bench would put CI over 12,000 CPU seconds.
      - serious
@@ -206,3 +206,32 @@ Cases of the review of the first cut
      - The .noise estimate is taken one code below the small-signal code from .ac (Trims.noise_code in benches/rxbench.py).
      - noise bench; doc/calibration.md lists both codes
      - fixed
+
+Cases found by the benches
+--------------------------
+
+Two faults of the benches themselves came to light in the mismatch runs and in the model's comparison with the core. They are kept here with the run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - B1
+     - ngspice draws a mismatched device's deviation in the order of instantiation. The trim searches ran rx_analog alone, the receiver transients spice/rx.spice with rx_wake's cells first, so a mismatch sample was calibrated on one die and run on another, and four of five samples missed the carrier while one pulsed on noise.
+     - serious
+     - rx_analog is instantiated ahead of rx_wake in spice/rx.spice (doc/failures/calibration-mismatch-margins.md).
+     - make corners, mismatch at tt over five samples
+     - fixed: carrier margins 1.38 to 1.61 nat, noise margins 0.70 to 1.03 nat
+   * - B2
+     - The trapezoidal rule at the 0.1 ns step rings the tank 0.60% low (430.46 against 433.05 MHz by .ac at tt), more than the regenerative bandwidth, so every carrier run saw a detuned carrier.
+     - serious
+     - The transient benches drive the carrier at measure.trapezoidal_frequency(433 MHz, 0.1 ns), where the integrated tank answers as the real one at 433 MHz (doc/failures/bench-trapezoidal-detuning.md).
+     - unit tests of trapezoidal_frequency; mds_carrier and mds_stretch at tt
+     - fixed: see the README's table
+

@@ -44,38 +44,38 @@ Every parameter comes from simulations made afresh by the same bench at the same
 |---|---|---|---|
 | C | tank capacitance at resonance, half of dB/d omega | .ac of rx_analog at the operating code (Bench.admittances) | 2.376 pF |
 | G | net tank conductance at resonance | the same | -73.4 uS |
-| sigma, sigma W' | growth rate and log gain | from G and C | 15.45 /us, 3.78 nat |
+| sigma, sigma W' | growth rate and log gain | fitted to the envelope from 1 to 15 mV in the second of two windows of rx_analog at the operating code, carrier at -78 dBm without noise (the .ac G and C give 15.45 /us and 3.86 nat over 250 ns) | 14.14 /us, 3.48 nat |
 | f_0, dw / 2 pi | resonance and detuning of the carrier | the same | -0.38 MHz |
 | G_m | open-circuit source voltage to differential tank current, H Y at 433 MHz | .noise output over input-referred density (H), .ac admittance (Y), pair one code below start-up | 4.93 mS |
 | e_n | input-referred noise density at the source | .noise (Bench.input_noise) | 2.29 nV/sqrt(Hz) |
 | A_L | static slicing level, tank differential peak | slow ramp of benches/chain_level.sp on rx_buf, rx_env and rx_slice | 0.0999 V |
 | tau | detector filter time constant | step of the tank amplitude to 0.07 and 0.14 V, time to 1 - 1/e of env - env_ref | 19.8 ns |
 | k | detector law | ratio of the two steps' output changes | 1.92 |
-| t_s | start of regeneration after the extinction switch's edge | carrier at -70 dBm in a window of rx_analog held open at the operating code, envelope from 1 to 10 mV against the linear envelope from zero | 5.4 ns |
-| F | limiting of the pair | the same run, actual against linear-equivalent envelope, 60 points, up to 0.224 V | table |
+| t_s | start of regeneration after the extinction switch's edge | the same run and fit, against the linear envelope from zero | 3.8 ns |
+| F | limiting of the pair | the same run, the second window held open for 500 ns, actual against linear-equivalent envelope, 60 points, up to 0.221 V | table |
 
-Derived at tt: noise seed s = 0.428 mV, seed threshold r = 4.21 mV, of which the filter lag and the limiting take 0.61 nat (0.24 nat the lag alone), and P_n = 8e-22.
+The carrier of the window run is placed at measure.trapezoidal_frequency(433 MHz, 0.1 ns), as in every transient bench (doc/failures/bench-trapezoidal-detuning.md), so that the run's detuning is the .ac detuning above. Derived at tt: noise seed s = 0.447 mV, seed threshold r = 3.85 mV, of which the filter lag and the limiting take 0.22 nat, P_n = 8e-17, and the noise-only margin of the median run of 20 windows 0.93 nat.
 
 ## Results at tt
 
-The model's MDS at tt is -78.35 dBm, with the bit error rate at 1e-3 at -79.3 dBm and at 1e-6 at -78.6 dBm. The plots below are from `make model` and come from the model fitted at tt on the extracted core.
+The model's MDS at tt is -79.65 dBm, with the bit error rate at 1e-3 at -80.7 dBm and at 1e-6 at -79.9 dBm (`make model` on commit d04f5a3's design). The plots below are from `make model` and come from the model fitted at tt on the extracted core.
 
 ![Pulse probability](model_pulse_probability.png)
 
 ![Bit error rate](model_ber.png)
 
-The bench `model` ran the receiver from enable on the extracted core with the carrier in all 20 windows and the seeded noise, as mds_carrier does, at the model's MDS rounded to 0.1 dB, less and plus 2 dB:
+The bench `model` (`signoff sim signoff/rx.toml model --corner tt`, on the same design) ran the receiver from enable on the extracted core with the carrier in all 20 windows and the seeded noise, as mds_carrier does, at the model's MDS rounded to 0.1 dB, less and plus 2 dB:
 
 | Level (dBm) | Pulses in 20 windows | Median carrier margin, core (nat) | Carrier margin, model without noise (nat) |
 |---|---|---|---|
-| -80.3 | 3 | -0.005 | 0.163 |
-| -76.3 | 20 | 0.395 | 0.534 |
+| -81.6 | 10 | 0.192 | 0.185 |
+| -77.6 | 20 | 0.612 | 0.631 |
 
-The core's MDS is therefore -76.3 dBm and the model's error (model less core) -2.05 dB, within the specification's 3 dB. The bench's resolution is its 2 dB step, so the figure says that the core's MDS lies above -80.3 dBm and at most -76.3 dBm. The bench took 1425 CPU s at tt (user and system, `signoff sim signoff/rx.toml model --corner tt`), of which about 95 s for the block runs and the fit and the rest for the two receiver runs, which ran in parallel.
+The core's MDS is therefore -77.6 dBm on the bench's 2 dB grid and the model's error (model less core) -2.05 dB, within the specification's 3 dB. The bench's resolution is its 2 dB step: the figure says that the core's MDS lies above -81.6 dBm and at most -77.6 dBm. The bench needed no widening. Its CPU time in CI is in the README's CPU table.
 
 ## Known differences
 
-The model is about 1.5 dB more sensitive than the core. The pulse boundary itself agrees: the model pulses from a carrier margin of 0.21 nat, and at -80.3 dBm the core pulsed in the three windows with margins of 0.19 to 0.28 nat and not in those with 0.11 nat. The difference is in the growth. From the second window on, the core's envelope grows about 6% slower than the .ac growth rate, which leaves it 10% (at -76.3 dBm) to 16% (at -80.3 dBm) below the model at 200 ns into the window, while the first window after enable lies at or above the model. The held window that the model is fitted to is such a first window. A fit to the second of two windows of rx_analog would take this memory of the previous window into account, at the cost of about 1 us more of block simulation.
+The growth is fitted to the second of two windows, because the core's envelope from the second window on grows about 8% slower than the .ac rate (14.14 against 15.45 /us at tt): the first window regenerates to the pair's full amplitude, and the window after it starts from the state that the extinction and settle phases leave. Which node carries that memory was not isolated; the fit takes the growth as the block run shows it. The first fit, to a first window held open, put the model about 1.5 dB more sensitive than the core. The carrier margins of model and core now agree within 0.02 nat at both levels of the bench, and the remaining difference in MDS is the bench's grid and the median of 20 noisy windows at -81.6 dBm, where the core pulsed in 10.
 
 The model assumes that windows are independent and that the noise of the front end is white over the regenerative bandwidth. Like every transient bench of the project, the receiver runs add the front end's noise at the source as an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model was fitted at tt only, as the specification's row asks.
 

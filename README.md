@@ -95,6 +95,7 @@ make corners                       # the receiver over corners and crossings, mi
 make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
 make model                         # the model of errors and noise fitted at tt, its MDS, doc/model_ber.png and doc/model_pulse_probability.png
 make op                            # operating point of every device, into doc/operating_point.md
+make gm                            # the rx_gm decks on its schematic at tt, ss_cold and ff_hot, into build/blocks/
 make plots                         # the datasheet's curves on the extracted core at tt, ss_cold and ff_hot, into doc/
 make datasheet                     # the datasheet from doc/datasheet.rst, build/datasheet/caesura-regen-rx.pdf
 ```

@@ -77,8 +77,11 @@ def make_config(samples_only=False):
         tables = head.index("[models]")
         corners = "".join("[[corner]]" + block.split("[[spec]]")[0] for block in limits.split("[[corner]]")[1:])
         rest = text.replace('include = "signoff/rx.limits.toml"\n', "", 1).replace('name = "rx_corners"\n', "", 1)
-        text = ("\n".join(head[:tables]) + '\nname = "rx_samples"\n' + "\n".join(head[tables:]) + "\n\n" + corners +
-                rest.split("[[spec]]")[0])
+        # rx.toml's own top-level keys stay ahead of every table
+        first_table = re.search(r"^\[", rest, flags=re.MULTILINE).start()
+        top, rest = rest[:first_table], rest[first_table:]
+        text = (top + "\n".join(head[:tables]) + '\nname = "rx_samples"\n' + "\n".join(head[tables:]) + "\n\n" +
+                corners + rest.split("[[spec]]")[0])
     parts = [text, "\n# crossings of the specification's ranges\n"]
     for name, process, vdd, temperature, passives in CROSSINGS:
         parts.append(f'[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temperature}\n')

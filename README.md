@@ -31,7 +31,7 @@ The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the 
 
 ## Results
 
-These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit e1fb329 on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,26 +39,26 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 | MDS: pulses in 20 quench periods with the noise seed alone | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 9.1301 | dB | ff_hot | 7.6858 | 9.1301 | met on the schematic |
 | pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.8001 | us | ff_hot | 2.7705 | 2.8001 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7819 | us | ff_hot | 2.7643 | 2.7819 | met on the schematic |
 | pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.44642 | % | ff_hot | -0.44642 | 0.11571 | met on the schematic |
 | tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.11571 | % | tt | -4.1075 | 4.5427 | measured on the schematic (stretch) |
-| average active supply current | at most 2.2 | 1.0905 | mA | tt | 1.0905 | 1.0905 | met on the schematic |
-| power-down supply current | at most 1 | 0.081072 | uA | ff_hot | 0.081072 | 0.081072 | met on the schematic |
+| average active supply current | at most 2.2 | 1.0903 | mA | tt | 1.0903 | 1.0903 | met on the schematic |
+| power-down supply current | at most 1 | 0.081071 | uA | ff_hot | 0.081071 | 0.081071 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 12 | code | tt | 12 | 26 | met on the schematic |
 | regeneration codes left above the calibrated operating code | at least 0 | 19 | codes | ff_hot | 19 | 37 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 1 | 5 | 26 | met on the schematic |
 | regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 14 | codes | tt sample 7 | 14 | 39 | met on the schematic |
-| model MDS less the extracted core's MDS at typical | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 3 | pulses | tt pin_dbm=-80 | 3 | 3 | missed on the schematic (stretch) |
+| model MDS less the extracted core's MDS at typical | at least -3, at most 3 | -2.0497 | dB | tt | -2.0497 | -2.0497 | met on the schematic |
+| MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 20 | pulses | tt pin_dbm=-80 | 20 | 20 | met on the schematic (stretch) |
 | reverse isolation from tank to antenna (stretch) | at least 40 | 73.064 | dB | ss_cold | 73.064 | 74.293 | met on the schematic (stretch) |
-| self-checking bench of the wake-up logic against its model | at most 0 |  |  |  |  |  | not measured |
-| outputs left unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| self-checking bench of the wake-up logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | 3.4764 | ns | tt | 3.4764 | 3.4764 | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.584 | ns | tt | 0.584 | 0.584 | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | 4.5193 | ns | tt | 4.5193 | 4.5193 | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1038 | ns | tt | 0.1038 | 0.1038 | met |
 | data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | data pulses when the tank's common-mode step falls on the window edge, where the offset storage is released (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.1177 | V | ff_hot | 0.089519 | 0.1177 | met on the schematic |
@@ -75,10 +75,10 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 | change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.0109 | nat | ff_hot | 0.62481 | 1.0109 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3537 | nat | ff_hot | 3.7399 | 4.3537 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4617 | nat | ss_cold | 3.4617 | 4.0768 | missed on the schematic |
-| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 0.48905 | nat | ss_cold pin_dbm=-70 | 0.48905 | 1.0542 | met on the schematic |
-| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.50982 | nat | ff_hot | 0.50982 | 0.73205 | met on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3005 | nat | ss_cold pin_dbm=-70 | 1.3005 | 1.4687 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.51608 | nat | ff_hot | 0.51608 | 0.72639 | met on the schematic |
 
-Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm, met by the first cut's fixed offset of 18 codes (4.87 nat at tt), is missed at the calibrated offset (3.86 nat at tt, 3 pulses in 20 windows); stretch rows gate nothing.
+Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
 ## Tools
 
@@ -129,4 +129,4 @@ CPU time of each bench at tt without mismatch samples, one ngspice thread each, 
 | wake_phases | 18 | sequencer phases and the calibration hold |
 | model | 1425 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
 
-The model bench was timed on its own with `time signoff sim signoff/rx.toml model --corner tt` while other simulations shared the machine; the fit alone took 96 CPU s (make model), so each of its two transients took about 665 CPU s. The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending.
+The model bench was timed on its own with `time signoff sim signoff/rx.toml model --corner tt` while other simulations shared the machine; the fit alone took 96 CPU s (make model), so each of its two transients took about 665 CPU s. The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending. The table and that run come from the machine of an earlier stop. On the machine of 2026-12-23, whose cores take about twice as long per transient step (a 1.5 us segment of the receiver transient took 91 CPU s on the idle machine), the clean-clone CI of commit e1fb329 took 5141 s and 35296 CPU s (GNU time, user and system), with each 22.75 us transient at about 1900 to 2100 CPU s while eight ran at once; it passed with signoff/rx.toml's patience = 2, which doubles every bench's time-out, and the figures stand in the ci_budget row of signoff/pending. The per-bench table was not measured again on that machine.

@@ -10,6 +10,8 @@ RX_WAKE_COSIM_LIB := $(RX_WAKE_BUILD)/rx_wake_cosim.so
 RX_WAKE_COSIM_MODEL := $(RX_WAKE_BUILD)/rx_wake_cosim.model
 RX_WAKE_NETLIST := $(RX_WAKE_BUILD)/rx_wake.json
 RX_WAKE_GATES := $(RX_WAKE_BUILD)/rx_wake_gates.spice
+# the kit's cells with each cell's parallel fingers as one device with m, which spice/rx_wake_drive.spice includes
+RX_WAKE_MERGED_CELLS := $(RX_WAKE_BUILD)/sky130_fd_sc_hd_merged.spice
 
 # d_cosim output delay stands for the clk-to-q of dfrtp_1 at tt
 RX_WAKE_COSIM_DELAY ?= 300p
@@ -18,9 +20,13 @@ RX_WAKE_COSIM_DELAY ?= 300p
 
 rx_wake: rx_wake_cosim rx_wake_gates
 
-rx_wake_cosim: $(RX_WAKE_COSIM_LIB) $(RX_WAKE_COSIM_MODEL)
+rx_wake_cosim: $(RX_WAKE_COSIM_LIB) $(RX_WAKE_COSIM_MODEL) $(RX_WAKE_MERGED_CELLS)
 
-rx_wake_gates: $(RX_WAKE_GATES)
+rx_wake_gates: $(RX_WAKE_GATES) $(RX_WAKE_MERGED_CELLS)
+
+$(RX_WAKE_MERGED_CELLS): $(RX_WAKE_CELL_SPICE) layout/merge_fingers.py
+	mkdir -p $(RX_WAKE_BUILD)
+	python3 layout/merge_fingers.py --cells $< $@
 
 # vlnggen names the library after the first .v file it is given, here primitives.v
 $(RX_WAKE_COSIM_LIB): $(RX_WAKE_RTL) $(RX_WAKE_COSIM_RTL) flow/rx_wake.mk

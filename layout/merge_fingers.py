@@ -1,6 +1,8 @@
-"""The extracted rx_core with the fingers of each transistor merged into one device.
+"""The extracted rx_core with the fingers of each transistor merged into one device, and the kit's
+standard cells with their parallel fingers merged the same way.
 
     python3 layout/merge_fingers.py build/extracted/rx_core.spice build/extracted/rx_core_merged.spice
+    python3 layout/merge_fingers.py --cells KIT_CELLS.spice build/rx_wake/sky130_fd_sc_hd_merged.spice
 
 Magic extracts every finger as a device of its own, which made the receiver's transients about 2.4
 times slower (the supply bench at tt: 741 CPU s against 305 s merged). Fingers that share model, length, gate, bulk and the pair of
@@ -89,17 +91,63 @@ def merge(text):
     return "\n".join(lines) + "\n", len(groups)
 
 
+def merge_cells(text):
+    """Parallel fingers of each kit cell as one instance with the multiplier m. The cells' netlists give
+    no junction areas, so the fingers that share model, width, length, gate, bulk and the pair of source
+    and drain nets are identical devices in parallel: m = N is the same circuit, evaluated once a step
+    instead of N times. mult = N keeps the kit's mismatch of one device of N times the area."""
+    cards = _joined(text.splitlines())
+    if not any(card.lower().startswith(".subckt") for card in cards):
+        raise NetlistError("no .subckt in the netlist")
+    groups, out, inside = {}, [], False
+    for card in cards:
+        words = card.split()
+        if card.lower().startswith(".subckt"):
+            if inside:
+                raise NetlistError(f"{words[1]} starts before the last .subckt ends")
+            groups, inside = {}, True
+        if len(words) >= 6 and words[0][0] in "xX" and FET.match(words[5]):
+            drain, gate, source, bulk, model = words[1:6]
+            fields = [word.lower() for word in words[6:]]
+            names = {word.split("=", 1)[0] for word in fields if "=" in word}
+            if len(names) != len(fields) or not {"w", "l"} <= names:
+                raise NetlistError(f"transistor {words[0]} lacks w, l or a name=value form")
+            if names & {"m", "mult", "nf", "ad", "as", "pd", "ps"}:
+                raise NetlistError(f"transistor {words[0]} carries {sorted(names & {'m', 'mult', 'nf', 'ad', 'as', 'pd', 'ps'})}")
+            key = (model, gate, bulk, tuple(sorted((drain, source))), tuple(sorted(fields)))
+            if key in groups:
+                groups[key][1] += 1
+                continue
+            groups[key] = [len(out), 1]
+            out.append(words)
+        else:
+            out.append(card)
+        if card.lower().startswith(".ends"):
+            for position, count in groups.values():
+                out[position] = " ".join(out[position]) + f" m={count} mult={count}"
+            groups, inside = {}, False
+    if inside:
+        raise NetlistError("a .subckt has no .ends")
+    return "\n".join(item if isinstance(item, str) else " ".join(item) for item in out) + "\n"
+
+
 def main():
-    if len(sys.argv) != 3:
+    cells = sys.argv[1:2] == ["--cells"]
+    arguments = sys.argv[2:] if cells else sys.argv[1:]
+    if len(arguments) != 2:
         print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
         return 2
-    source, target = map(Path, sys.argv[1:])
+    source, target = map(Path, arguments)
     if not source.exists():
-        print(f"merge_fingers: {source} is missing; run signoff extract first", file=sys.stderr)
+        print(f"merge_fingers: {source} is missing" + ("" if cells else "; run signoff extract first"), file=sys.stderr)
         return 1
     text = source.read_text()
     fingers = sum(1 for card in _joined(text.splitlines()) if len(card.split()) >= 6 and FET.match(card.split()[5]))
-    merged, devices = merge(text)
+    if cells:
+        merged = merge_cells(text)
+        devices = sum(1 for card in merged.splitlines() if len(card.split()) >= 6 and FET.match(card.split()[5]))
+    else:
+        merged, devices = merge(text)
     target.write_text(merged)
     print(f"merge_fingers: {fingers} fingers into {devices} transistors, {target}")
     return 0

@@ -1,5 +1,8 @@
 * rx_wake output drivers on kit standard cells
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* The kit's sky130_fd_sc_hd.spice with the parallel fingers of each cell as one device with m (make
+* rx_wake, layout/merge_fingers.py --cells): the same circuit as 30 devices instead of 298, which
+* the transients evaluate every step (rtl/README.md).
+.include ../build/rx_wake/sky130_fd_sc_hd_merged.spice
 
 .subckt rx_wake_drive bias_en_logic quench_logic extinct_logic bias_en bias_enb quench quench_b extinct extinct_b vdd vss
 

@@ -58,5 +58,43 @@ class MergeFingers(unittest.TestCase):
                 merge_fingers.merge(bad)
 
 
+class MergeCells(unittest.TestCase):
+    def setUp(self):
+        self.text = (ROOT / "tests/cases/cells_parallel_fingers.spice").read_text()
+
+    def cells(self, text):
+        found, cell = {}, None
+        for line in text.splitlines():
+            words = line.split()
+            if line.startswith(".subckt"):
+                cell = words[1]
+            elif words and words[0].startswith("X"):
+                fields = dict(word.split("=") for word in words[6:])
+                found[(cell, words[0])] = (words[1:6], fields)
+        return found
+
+    def test_fingers_become_multipliers_per_cell(self):
+        found = self.cells(merge_fingers.merge_cells(self.text))
+        # inv3: three pmos fingers (one flipped) and two nmos fingers; buf2: the inner stage stays apart
+        self.assertEqual(sorted(found), [("buf2", "X0"), ("buf2", "X1"), ("buf2", "X3"), ("buf2", "X4"),
+                                         ("inv3", "X0"), ("inv3", "X3")])
+        self.assertEqual((found[("inv3", "X0")][1]["m"], found[("inv3", "X0")][1]["mult"]), ("3", "3"))
+        self.assertEqual(found[("inv3", "X3")][1]["m"], "2")
+        self.assertEqual(found[("buf2", "X0")][1]["m"], "2")
+        self.assertEqual((found[("buf2", "X1")][1]["m"], found[("buf2", "X1")][1]["w"]), ("1", "640000u"))
+        self.assertEqual(found[("inv3", "X0")][0], ["Y", "A", "VPWR", "VPB", "sky130_fd_pr__pfet_01v8_hvt"])
+
+    def test_other_cards_kept(self):
+        merged = merge_fingers.merge_cells(self.text)
+        self.assertEqual(merged.count(".ends"), 2)
+        self.assertTrue(merged.startswith("* two cells"))
+
+    def test_garbled_input_fails(self):
+        for bad in (self.text.replace("w=420000u ", "", 1), self.text.replace("l=150000u", "l=150000u m=2", 1),
+                    self.text.replace(".ends\n.subckt buf2", ".subckt buf2"), self.text.replace(".subckt", "*"), ""):
+            with self.assertRaises(merge_fingers.NetlistError):
+                merge_fingers.merge_cells(bad)
+
+
 if __name__ == "__main__":
     unittest.main()

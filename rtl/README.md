@@ -56,7 +56,7 @@ flow/rx_wake.mk is included by the project's Makefile and needs yosys, verilator
 
 All outputs lie under `$(RX_WAKE_BUILD)` (default build/rx_wake). The d_cosim model takes one input vector {en, clk} and one output vector {bias_en, quench, extinct} through rtl/rx_wake_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt.
 
-Both SPICE views drive the six outputs through spice/rx_wake_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. Decks include either spice/rx_wake_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
+Both SPICE views drive the six outputs through spice/rx_wake_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. The cells come from build/rx_wake/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluate 30 devices a step for the drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Decks include either spice/rx_wake_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
 
 ## Measured
 

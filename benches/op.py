@@ -62,9 +62,7 @@ def table(corner):
     control = ["op"] + [f"print {probe}" for probe in probes]
     # Settle, not the window: with the window open the slicer's storage capacitors float and have no DC level.
     # With no signal the tank sits at one common mode either way, so the core's point is the window's.
-    fixture = bench.analog_fixture(TUNE, GAIN)
-    fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 {corner.vdd}")
-    fixture = fixture.replace(f"vextinct_b extinct_b 0 {corner.vdd}", "vextinct_b extinct_b 0 0")
+    fixture = bench.analog_fixture(TUNE, GAIN, sources={"vextinct": corner.vdd, "vextinct_b": 0})
     log = bench.run(fixture + ".control\n" + "\n".join(control) + "\n.endc\n", label="op")
     values = {}
     for match in re.finditer(r"(?m)^(@m\S+)\s*=\s*(\S+)", log):

@@ -8,6 +8,7 @@ project's own files.
 import dataclasses
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -159,11 +160,12 @@ class Bench:
 
     # small-signal fixture
 
-    def analog_fixture(self, tune, gain, extra=""):
-        """rx_analog with its sequencer outputs held as in the receive window, a quiet 50 ohm source and the tank."""
+    def analog_fixture(self, tune, gain, extra="", sources=None):
+        """rx_analog with its sequencer outputs held as in the receive window, a quiet 50 ohm source and the tank.
+        sources maps a source of the fixture (vextinct, vsig, ...) to the value that replaces its held one."""
         vdd = self.corner.vdd
         tune_pins, gain_pins = pins()
-        return f"""vdd vdd 0 {vdd}
+        fixture = f"""vdd vdd 0 {vdd}
 iibias ibias 0 10u
 vbias_en bias_en 0 {vdd}
 vbias_enb bias_enb 0 0
@@ -176,6 +178,11 @@ xtank lc_p lc_n 0 tank_inductor
 xrx rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b {tune_pins} {gain_pins} data vdd 0 rx_analog
 cdata data 0 20f
 {extra}"""
+        for name, value in (sources or {}).items():
+            fixture, found = re.subn(rf"(?m)^({name} \S+ \S+) .*$", lambda match: f"{match[1]} {value}", fixture)
+            if found != 1:
+                raise ngspice.SimulationError(f"the analog fixture has {found} sources named {name}, not one")
+        return fixture
 
     def admittances(self, codes, kind, fixed, points=341, start=350e6, stop=520e6):
         """Differential tank admittance for each code of one trim, the other held at fixed."""
@@ -213,9 +220,8 @@ cdata data 0 20f
         later a 0.7 ns pulse of kick_a sets the tank ringing; the run needs no noise."""
         vdd = self.corner.vdd
         release = HELD_RELEASE_S
-        fixture = self.analog_fixture(tune, gain)
-        fixture = fixture.replace("vextinct extinct 0 0", f"vextinct extinct 0 pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0")
-        fixture = fixture.replace(f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}")
+        fixture = self.analog_fixture(tune, gain, sources={"vextinct": f"pwl 0 {vdd} {release} {vdd} {release + 0.3e-9} 0",
+                                                           "vextinct_b": f"pwl 0 0 {release} 0 {release + 0.3e-9} {vdd}"})
         body = fixture + f"""ikick lc_n lc_p pulse 0 {kick_a:.4g} {release + 10e-9} 0.2n 0.2n 0.5n 1
 .tran {TRAN_STEP_S} {stop} 0 {TRAN_STEP_S}
 .control
@@ -258,7 +264,7 @@ meas tran held_data avg v(data) from={stop - data_span} to={stop}
 
     def input_noise(self, tune, gain):
         """Input-referred noise density at the 50 ohm source (V/sqrt(Hz)) and the noise figure, at 433 MHz."""
-        body = self.analog_fixture(tune, gain).replace("vsig rf_src 0 dc 0 ac 0", "vsig rf_src 0 dc 0 ac 1")
+        body = self.analog_fixture(tune, gain, sources={"vsig": "dc 0 ac 1"})
         body += f""".control
 noise v(lc_p,lc_n) vsig lin 1 {CARRIER_HZ} {CARRIER_HZ} 1
 setplot noise1

@@ -247,14 +247,10 @@ def second_window(bench, tune, gain, dbm=WINDOW_DBM):
     extinct = [(0, vdd), (first, vdd), (first + edge, 0), (close, 0), (close + edge, vdd), (second, vdd), (second + edge, 0)]
     quench_b = [(0, vdd), (close, vdd), (close + edge, 0), (reopen, 0), (reopen + edge, vdd)]
     amplitude = rxbench.measure.available_power_amplitude(dbm, rxbench.SOURCE_OHMS)
-    fixture = bench.analog_fixture(tune, gain)
-    for old, new in ((f"vquench_b quench_b 0 {vdd}", f"vquench_b quench_b 0 {pwl(*quench_b)}"),
-                     ("vextinct extinct 0 0", f"vextinct extinct 0 {pwl(*extinct)}"),
-                     (f"vextinct_b extinct_b 0 {vdd}", f"vextinct_b extinct_b 0 {pwl(*[(time, vdd - level) for time, level in extinct])}"),
-                     ("vsig rf_src 0 dc 0 ac 0", f"vsig rf_src 0 dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_SOURCE_HZ:.7g})")):
-        if old not in fixture:
-            raise BlockError(f"the analog fixture no longer holds '{old}'")
-        fixture = fixture.replace(old, new)
+    fixture = bench.analog_fixture(tune, gain, sources={
+        "vquench_b": pwl(*quench_b), "vextinct": pwl(*extinct),
+        "vextinct_b": pwl(*[(time, vdd - level) for time, level in extinct]),
+        "vsig": f"dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_SOURCE_HZ:.7g})"})
     body = fixture + f""".tran {rxbench.TRAN_STEP_S} {stop:.6g} 0 {rxbench.TRAN_STEP_S}
 .control
 save v(lc_p) v(lc_n)

@@ -398,5 +398,26 @@ class Reading(unittest.TestCase):
         self.assertFalse(ngspice.ERROR.search("errors = 0"))
 
 
+class Fixture(unittest.TestCase):
+    def setUp(self):
+        self.bench = rxbench.Bench.__new__(rxbench.Bench)
+        self.bench.corner = rxbench.CORNERS["ss_cold"]
+
+    def test_sources_replace_only_their_values(self):
+        held = self.bench.analog_fixture(7, 20)
+        moved = self.bench.analog_fixture(7, 20, sources={"vextinct": "pwl 0 1.62 1n 0", "vsig": "dc 0 ac 1"})
+        self.assertIn("vextinct extinct 0 0\n", held)
+        self.assertIn("vextinct extinct 0 pwl 0 1.62 1n 0\n", moved)
+        self.assertIn("vsig rf_src 0 dc 0 ac 1\n", moved)
+        # vextinct_b and the rest stay as they were
+        self.assertEqual([line for line in held.splitlines() if not line.startswith(("vextinct ", "vsig "))],
+                         [line for line in moved.splitlines() if not line.startswith(("vextinct ", "vsig "))])
+
+    def test_unknown_source_fails(self):
+        for name in ("vnone", "vextinct_", "extinct"):
+            with self.assertRaises(ngspice.SimulationError):
+                self.bench.analog_fixture(7, 20, sources={name: "0"})
+
+
 if __name__ == "__main__":
     unittest.main()

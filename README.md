@@ -31,7 +31,7 @@ The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the 
 
 ## Results
 
-These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit e1fb329 on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 8429a9f on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS; the four planted faults caught), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 | MDS: pulses in 20 quench periods with the noise seed alone | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 9.1301 | dB | ff_hot | 7.6858 | 9.1301 | met on the schematic |
 | pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7819 | us | ff_hot | 2.7643 | 2.7819 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.782 | us | ff_hot | 2.7643 | 2.782 | met on the schematic |
 | pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.44642 | % | ff_hot | -0.44642 | 0.11571 | met on the schematic |
 | tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.11571 | % | tt | -4.1075 | 4.5427 | measured on the schematic (stretch) |
@@ -75,8 +75,8 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 | change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.0109 | nat | ff_hot | 0.62481 | 1.0109 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3537 | nat | ff_hot | 3.7399 | 4.3537 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4617 | nat | ss_cold | 3.4617 | 4.0768 | missed on the schematic |
-| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3005 | nat | ss_cold pin_dbm=-70 | 1.3005 | 1.4687 | met on the schematic |
-| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.51608 | nat | ff_hot | 0.51608 | 0.72639 | met on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3011 | nat | ss_cold pin_dbm=-70 | 1.3011 | 1.473 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.52251 | nat | ff_hot | 0.52251 | 0.72746 | met on the schematic |
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
@@ -108,25 +108,28 @@ make datasheet simulates nothing. It copies the tables that it shares with other
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
 
-CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone after its CI run. make corners ran beside it, so that 12 to 16 simulations shared the 8 cores, and the figures may read higher than on an idle machine.
+CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone of commit 8429a9f after its CI run. For its first 20 minutes make corners ran beside it in another clone, so that 8 to 12 simulations shared the 8 cores, and the figures may read higher than on an idle machine.
 
 | Bench | CPU at tt (s) | Content |
 |---|---|---|
 | tank | 7 | .ac over the 16 tune codes |
-| startup | 71 | trim search, calibration search, settled amplitude (each of the 10 mismatch samples adds about 15 s) |
-| noise | 15 | trim search and .noise |
+| startup | 69 | trim search, calibration search, settled amplitude (each of the 10 mismatch samples adds about 15 s) |
+| noise | 14 | trim search and .noise |
 | isolation | 15 | trim search and .ac from the tank to rf_in |
-| drift | 138 | trim and calibration searches at three temperatures, held codes at two more |
-| mds_carrier | 920 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
-| mds_noise | 965 | the same with noise alone |
-| decode | 957 | the same with pattern 10 at -60 dBm from enable |
-| typ | 905 | pattern 01 at -70 dBm from enable |
-| supply | 347 | wake-up and 6 quench periods |
-| sleep | 165 | 2 us power-down with the gate-level sequencer |
-| chain_level | 82 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
-| chain_wake | 6 | the chain and its bias from enable to the first window |
+| drift | 132 | trim and calibration searches at three temperatures, held codes at two more |
+| mds_carrier | 357 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
+| mds_noise | 365 | the same with noise alone |
+| decode | 360 | the same with pattern 10 at -60 dBm from enable |
+| typ | 357 | pattern 01 at -70 dBm from enable |
+| supply | 150 | wake-up and 6 quench periods |
+| sleep | 96 | 2 us power-down with the gate-level sequencer |
+| chain_level | 77 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
+| chain_wake | 5 | the chain and its bias from enable to the first window |
 | env_cm_step | 10 | common-mode and supply steps, and the step on the window edge, no carrier |
-| wake_phases | 18 | sequencer phases and the calibration hold |
-| model | 1425 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
+| wake_phases | 14 | sequencer phases and the calibration hold |
+| model | 708 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
+| logic_bench | 11 | Verilator bench of rx_wake against its phase table |
+| logic_reset | 1 | Icarus reset test |
+| logic_flow | 63 | rx_wake through the kit's OpenROAD flow, slow and fast corners |
 
-The model bench was timed on its own with `time signoff sim signoff/rx.toml model --corner tt` while other simulations shared the machine; the fit alone took 96 CPU s (make model), so each of its two transients took about 665 CPU s. The four long benches each took more than the 900 CPU s allowed for one transient run, trims and calibration included; the transient alone was not timed. The whole CI run (`bash .ci/run` on a clean clone: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml) took 1973 s on this machine's 8 cores and 12041 s of CPU, with the mismatch runs of make corners at normal priority beside it for the last 10 minutes and its other runs at nice 19 throughout. Both figures are over the aims of 30 minutes and 12000 CPU s, and are listed in signoff/pending. The table and that run come from the machine of an earlier stop. On the machine of 2026-12-23, whose cores take about twice as long per transient step (a 1.5 us segment of the receiver transient took 91 CPU s on the idle machine), the clean-clone CI of commit e1fb329 took 5141 s and 35296 CPU s (GNU time, user and system), with each 22.75 us transient at about 1900 to 2100 CPU s while eight ran at once; it passed with signoff/rx.toml's patience = 2, which doubles every bench's time-out, and the figures stand in the ci_budget row of signoff/pending. The per-bench table was not measured again on that machine.
+Every bench stays under the 900 CPU s allowed for one transient run, trims and calibration included; the model bench runs its two transients in parallel after a fit of about 130 CPU s (make model), so each took about 290 CPU s. The whole CI run (`bash .ci/run` on a clean clone of commit 8429a9f with an empty HOME: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml with their planted faults) took 999 s on this machine's 8 cores and 6575 s of CPU (GNU time, user and system), with nothing else running, against the aims of 30 minutes and 12000 CPU s. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md); before that the clean-clone CI of commit e1fb329 had taken 5141 s and 35296 CPU s on the machine of an earlier stop, whose cores took about twice as long per step as this one's (91 against 42 CPU s for the same 1.5 us segment of the receiver). CI prints its time but does not gate on it, because a time limit would judge the machine as well as the project.

@@ -169,7 +169,7 @@ Cases of the review of the first cut
      - serious
      - The offset is a share of the tail current (D5), set by the margins on both sides, which the mds benches print in nat from their own runs.
      - ``carrier_margin`` and ``noise_margin``, at least 0.3 nat at every corner; make corners over 5 mismatch samples (doc/corners.md)
-     - met at the three corners; over five mismatch samples at tt met after the die order was mended (B1): carrier margins 1.38 to 1.61 nat, noise margins 0.70 to 1.03 nat (doc/corners.md)
+     - met at the three corners; over five mismatch samples at tt met after the die order was mended (B1): carrier margins 1.37 to 1.64 nat, noise margins 0.69 to 1.02 nat in make corners from a clean clone of commit c8297c8 (doc/corners.md)
    * - F3
      - The pfet source of rx_gm had 0.055 V of saturation margin at ff_hot.
      - minor
@@ -227,7 +227,7 @@ Two faults of the benches themselves came to light in the mismatch runs and in t
      - serious
      - rx_analog is instantiated ahead of rx_wake in spice/rx.spice (doc/failures/calibration-mismatch-margins.md).
      - make corners, mismatch at tt over five samples
-     - fixed: carrier margins 1.38 to 1.61 nat, noise margins 0.70 to 1.03 nat
+     - fixed: carrier margins 1.37 to 1.64 nat, noise margins 0.69 to 1.02 nat (make corners, commit c8297c8)
    * - B2
      - The trapezoidal rule at the 0.1 ns step rings the tank 0.60% low (430.46 against 433.05 MHz by .ac at tt), more than the regenerative bandwidth, so every carrier run saw a detuned carrier.
      - serious

@@ -54,14 +54,10 @@ RUNS = {
     "crossings": (BLOCK_BENCHES, [name for name, *_ in CROSSINGS], None),
     "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
-    # the receiver runs that timed out, again
-    "decode_again": (["decode"], ["ss_passives_low", "ff_passives_high"], None),
-    "typ_again": (["typ"], ["tt", "ss_cold", "ff_hot", "ss_hot"], None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples",
-           "decode_again": "receiver_decode", "typ_again": "receiver_typ"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples"}
 
 
 def make_config(samples_only=False):
@@ -219,10 +215,6 @@ def document():
             section("receiver", "Receiver from enable",
                     "The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), "
                     "with its own trim search at each corner and crossing.", committed),
-            section("decode_again", "Receiver runs again: decode",
-                    "The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more.", committed),
-            section("typ_again", "Receiver runs again: typ",
-                    "The typ runs that timed out above, for the same reason, once more.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code.", committed)]

@@ -100,7 +100,7 @@ make plots                         # the datasheet's curves on the extracted cor
 make datasheet                     # the datasheet from doc/datasheet.rst, build/datasheet/caesura-regen-rx.pdf
 ```
 
-They build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit, which cut the drivers of rx_wake from 298 devices to 30 and a receiver transient's CPU time by about 2.8 times; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings take about an hour of the machine's cores and are not part of CI. `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
+They build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit, which cut the drivers of rx_wake from 298 devices to 30 and a receiver transient's CPU time by about 2.8 times; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings are not part of CI; make corners took 1628 s and 9177 CPU s on 8 cores from a clean clone of commit c8297c8 (doc/corners.md), and make crossings, last run before the drivers' cells were merged, took 735 s (doc/corners.md). `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
 
 make datasheet simulates nothing. It copies the tables that it shares with other documents (the results above, the blocks, the calibration figures, the phases of rx_wake, the layout's figures and signoff/pending) out of those files, so that each table is kept in one place, and it fails when an image or table that doc/datasheet.rst names is missing, among them doc/model_ber.png and doc/model_pulse_probability.png of make model. make plots (tools/plots.py) runs the trim search, calibration and a transient from enable through the receiver benches' decks (benches/rxbench.py) on the extracted core, at most two ngspice processes at once, and writes doc/log_gain_per_code.png, doc/tank_frequency_per_tune.png and doc/supply_current_by_phase.png with their tables; it is not part of CI.
 

@@ -117,125 +117,73 @@ chain_droop ff_passives_high: t_ramp=2.2047e-05, early_max=2.4837e-09, held_leve
 
 The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), with its own trim search at each corner and crossing.
 
-Made by `python3 tools/corners.py receiver`, which ran `signoff sim build/corners/rx_corners.toml decode typ --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 6 --out build/corners/receiver --samples 0` (exit code 1, 4813 s of wall time).
+Made by `python3 tools/corners.py receiver` on commit c8297c8, which ran `signoff sim build/corners/rx_corners.toml decode typ --corner tt,ss_cold,ff_hot,ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high -j 8 --out build/corners/receiver --samples 0` (exit code 0, 967 s of wall time).
 
 Values by corner:
 
-| Row | Unit |  |
-|---|---|
+| Row | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|---|---|---|
+| decode_bit_errors | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decode_first_pulse | us | 2.769 | 2.764 | 2.782 | 2.783 | 2.76 | 2.788 | 2.762 | 2.783 |
+| typical_bit_errors | bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| decode_wake_edges | edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Rows as signoff judged them over these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 |  | bits |  |  |  | not measured |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 |  | us |  |  |  | not measured |
-| pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 |  | bits |  |  |  | not measured |
-| data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 |  | edges |  |  |  | not measured |
-
-Figures as each bench printed them:
-
-```
-decode tt: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=26, first_pulse_us=2.7705
-decode ss_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=27, first_pulse_us=2.772
-decode ff_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=44, first_pulse_us=2.8001
-decode ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=6, gain_code=40, first_pulse_us=2.7827
-decode ff_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=18, first_pulse_us=2.7574
-decode ff_hot_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=61, first_pulse_us=2.7888
-decode ss_passives_low: the command of bench decode had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/decode/ss_passives_low/command.log
-decode ff_passives_high: the command of bench decode had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/decode/ff_passives_high/command.log
-typ tt: the command of bench typ had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/typ/tt/command.log
-typ ss_cold: the command of bench typ had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/typ/ss_cold/command.log
-typ ff_hot: the command of bench typ had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/typ/ff_hot/command.log
-typ ss_hot: the command of bench typ had not finished after 40 minutes (patience = 3 triples every time-out); see build/corners/receiver/spec/typ/ss_hot/command.log
-typ ff_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=18, first_pulse_us=7.8223
-typ ff_hot_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=61, first_pulse_us=7.8676
-typ ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=23, first_pulse_us=7.8549
-typ ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=7.8822
-```
-
-## Receiver runs again: decode
-
-The decode runs that timed out above, starved of the cores at nice 19 while CI ran, once more.
-
-Made by `python3 tools/corners.py decode_again` on commit 2c4d1d3-dirty, which ran `signoff sim build/corners/rx_corners.toml decode --corner ss_passives_low,ff_passives_high -j 2 --out build/corners/receiver_decode --samples 0` (exit code 0, 1032 s of wall time).
-
-Values by corner:
-
-| Row | Unit | ss_passives_low | ff_passives_high |
-|---|---|---|---|
-| decode_bit_errors | bits | 0 | 0 |
-| decode_first_pulse | us | 2.781 | 2.785 |
-| decode_wake_edges | edges | 0 | 0 |
-
-Rows as signoff judged them over these corners:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | ss_passives_low | 0 | 0 | met on the schematic |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7851 | us | ff_passives_high | 2.7809 | 2.7851 | met on the schematic |
-| data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | ss_passives_low | 0 | 0 | met on the schematic |
-
-Figures as each bench printed them:
-
-```
-decode ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=23, first_pulse_us=2.7809
-decode ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=2.7851
-```
-
-## Receiver runs again: typ
-
-The typ runs that timed out above, for the same reason, once more.
-
-Made by `python3 tools/corners.py typ_again` on commit 2c4d1d3-dirty, which ran `signoff sim build/corners/rx_corners.toml typ --corner tt,ss_cold,ff_hot,ss_hot -j 4 --out build/corners/receiver_typ --samples 0` (exit code 0, 1065 s of wall time).
-
-Values by corner:
-
-| Row | Unit | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|---|
-| typical_bit_errors | bits | 0 | 0 | 0 | 0 |
-
-Rows as signoff judged them over these corners:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
+| pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7879 | us | ff_hot_low | 2.7595 | 2.7879 | met on the schematic |
 | pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 
 Figures as each bench printed them:
 
 ```
-typ tt: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=26, first_pulse_us=7.8445
-typ ss_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=27, first_pulse_us=7.8649
-typ ff_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=44, first_pulse_us=7.8836
-typ ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=6, gain_code=40, first_pulse_us=7.8564
+decode tt: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=26, first_pulse_us=2.7686
+decode ss_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=27, first_pulse_us=2.7643
+decode ff_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=44, first_pulse_us=2.782
+decode ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=6, gain_code=40, first_pulse_us=2.7834
+decode ff_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=18, first_pulse_us=2.7595
+decode ff_hot_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=61, first_pulse_us=2.7879
+decode ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=23, first_pulse_us=2.7616
+decode ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=2.7825
+typ tt: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=26, first_pulse_us=7.8316
+typ ss_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=27, first_pulse_us=7.8311
+typ ff_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=44, first_pulse_us=7.8497
+typ ss_hot: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=6, gain_code=40, first_pulse_us=7.8503
+typ ff_cold: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=18, first_pulse_us=7.8223
+typ ff_hot_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=7, gain_code=61, first_pulse_us=7.8557
+typ ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=12, gain_code=23, first_pulse_us=7.8266
+typ ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=7.8606
 ```
 
 ## Mismatch at tt
 
 5 mismatch samples at tt of mds_carrier, mds_noise and startup, with the margins in nat and the calibrated start-up code.
 
-Made by `python3 tools/corners.py mismatch` on commit b1f0a28, which ran `signoff sim build/corners/rx_samples.toml mds_carrier mds_noise startup --corner tt -j 3 --out build/corners/samples --samples 5` (exit code 0, 6909 s of wall time).
+Made by `python3 tools/corners.py mismatch` on commit c8297c8, which ran `signoff sim build/corners/rx_samples.toml mds_carrier mds_noise startup --corner tt -j 8 --out build/corners/samples --samples 5` (exit code 0, 660 s of wall time).
 
 Values by corner:
 
 | Row | Unit | tt sample 1 | tt sample 2 | tt sample 3 | tt sample 4 | tt sample 5 |
 |---|---|---|---|---|---|---|
-| corners_carrier_margin | nat | 1.612 | 1.453 | 1.429 | 1.595 | 1.379 |
-| corners_noise_margin | nat | 0.7671 | 1.001 | 0.7713 | 0.7007 | 1.034 |
+| corners_carrier_margin | nat | 1.642 | 1.455 | 1.442 | 1.587 | 1.372 |
+| corners_noise_margin | nat | 0.7647 | 1.015 | 0.771 | 0.6916 | 1.024 |
 | corners_calibrated_code | code | 9 | 10 | 8 | 12 | 20 |
 
 Rows as signoff judged them over these corners:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| carrier margin at -70 dBm, mismatch samples | at least 0.3 | 1.3788 | nat | tt sample 5 | 1.3788 | 1.6122 | met on the schematic |
-| noise-only margin, mismatch samples | at least 0.3 | 0.70074 | nat | tt sample 4 | 0.70074 | 1.0345 | met on the schematic |
+| carrier margin at -70 dBm, mismatch samples | at least 0.3 | 1.3723 | nat | tt sample 5 | 1.3723 | 1.6418 | met on the schematic |
+| noise-only margin, mismatch samples | at least 0.3 | 0.69163 | nat | tt sample 4 | 0.69163 | 1.0237 | met on the schematic |
 | calibrated start-up code, mismatch samples | at least 1 | 8 | code | tt sample 3 | 8 | 20 | met on the schematic |
 
 Figures as each bench printed them:
 
 ```
-mds_carrier tt mismatch: pulses=20, margin_nat=1.3788..1.6122(sigma 0.104), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
-mds_noise tt mismatch: pulses=0, margin_nat=0.70074..1.0345(sigma 0.152), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
+mds_carrier tt mismatch: pulses=20, margin_nat=1.3723..1.6418(sigma 0.111), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
+mds_noise tt mismatch: pulses=0, margin_nat=0.69163..1.0237(sigma 0.155), tune_code=7, gain_code=18..32(sigma 5.68), startup_code=5..16(sigma 4.56), calibrated_code=8..20(sigma 4.82), offset_codes=10..12(sigma 0.894), log_gain_nat=3.7281..3.965(sigma 0.108), noise_density_nv=2.1284..2.4656(sigma 0.128), pin_dbm=-70
 startup tt mismatch: first_code=5..16(sigma 4.56), tune_code=7, critical_tail_ua=104.6..117.75(sigma 5.13), lsb_nat=0.25888..0.32634(sigma 0.0281), calibrated_code=8..20(sigma 4.82), calibrated_above_first=3..4(sigma 0.548), offset_codes=10..12(sigma 0.894), codes_above=31..45(sigma 5.68), gain_code=18..32(sigma 5.68), log_gain_nat=3.7281..3.965(sigma 0.108), settled_amplitude_v=0.21013..0.22067(sigma 0.00472), data_high_when_settled=1
 ```

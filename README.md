@@ -132,4 +132,4 @@ CPU time of each bench at tt without mismatch samples, one ngspice thread each, 
 | logic_reset | 1 | Icarus reset test |
 | logic_flow | 63 | rx_wake through the kit's OpenROAD flow, slow and fast corners |
 
-Every bench stays under the 900 CPU s allowed for one transient run, trims and calibration included; the model bench runs its two transients in parallel after a fit of about 130 CPU s (make model), so each took about 290 CPU s. The whole CI run (`bash .ci/run` on a clean clone of commit 8429a9f with an empty HOME: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml with their planted faults) took 999 s on this machine's 8 cores and 6575 s of CPU (GNU time, user and system), with nothing else running, against the aims of 30 minutes and 12000 CPU s. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md); before that the clean-clone CI of commit e1fb329 had taken 5141 s and 35296 CPU s on the machine of an earlier stop, whose cores took about twice as long per step as this one's (91 against 42 CPU s for the same 1.5 us segment of the receiver). CI prints its time but does not gate on it, because a time limit would judge the machine as well as the project.
+Every bench stays under the 900 CPU s allowed for one transient run, trims and calibration included; the model bench runs its two transients in parallel after a fit of about 130 CPU s (make model), so each took about 290 CPU s. The whole CI run (`bash .ci/run` on a clean clone of commit 8429a9f with an empty HOME: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml with their planted faults) took 999 s on this machine's 8 cores and 6575 s of CPU (GNU time, user and system), with nothing else running, against the aims of 30 minutes and 12000 CPU s; the clean-clone CI of commit 5b7e5b8, whose changes since 8429a9f leave every deck of signoff/rx.toml as it was, took 1290 s and 8619 CPU s on the same machine and gave the same results table. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md); before that the clean-clone CI of commit e1fb329 had taken 5141 s and 35296 CPU s on the machine of an earlier stop, whose cores took about twice as long per step as this one's (91 against 42 CPU s for the same 1.5 us segment of the receiver). CI prints its time but does not gate on it, because a time limit would judge the machine as well as the project.

@@ -179,7 +179,7 @@ xrx rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b {tune_pins
 cdata data 0 20f
 {extra}"""
         for name, value in (sources or {}).items():
-            fixture, found = re.subn(rf"(?m)^({name} \S+ \S+) .*$", lambda match: f"{match[1]} {value}", fixture)
+            fixture, found = re.subn(rf"(?m)^({re.escape(name)} \S+ \S+) .*$", lambda match: f"{match[1]} {value}", fixture)
             if found != 1:
                 raise ngspice.SimulationError(f"the analog fixture has {found} sources named {name}, not one")
         return fixture

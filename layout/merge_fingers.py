@@ -16,6 +16,13 @@ from collections import OrderedDict
 from pathlib import Path
 
 FET = re.compile(r"sky130_fd_pr__[np]fet\w*$")
+# a kit cell's finger with any of these is already sized as more than one device
+MULTIPLE = {"m", "mult", "nf", "ad", "as", "pd", "ps"}
+
+
+def _transistor(words):
+    """Whether the words of a card are a subcircuit instance of one of the kit's MOSFETs."""
+    return len(words) >= 6 and words[0][0] in "xX" and bool(FET.match(words[5]))
 
 
 class NetlistError(ValueError):
@@ -51,7 +58,7 @@ def merge(text):
     out = []
     for card in cards:
         words = card.split()
-        if len(words) >= 6 and words[0][0] in "xX" and FET.match(words[5]):
+        if _transistor(words):
             drain, gate, source, bulk, model = words[1:6]
             fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             missing = {"w", "l", "ad", "as", "pd", "ps"} - set(fields)
@@ -106,14 +113,14 @@ def merge_cells(text):
             if inside:
                 raise NetlistError(f"{words[1]} starts before the last .subckt ends")
             groups, inside = {}, True
-        if len(words) >= 6 and words[0][0] in "xX" and FET.match(words[5]):
+        if _transistor(words):
             drain, gate, source, bulk, model = words[1:6]
             fields = [word.lower() for word in words[6:]]
             names = {word.split("=", 1)[0] for word in fields if "=" in word}
             if len(names) != len(fields) or not {"w", "l"} <= names:
                 raise NetlistError(f"transistor {words[0]} lacks w, l or a name=value form")
-            if names & {"m", "mult", "nf", "ad", "as", "pd", "ps"}:
-                raise NetlistError(f"transistor {words[0]} carries {sorted(names & {'m', 'mult', 'nf', 'ad', 'as', 'pd', 'ps'})}")
+            if names & MULTIPLE:
+                raise NetlistError(f"transistor {words[0]} carries {sorted(names & MULTIPLE)}")
             key = (model, gate, bulk, tuple(sorted((drain, source))), tuple(sorted(fields)))
             if key in groups:
                 groups[key][1] += 1
@@ -142,10 +149,10 @@ def main():
         print(f"merge_fingers: {source} is missing" + ("" if cells else "; run signoff extract first"), file=sys.stderr)
         return 1
     text = source.read_text()
-    fingers = sum(1 for card in _joined(text.splitlines()) if len(card.split()) >= 6 and FET.match(card.split()[5]))
+    fingers = sum(1 for card in _joined(text.splitlines()) if _transistor(card.split()))
     if cells:
         merged = merge_cells(text)
-        devices = sum(1 for card in merged.splitlines() if len(card.split()) >= 6 and FET.match(card.split()[5]))
+        devices = sum(1 for card in merged.splitlines() if _transistor(card.split()))
     else:
         merged, devices = merge(text)
     target.write_text(merged)

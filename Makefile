@@ -5,31 +5,44 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG_RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 INSTALLED := build/.installed
 
-include flow/rx_wake.mk
+include flow/rx_logic.mk
 
 CORE_GDS := build/layout/rx_core.gds
 CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
 .PHONY: all typ test unit signoff gmid op layout corners crossings model gm plots datasheet clean check-pattern
 
-all: rx_wake
+all: rx_logic
 
 $(INSTALLED): tools/install.sh
 	bash tools/install.sh
 	mkdir -p build && touch $@
 
-# the arguments are checked before anything is built or simulated
+# make typ runs the netlist that CI signs off, the extracted core through signoff sim, from a copy of
+# signoff/rx.toml with one bench more; the arguments are checked before anything is built or simulated
+TYP_CONFIG := build/typ/rx_typ.toml
+TYP_ARGUMENTS = --name typ_packet --pattern '$(PATTERN)' --dbm '$(PIN_DBM)'
+CELLS_OF_RX := ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]
+
 check-pattern:
 	@echo '$(PATTERN)' | grep -Eq '^[01]+$$' || { echo "make typ: PATTERN must be a string of 0 and 1, not '$(PATTERN)'" >&2; exit 2; }
 	@echo '$(PIN_DBM)' | grep -Eq '^-?[0-9]+(\.[0-9]+)?$$' || { echo "make typ: PIN_DBM must be a number in dBm, not '$(PIN_DBM)'" >&2; exit 2; }
+	@$(PYTHON) benches/packet.py $(TYP_ARGUMENTS) --check || { echo "make typ: nothing was simulated" >&2; exit 2; }
 
-typ: check-pattern $(INSTALLED) rx_wake_cosim
-	$(PYTHON) benches/decode.py --name typ --corner tt --pattern $(PATTERN) --dbm $(PIN_DBM)
+typ: check-pattern $(INSTALLED) rx_logic $(CORE_EXTRACTED)
+	mkdir -p build/typ
+	sed 's/^name = "rx"$$/name = "rx_typ"/' signoff/rx.toml > $(TYP_CONFIG)
+	grep -q '^name = "rx_typ"$$' $(TYP_CONFIG)
+	printf '\n[[bench]]\nname = "typ_packet"\ncommand = "$(PYTHON) benches/packet.py %s"\ncell = %s\nminutes = 20\n' \
+		"$(TYP_ARGUMENTS)" '$(CELLS_OF_RX)' >> $(TYP_CONFIG)
+	signoff sim $(TYP_CONFIG) typ_packet --corner tt
+	@log=$$(ls build/signoff/rx_typ.sim.typ_packet/spec/typ_packet/*/command.log) && \
+	  grep -E '^(coding|sent|pulses|on chip|windows) ' $$log && grep -Eq '^payload_errors = ' $$log
 
 unit: $(INSTALLED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-signoff: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+signoff: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	@set -e; for config in $(CONFIG_RUNS); do echo "signoff run $$config"; signoff run $$config; done
 
 test: unit signoff
@@ -51,11 +64,11 @@ $(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py
 layout: $(CORE_EXTRACTED)
 	signoff run signoff/core.toml
 
-# outside CI: whole receiver over corners and crossings, a mismatch run at tt, then doc/corners.md
-corners: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
-	$(PYTHON) tools/corners.py receiver mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+# outside CI: whole receiver over corners and crossings, a mismatch run at tt, packets decoded on chip, then doc/corners.md
+corners: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
+	$(PYTHON) tools/corners.py receiver mismatch decoder; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
-crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+crossings: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 # The fit runs through a copy of signoff/rx.toml with one bench more, so that its blocks are simulated
@@ -63,7 +76,7 @@ crossings: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
 MODEL_CONFIG := build/model/rx_model.toml
 MODEL_FIT := build/model/fit.json
 
-model: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+model: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/model
 	sed 's/^name = "rx"$$/name = "rx_model"/' signoff/rx.toml > $(MODEL_CONFIG)
 	grep -q '^name = "rx_model"$$' $(MODEL_CONFIG)
@@ -96,12 +109,12 @@ gm: $(INSTALLED)
 	$(foreach deck,$(GM_BENCHES),$(foreach corner,$(GM_CORNERS),$(call block_bench,$(deck),$(corner))))
 
 # outside CI: the datasheet's curves on the extracted core, into doc/
-plots: $(INSTALLED) rx_wake $(CORE_EXTRACTED)
+plots: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	$(PYTHON) tools/plots.py
 
 # nothing is simulated here; the PDF is built from committed sources, tables and plots
 datasheet: $(INSTALLED)
 	$(PYTHON) tools/datasheet.py
 
-clean: rx_wake_clean
+clean: rx_logic_clean
 	rm -rf build

@@ -10,6 +10,7 @@ ROOT = Path(__file__).absolute().parents[1]
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 CELL_MODELS = [CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v"]
 RTL = ROOT / "rtl" / "rx_wake.sv"
+LOGIC_RTL = [ROOT / "rtl" / name for name in ("rx_wake.sv", "rx_decode.sv", "rx_logic.sv")]
 
 
 class LogError(Exception):
@@ -29,6 +30,17 @@ def count(text, name, marker):
     return total, [line for line in lines if line.startswith(marker)]
 
 
+def counts(text, names):
+    """{name: N} from exactly one line 'name = N' for each name."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise LogError(f"{len(lines)} lines of '{name} = N'")
+        found[name] = int(lines[0])
+    return found
+
+
 def folder(name):
     path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name)
     path.mkdir(parents=True, exist_ok=True)
@@ -43,21 +55,21 @@ def run(command, log, cwd):
     return Path(log).read_text()
 
 
-def verilator(name, bench, top):
+def verilator(name, bench, top, rtl=(RTL,)):
     """Self-checking bench on Verilator, built from the RTL of this tree in its own folder."""
     work = folder(name)
     model = work / "model"
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-DFUNCTIONAL", "-DUNIT_DELAY=",
-         "--top-module", top, "-Mdir", str(model), *map(str, CELL_MODELS), str(RTL), str(bench)],
+         "--top-module", top, "-Mdir", str(model), *map(str, CELL_MODELS), *map(str, rtl), str(bench)],
         work / "build.log", work)
     return run([str(model / f"V{top}")], work / "run.log", work)
 
 
-def icarus(name, bench):
+def icarus(name, bench, rtl=(RTL,)):
     """Bench on Icarus with the cell models as the kit gives them."""
     work = folder(name)
     compiled = work / "bench.vvp"
-    run(["iverilog", "-g2012", "-o", str(compiled), *map(str, CELL_MODELS), str(RTL), str(bench)],
+    run(["iverilog", "-g2012", "-o", str(compiled), *map(str, CELL_MODELS), *map(str, rtl), str(bench)],
         work / "build.log", work)
     return run(["vvp", "-n", str(compiled)], work / "run.log", work)
 
@@ -70,3 +82,4 @@ def report(text, name, marker):
     for line in lines:
         print(line)
     print(f"{name} = {total}")
+    return total

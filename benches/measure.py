@@ -318,3 +318,51 @@ def parse_pattern(text):
     if not text or any(character not in "01" for character in text):
         raise MeasurementError(f"the pattern {text!r} must be a string of 0 and 1")
     return [int(character) for character in text]
+
+
+def twenty_eighty_bits(pulses, periods_per_bit=10):
+    """Decode bits of the 20/80 variant from per-period pulse flags: 1 is carrier in the first 80% of the
+    bit, 0 in the last 20%. A bit is 1 when at least 3 of periods 1 to 6 pulse, as rx_decode decides."""
+    if periods_per_bit != 10:
+        raise MeasurementError("the 20/80 decision is defined for ten quench periods a bit")
+    if len(pulses) % periods_per_bit:
+        raise MeasurementError(f"{len(pulses)} periods do not make whole bits of {periods_per_bit}")
+    return [int(sum(pulses[start + 1:start + 7]) >= 3) for start in range(0, len(pulses), periods_per_bit)]
+
+
+def carrier_flags(bits, coding, periods_per_bit=10):
+    """Carrier on or off in each quench period for a bit pattern, in Manchester or the 20/80 variant."""
+    if coding == "manchester":
+        half = periods_per_bit // 2
+        return [flag for bit in bits for flag in ([1] * half + [0] * half if bit else [0] * half + [1] * half)]
+    if coding == "20/80":
+        long = periods_per_bit * 8 // 10
+        return [flag for bit in bits for flag in ([1] * long + [0] * (periods_per_bit - long) if bit
+                                                    else [0] * long + [1] * (periods_per_bit - long))]
+    raise MeasurementError(f"unknown coding {coding!r}")
+
+
+def chip_bits(time, bit, bit_valid, threshold, first_window_s, bit_s, ready_s):
+    """Bits decided on chip: bit sampled at each rising edge of bit_valid, assigned to the bit whose last
+    capture closed at most one bit period earlier. Bit k's last capture closes ready_s after the start of
+    its first window, first_window_s + k bit_s. Returns {bit index: value}; two decisions for one bit, or
+    one before the first bit could close, are errors of the decoder and raise."""
+    time, bit, bit_valid = _arrays(time, bit, bit_valid)
+    decided = {}
+    for edge in crossings(time, bit_valid, threshold):
+        # the bit's level half a clk period after bit_valid rose, so that it is read while bit_valid is high
+        value = float(np.interp(edge + 1e-9, time, bit))
+        index = int(np.floor((edge - first_window_s - ready_s) / bit_s))
+        if index < 0:
+            raise MeasurementError(f"bit_valid rose at {edge * 1e6:.3f} us, before any bit could be decided")
+        if index in decided:
+            raise MeasurementError(f"two decisions for bit {index}, the second at {edge * 1e6:.3f} us")
+        decided[index] = int(value >= threshold)
+    return decided
+
+
+def payload_errors(sent, decided, first):
+    """Payload bits (sent[first:]) that the chip decided wrongly or not at all."""
+    if not 0 <= first <= len(sent):
+        raise MeasurementError(f"the payload cannot start at bit {first} of {len(sent)}")
+    return sum(1 for index in range(first, len(sent)) if decided.get(index) != sent[index])

@@ -4,42 +4,52 @@ module rx_wake_reset;
 
     logic clk;
     logic en;
+    logic data;
+    logic coding;
     wire bias_en;
     wire quench;
     wire extinct;
+    wire bit_out;
+    wire bit_valid;
+    wire locked;
 
-    rx_wake dut (
-        .clk    (clk),
-        .en     (en),
-        .bias_en(bias_en),
-        .quench (quench),
-        .extinct(extinct)
-    );
+    rx_logic dut (.*);
 
     // en of this copy starts low without an event, so its registers are never cleared
     logic held_en = 1'b0;
     wire held_bias_en;
     wire held_quench;
     wire held_extinct;
+    wire held_bit_out;
+    wire held_bit_valid;
+    wire held_locked;
 
-    rx_wake held (
-        .clk    (clk),
-        .en     (held_en),
-        .bias_en(held_bias_en),
-        .quench (held_quench),
-        .extinct(held_extinct)
+    rx_logic held (
+        .clk      (clk),
+        .en       (held_en),
+        .data     (data),
+        .coding   (coding),
+        .bias_en  (held_bias_en),
+        .quench   (held_quench),
+        .extinct  (held_extinct),
+        .bit_out  (held_bit_out),
+        .bit_valid(held_bit_valid),
+        .locked   (held_locked)
     );
 
-    string names[6] = '{"bias_en", "quench", "extinct", "held.bias_en", "held.quench", "held.extinct"};
+    string names[12] = '{"bias_en", "quench", "extinct", "bit", "bit_valid", "locked",
+                         "held.bias_en", "held.quench", "held.extinct", "held.bit", "held.bit_valid",
+                         "held.locked"};
     int unknown_outputs = 0;
-    logic [5:0] unknown_before = 6'b000000;
+    logic [11:0] unknown_before = 12'b0;
 
     // an output counts once each time it turns unknown
     task automatic check();
-        logic [5:0] outputs;
+        logic [11:0] outputs;
         logic unknown;
-        outputs = {held_extinct, held_quench, held_bias_en, extinct, quench, bias_en};
-        for (int i = 0; i < 6; i++) begin
+        outputs = {held_locked, held_bit_valid, held_bit_out, held_extinct, held_quench, held_bias_en,
+                   locked, bit_valid, bit_out, extinct, quench, bias_en};
+        for (int i = 0; i < 12; i++) begin
             unknown = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
             if (unknown && !unknown_before[i]) begin
                 unknown_outputs = unknown_outputs + 1;
@@ -49,7 +59,8 @@ module rx_wake_reset;
         end
     endtask
 
-    always @(bias_en or quench or extinct or held_bias_en or held_quench or held_extinct) #0.001 check();
+    always @(bias_en or quench or extinct or bit_out or bit_valid or locked or held_bias_en or held_quench
+             or held_extinct or held_bit_out or held_bit_valid or held_locked) #0.001 check();
     initial forever #1 check();
 
     task automatic wait_edges(int count);
@@ -58,6 +69,37 @@ module rx_wake_reset;
 
     // en is driven low from time zero, while clk is still undriven
     initial en = 1'b0;
+    initial coding = 1'b0;
+
+    // A Manchester packet from the first window of the first wake-up, one pulse a window with carrier.
+    // After it, pulses every 933 ns drift through every phase of the quench.
+    localparam logic [7:0] PACKET = 8'b10101100;
+    int window = -1;
+    int decided_bits = 0;
+    int locks = 0;
+    logic drifting = 1'b0;
+    initial data = 1'b0;
+
+    always @(posedge en) window = -1;
+    always @(negedge extinct) if (en === 1'b1) begin
+        window = window + 1;
+        if (window < 80 && PACKET[7 - window / 10] == (window % 10 < 5)) begin
+            #100 data = 1'b1;
+            @(posedge extinct) #20 data = 1'b0;
+        end
+        if (window == 90) drifting = 1'b1;
+    end
+
+    initial begin
+        wait (drifting);
+        forever begin
+            #933 data = 1'b1;
+            #50 data = 1'b0;
+        end
+    end
+
+    always @(negedge clk) if (bit_valid === 1'b1) decided_bits = decided_bits + 1;
+    always @(posedge locked) locks = locks + 1;
 
     initial begin
         #0.001 check();
@@ -69,7 +111,7 @@ module rx_wake_reset;
         #5000;
         wait_edges(1);
         #230 en = 1'b1;
-        wait_edges(24);
+        wait_edges(440);
 
         // wake again after en fell in the window
         wait_edges(3);
@@ -80,6 +122,8 @@ module rx_wake_reset;
 
         #30 en = 1'b0;
         wait_edges(4);
+        $display("decided_bits = %0d", decided_bits);
+        $display("locks = %0d", locks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

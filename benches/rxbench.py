@@ -118,9 +118,9 @@ def design(wake=None):
     if not signed_off():
         files.insert(0, ROOT / "spice/rx_core.spice")
     if wake == "cosim":
-        files.append(ROOT / "spice/rx_wake_cosim.spice")
+        files.append(ROOT / "spice/rx_logic_cosim.spice")
     elif wake == "gates":
-        files.append(ROOT / "build/rx_wake/rx_wake_gates.spice")
+        files.append(ROOT / "build/rx_logic/rx_logic_gates.spice")
     for path in files:
         if not path.exists():
             raise ngspice.SimulationError(f"{path} is missing; run make first")
@@ -353,6 +353,9 @@ class Transient:
     supply: np.ndarray
     windows: list
     vdd: float
+    bit: np.ndarray
+    bit_valid: np.ndarray
+    locked: np.ndarray
 
     def pulses(self):
         return measure.period_pulses(self.time, self.data, self.vdd / 2, self.windows, QUENCH_S)
@@ -365,9 +368,11 @@ class Transient:
 
 
 def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise_density=None, wake="cosim", enable=True,
-                  stop_s=None, probes=()):
+                  stop_s=None, probes=(), coding=0, max_step_s=TRAN_STEP_S):
     """The receiver from enable: clock and enable through 100 ohm with 0.3 ns edges, the carrier gated per quench
-    period, seeded noise at the 50 ohm source, and the ibias sink switched on with en."""
+    period, seeded noise at the 50 ohm source, and the ibias sink switched on with en. coding is the static
+    level of the coding pin (0 Manchester, 1 the 20/80 variant). max_step_s may be longer than the carrier's
+    step only for a run without a carrier (power-down)."""
     vdd = bench.corner.vdd
     stop = stop_s or FIRST_WINDOW_S + periods * QUENCH_S
     amplitude = measure.available_power_amplitude(pin_dbm, SOURCE_OHMS) if carrier is not None else 0.0
@@ -386,25 +391,30 @@ rclk clk_src clk 100
 ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 0.3e-9} {enable_level})
 ren en_src en 100
 iibias ibias 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 10e-9} {10e-6 if enable else 0})
-{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_SOURCE_HZ:.7g})
+{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcoding coding 0 {vdd * coding}
+vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_SOURCE_HZ:.7g})
 vgate gate 0 pwl({" ".join(f"{t:.6g} {v:g}" for t, v in gate)})
 bcarrier car 0 v=v(car_raw)*v(gate)
 {noise}rsrc rf_src rf_in {SOURCE_OHMS}
 xtank lc_p lc_n 0 tank_inductor
-xrx rf_in lc_p lc_n ibias clk en {tune_pins} {gain_pins} data vdd 0 rx
+xrx rf_in lc_p lc_n ibias clk en coding {tune_pins} {gain_pins} data bit bit_valid locked vdd 0 rx
 cdata data 0 20f
-.tran {TRAN_STEP_S} {stop:.6g} 0 {TRAN_STEP_S}
+cbit bit 0 20f
+cbit_valid bit_valid 0 20f
+clocked locked 0 20f
+.tran {TRAN_STEP_S} {stop:.6g} 0 {max_step_s:.6g}
 .control
-save v(data) v(xrx.extinct) i(vdd) {" ".join(probes)}
+save v(data) v(xrx.extinct) i(vdd) v(bit) v(bit_valid) v(locked) {" ".join(probes)}
 run
 set wr_vecnames=0
-wrdata tran.dat v(data) v(xrx.extinct) i(vdd)
+wrdata tran.dat v(data) v(xrx.extinct) i(vdd) v(bit) v(bit_valid) v(locked)
 {"wrdata probes.dat " + " ".join(probes) if probes else ""}
 .endc
 """
     bench.run(body, wake=wake, label="tran")
-    table = ngspice.read_table(bench.folder / "tran.dat", ["data", "extinct", "idd"])
-    result = Transient(table["x"], table["data"], table["extinct"], -table["idd"], window_starts(periods), vdd)
+    table = ngspice.read_table(bench.folder / "tran.dat", ["data", "extinct", "idd", "bit", "bit_valid", "locked"])
+    result = Transient(table["x"], table["data"], table["extinct"], -table["idd"], window_starts(periods), vdd,
+                       table["bit"], table["bit_valid"], table["locked"])
     if enable:
         found = measure.crossings(result.time, result.extinct, vdd / 2, rising=False)
         if len(found) < periods or np.max(np.abs(found[:periods] - np.array(result.windows))) > WINDOW_TOLERANCE_S:

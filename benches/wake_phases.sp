@@ -1,5 +1,5 @@
-rx_wake phases with the co-simulated sequencer
-.include $ROOT/spice/rx_wake_cosim.spice
+rx_logic sequencer phases, co-simulated
+.include $ROOT/spice/rx_logic_cosim.spice
 
 .param period=250n
 .param en_on=1.1u
@@ -14,7 +14,11 @@ rclk clk_drive clk 100
 ven en_drive vss pwl(0 0 {en_on} 0 {en_on+0.2n} {vdd} {en_off} {vdd} {en_off+0.2n} 0)
 ren en_drive en 100
 
-xwake clk en bias_en bias_enb quench quench_b extinct extinct_b vdd vss rx_wake
+* no carrier, so the slicer holds data low; Manchester
+vdata data vss 0
+vcoding coding vss 0
+
+xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
 
 * switch gates downstream
 cbias_en bias_en vss 100f

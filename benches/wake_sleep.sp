@@ -1,5 +1,5 @@
-rx_wake power-down current, synthesised netlist on kit transistors
-.include $ROOT/build/rx_wake/rx_wake_gates.spice
+rx_logic power-down current, synthesised netlist on kit transistors
+.include $ROOT/build/rx_logic/rx_logic_gates.spice
 
 .param period=250n
 
@@ -10,7 +10,11 @@ vclk clk_drive vss pulse(0 {vdd} 50n 0.2n 0.2n {period/2-0.2n} {period})
 rclk clk_drive clk 100
 ven en vss 0
 
-xwake clk en bias_en bias_enb quench quench_b extinct extinct_b vdd vss rx_wake
+* the slicer holds data low while bias_en is low; coding is static
+vdata data vss 0
+vcoding coding vss 0
+
+xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
 
 * switch gates downstream
 cbias_en bias_en vss 100f

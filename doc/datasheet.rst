@@ -105,6 +105,9 @@ Ports and pins
    * - en
      - input
      - asynchronous enable, high to receive
+   * - coding
+     - input
+     - 0 for Manchester, 1 for the 20/80 variant; static while en is high
    * - tune[3:0]
      - input
      - static tuning trim of the tank's MIM bank
@@ -114,6 +117,15 @@ Ports and pins
    * - data
      - output
      - high while the detected envelope is above the slicing level, one pulse per quench period with the carrier present
+   * - bit
+     - output
+     - the bit last decided by rx_decode
+   * - bit_valid
+     - output
+     - high for one clk period after each decided bit
+   * - locked
+     - output
+     - high while rx_decode holds the bit phase
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -153,6 +165,35 @@ These counts hold when en rises at least 0.5 ns before a rising clk edge, which 
    :file: ../build/datasheet/tables/wake_measured.csv
    :header-rows: 1
    :widths: 40 12 12 12 12 12
+
+Decoder
+=======
+
+rx_decode decides the bits on chip. It captures one flag a quench period while data pulses in the window or the first extinction clock, finds the bit phase from a marker in the preamble, follows a transmitter bit rate within 2% of 100 kb/s, and decides each bit from the windows of its two halves. coding selects Manchester (0) or the 20/80 variant of "Super-regenerative receiver at 433 MHz", section 3 (1). A packet begins with a preamble of at least two bits, 10 in Manchester and 11 in the 20/80 variant, and may begin in the first window after en. A carrier of -10 dBm lifts data late in the extinction, after the capture gate has closed, so it sets no flag.
+
+.. csv-table:: Packet
+   :file: ../build/datasheet/tables/packet.csv
+   :header-rows: 1
+   :widths: 20 40 40
+
+.. csv-table:: Decision
+   :file: ../build/datasheet/tables/decision.csv
+   :header-rows: 1
+   :widths: 16 52 32
+
+.. csv-table:: Output timing
+   :file: ../build/datasheet/tables/decoder_timing.csv
+   :header-rows: 1
+   :widths: 55 45
+
+While en is low, bit, bit_valid and locked are 0. bit_valid rises on the rising clk edge 250 ns after the end of a window, edge 13 + 4n after en, and lasts one clk period. On transistors, the packet of the preamble 10 and the payload 01 at -70 dBm locks 1.65 bits after the packet's first window and decodes without error at tt, ss_cold and ff_hot (rows packet_payload_errors and packet_lock).
+
+Bit error rate of the decoder against the model's own decision, on pulse streams drawn from the model fitted at tt (model):
+
+.. csv-table:: Decoder against the model at tt
+   :file: ../build/datasheet/tables/decoder_model.csv
+   :header-rows: 1
+   :widths: 14 14 16 18 14 24
 
 Calibration
 ===========

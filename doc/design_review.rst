@@ -207,6 +207,52 @@ Cases of the review of the first cut
      - noise bench; doc/calibration.md lists both codes
      - fixed
 
+Cases of the review of the plan beyond the specification
+--------------------------------------------------------
+
+The receiver as signed off was read on a clean clone (N1 to N4), and the plan for the decoder, the regeneration loop and the drawn macro was read by a reviewer who had no part in it, working cases by hand (V1 to V9). The cases of the decoder are below; N2, N3, V2, V4 and V6 to V9 belong to the regeneration loop and are not built yet. The decoder departs from the plan in its Manchester decision (windows 1 to 3 against 6 to 8 instead of 1 to 4 against 6 to 9) and in moving the phase only after two bits in a row put the edge on the same side, each for a case that its bench failed (doc/failures/decode-drift-windows.md, doc/failures/decode-median-decision.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - N1
+     - make typ, the user's first command, crashed from a clean clone: it ran benches/decode.py on the schematic core, whose tank no longer reached the .ac sweep once the fixed MIM was sized for the extraction.
+     - serious
+     - make typ runs the netlist that CI signs off, through `signoff sim` on a copy of signoff/rx.toml with the packet bench, PATTERN and PIN_DBM passed in and checked before anything is simulated (doc/failures/typ-schematic-tank.md).
+     - .ci/run runs ``make typ`` once as the README types it
+     - fixed: see doc/runs.md for the run
+   * - N4
+     - At -10 dBm the carrier drives the closed extinction switch above the slicing level, so data rises about 665 ns into the extinction before each carrier onset.
+     - minor
+     - rx_decode's capture gate closes on the clk edge 250 ns after the window, before that rise (rtl/README.md, Window capture).
+     - decoder_bench, case strong carrier (data high from 665 ns after each window to the next window with carrier); packet_strong at -10 dBm in make corners (doc/corners.md)
+     - decoder_bench: 334 late rises, no failure; packet_strong: see doc/corners.md
+   * - V1
+     - A Manchester packet that begins with 0 gives its first pulses at mid-bit, so a decoder that takes them as a bit boundary decides 00 as 11.
+     - serious
+     - Packets begin with the preamble 10; the phase comes from a run of 8 to 12 equal windows, centred on a bit boundary, and in the 20/80 variant from the carrier-off edge after 7 to 12 pulsed windows.
+     - decoder_bench, every first bit and every phase of 0 to 9 windows in both codings; ``packet_payload_errors`` and ``packet_lock`` at every corner
+     - met: no failure in 62 cases; payload decoded on chip and locked 1.65 bits after the packet's start at tt, ss_cold and ff_hot
+   * - V3
+     - The 20/80 decision of windows 2 to 6 against window 9 alone ties on one noise pulse and misses on a missed window 9.
+     - serious
+     - A 1 when at least 3 of windows 1 to 6 pulse beside a pulsed neighbour; windows 8, 9 and the next bit's window 0 confirm a 0 (doc/failures/decode-2080-median.md).
+     - decode_model in the 20/80 coding against the model's pulse streams; decoder_bench with 3% noise; packet_2080 in make corners
+     - 4.5e-4 at -79.68 dBm and no error from -78.68 dBm (doc/model.md); decoder_bench met
+   * - V5
+     - A transistor packet bench that waits for idle windows before its packet takes 58.75 us, over the 15-minute rule, and the seed decides whether it locks.
+     - serious
+     - The wake-up counts as idle and the packet begins in the first window, with one quench period after it for the last decision: 43.75 us.
+     - the CPU table of doc/runs.md
+     - 623 CPU s at tt for the packet bench, trims included
+
 Cases found by the benches
 --------------------------
 

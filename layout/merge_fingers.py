@@ -2,7 +2,7 @@
 standard cells with their parallel fingers merged the same way.
 
     python3 layout/merge_fingers.py build/extracted/rx_core.spice build/extracted/rx_core_merged.spice
-    python3 layout/merge_fingers.py --cells KIT_CELLS.spice build/rx_wake/sky130_fd_sc_hd_merged.spice
+    python3 layout/merge_fingers.py --cells KIT_CELLS.spice build/rx_logic/sky130_fd_sc_hd_merged.spice
 
 Magic extracts every finger as a device of its own, which made the receiver's transients about 2.4
 times slower (the supply bench at tt: 741 CPU s against 305 s merged). Fingers that share model, length, gate, bulk and the pair of

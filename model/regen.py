@@ -199,6 +199,9 @@ class Receiver:
     def bit_error_rate(self, dbm):
         return manchester_error(self.pulse_probability(dbm), self.noise_pulse_probability, PERIODS_PER_BIT // 2)
 
+    def twenty_eighty_error_rate(self, dbm):
+        return twenty_eighty_error(self.pulse_probability(dbm), self.noise_pulse_probability)
+
     def mds_dbm(self, low=-120.0, high=-20.0):
         """Lowest input power at which all of WINDOWS_COUNTED windows pulse and none of them pulses from
         noise alone, each with probability RUN_PROBABILITY."""
@@ -277,6 +280,22 @@ def manchester_error(carrier, noise, half):
     with_noise = binomial * noise ** counts * (1 - noise) ** (half - counts)
     at_least = np.cumsum(with_noise[::-1])[::-1]
     return float(np.sum(with_carrier * at_least))
+
+
+def twenty_eighty_error(carrier, noise, counted=6, needed=3):
+    """A 1 is carried in the first 80% of the bit and a 0 in the last 20%, and a bit is decided 1 when at
+    least `needed` of the `counted` windows inside the first 80% (windows 1 to 6) pulse. The two values
+    are equally likely. carrier and noise are the pulse probabilities of one window."""
+    for name, value in (("carrier", carrier), ("noise", noise)):
+        if not (math.isfinite(value) and 0 <= value <= 1):
+            raise ModelError(f"the {name} probability {value!r} is not a probability")
+    if not 1 <= needed <= counted:
+        raise ModelError(f"{needed} of {counted} windows is not a decision")
+
+    def at_least(probability):
+        return sum(math.comb(counted, k) * probability ** k * (1 - probability) ** (counted - k) for k in range(needed, counted + 1))
+
+    return ((1 - at_least(carrier)) + at_least(noise)) / 2
 
 
 def mds_search(probability, target, low, high, resolution_db=0.01):

@@ -9,9 +9,9 @@ cw_lc_p lc_p vss 20f ; estimated wire from the core to the pads
 cw_lc_n lc_n vss 20f ; estimated wire from the core to the pads
 .ends rx_analog
 
-.subckt rx rf_in lc_p lc_n ibias clk en tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data vdd vss
+.subckt rx rf_in lc_p lc_n ibias clk en coding tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data bit bit_valid locked vdd vss
 * rx_analog comes first: mismatch draws follow the order of instances, and the trim searches and the
 * .noise run simulate rx_analog alone, so any device ahead of it would give the receiver another die
 xanalog rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data vdd vss rx_analog
-xwake clk en bias_en bias_enb quench quench_b extinct extinct_b vdd vss rx_wake
+xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
 .ends rx

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "benches"))
 import logic_sim  # noqa: E402
-import rx_wake_reports as reports  # noqa: E402
+import rx_logic_reports as reports  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TIMING = (CASES / "timing_slow.rpt").read_text()
@@ -111,6 +111,19 @@ class BenchLog(unittest.TestCase):
         for text in broken:
             with self.subTest(text=text[-60:]), self.assertRaises(logic_sim.LogError):
                 logic_sim.count(text, "failures", "FAIL ")
+
+
+class Counts(unittest.TestCase):
+    def test_known_counts(self):
+        text = "cases = 62\nFAIL x\nbits = 1606\nwindows = 9\n"
+        self.assertEqual(logic_sim.counts(text, ("cases", "bits")), {"cases": 62, "bits": 1606})
+        self.assertEqual(logic_sim.counts(text, ("bits", "cases")), {"bits": 1606, "cases": 62})
+
+    def test_missing_doubled_or_garbled_count_fails(self):
+        for text in ["", "cases = 62\n", "cases = 62\nbits = 3\nbits = 3\n", "cases = 62\nbits = many\n",
+                     "cases = 62\nbits = -3\n"]:
+            with self.subTest(text=text), self.assertRaises(logic_sim.LogError):
+                logic_sim.counts(text, ("cases", "bits"))
 
 
 if __name__ == "__main__":

@@ -75,6 +75,33 @@ class Manchester(unittest.TestCase):
             regen.manchester_error(0.5, float("nan"), 5)
 
 
+class TwentyEighty(unittest.TestCase):
+    def test_half_probability(self):
+        # 3 of 6 windows of a fair coin: 42 of 64 outcomes reach it
+        self.assertAlmostEqual(regen.twenty_eighty_error(0.5, 0.0), 22 / 64 / 2, delta=1e-12)
+        self.assertAlmostEqual(regen.twenty_eighty_error(1.0, 0.5), 42 / 64 / 2, delta=1e-12)
+
+    def test_missed_ones(self):
+        # fewer than 3 of 6 carrier windows at 0.8
+        missed = 0.2 ** 6 + 6 * 0.8 * 0.2 ** 5 + 15 * 0.8 ** 2 * 0.2 ** 4
+        self.assertAlmostEqual(regen.twenty_eighty_error(0.8, 0.0), missed / 2, delta=1e-12)
+        self.assertEqual(regen.twenty_eighty_error(1.0, 0.0), 0.0)
+
+    def test_receiver(self):
+        found = receiver()
+        level = -82.0
+        self.assertEqual(found.twenty_eighty_error_rate(level),
+                         regen.twenty_eighty_error(found.pulse_probability(level), found.noise_pulse_probability))
+
+    def test_bad_arguments_fail(self):
+        with self.assertRaises(regen.ModelError):
+            regen.twenty_eighty_error(-0.1, 0.0)
+        with self.assertRaises(regen.ModelError):
+            regen.twenty_eighty_error(0.5, float("inf"))
+        with self.assertRaises(regen.ModelError):
+            regen.twenty_eighty_error(0.5, 0.0, counted=6, needed=7)
+
+
 class Search(unittest.TestCase):
     def test_logistic_curve(self):
         def curve(dbm):

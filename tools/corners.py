@@ -2,7 +2,8 @@
 mismatch run, through `signoff sim` on a configuration made from signoff/rx.toml.
 
     python3 tools/corners.py crossings      # each block's shortest bench at the crossings
-    python3 tools/corners.py receiver       # patterns 10 and 01 from enable at every corner and crossing
+    python3 tools/corners.py receiver       # patterns 10 and 01 and a packet from enable at every corner and crossing
+    python3 tools/corners.py decoder        # packets in the 20/80 coding and at -10 dBm, decoded on chip
     python3 tools/corners.py mismatch       # margins and calibrated start-up code over samples at tt
     python3 tools/corners.py doc            # doc/corners.md from the last runs
 
@@ -39,7 +40,22 @@ CROSSINGS = [
 EXTRA_BENCHES = ["gm_block", "gm_levels", "gm_sleep", "chain_droop"]
 
 BLOCK_BENCHES = ["tank", "startup", "noise", "chain_level", "chain_wake", "env_cm_step", "wake_phases", "sleep"] + EXTRA_BENCHES
-RECEIVER_BENCHES = ["decode", "typ"]
+RECEIVER_BENCHES = ["decode", "typ", "packet"]
+
+# packets decoded on chip that signoff/rx.toml does not run: the 20/80 coding, and a carrier strong enough
+# to lift data late in the extinction
+DECODER_COMMANDS = {
+    "packet_2080": "python3 benches/packet.py --name packet_2080 --coding 20/80 --pattern 01",
+    "packet_strong": "python3 benches/packet.py --name packet_strong --pattern 01 --dbm -10",
+}
+DECODER_ROWS = [
+    ("corners_packet_2080_errors", "packet_2080.payload_errors", "max = 0", "bits",
+     "payload bit errors on chip, 20/80 coding, preamble 11 and payload 01 at -70 dBm"),
+    ("corners_packet_2080_lock", "packet_2080.lock_bits", "max = 2", "bits", "bits to locked, 20/80 coding"),
+    ("corners_packet_strong_errors", "packet_strong.payload_errors", "max = 0", "bits",
+     "payload bit errors on chip, preamble 10 and payload 01 at -10 dBm"),
+    ("corners_packet_strong_lock", "packet_strong.lock_bits", "max = 2", "bits", "bits to locked at -10 dBm"),
+]
 MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
 MISMATCH_SAMPLES = 5
 
@@ -54,10 +70,11 @@ RUNS = {
     "crossings": (BLOCK_BENCHES, [name for name, *_ in CROSSINGS], None),
     "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
+    "decoder": (list(DECODER_COMMANDS), CORNERS, None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder"}
 
 
 def make_config(samples_only=False):
@@ -86,6 +103,12 @@ def make_config(samples_only=False):
         parts.append("\n")
     for bench in EXTRA_BENCHES:
         parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
+    for bench, command in DECODER_COMMANDS.items():
+        parts.append(f'[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
+                     'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 40\n\n')
+    if not samples_only:
+        for name, figure, bound, unit, about in DECODER_ROWS:
+            parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nunit = "{unit}"\nabout = "{about}"\n\n')
     for name, figure, bound, unit, about in MISMATCH_ROWS:
         parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nsamples = {MISMATCH_SAMPLES}\n'
                      f'corners = ["tt"]\nreason = "a short mismatch run of make corners"\nunit = "{unit}"\n'
@@ -213,8 +236,13 @@ def document():
             section("crossings", "Blocks at the crossings",
                     "Each block's shortest bench once at every crossing: " + ", ".join(BLOCK_BENCHES) + ".", committed),
             section("receiver", "Receiver from enable",
-                    "The whole receiver from enable, pattern 10 at -60 dBm (decode) and pattern 01 at -70 dBm (typ), "
+                    "The whole receiver from enable, pattern 10 at -60 dBm (decode), pattern 01 at -70 dBm (typ) and "
+                    "the packet of the preamble 10 and the payload 01 at -70 dBm decoded on chip (packet), "
                     "with its own trim search at each corner and crossing.", committed),
+            section("decoder", "Packets decoded on chip",
+                    "The packet decoded on chip by rx_decode in the 20/80 coding (preamble 11, payload 01, -70 dBm; "
+                    "packet_2080) and in Manchester with a carrier of -10 dBm, which lifts data late in the extinction "
+                    "(packet_strong), at tt, ss_cold and ff_hot.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code.", committed)]

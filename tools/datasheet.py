@@ -20,12 +20,16 @@ STYLE = ROOT / "doc" / "datasheet.yaml"
 
 # name: (file, heading of its section, index of the table in that section)
 TABLES = {
-    "blocks": ("README.md", "# caesura-regen-rx", 0),
+    "blocks": ("README.md", "## Blocks", 0),
     "results": ("README.md", "## Results", 0),
     "wake_ports": ("rtl/README.md", "## Ports", 0),
     "phases": ("rtl/README.md", "## Phases", 0),
     "enable_timing": ("rtl/README.md", "## Enable timing", 0),
     "wake_measured": ("rtl/README.md", "## Measured", 0),
+    "packet": ("rtl/README.md", "## Packet", 0),
+    "decision": ("rtl/README.md", "## Decision", 0),
+    "decoder_timing": ("rtl/README.md", "## Output timing", 0),
+    "decoder_model": ("doc/model.md", "## Decoder against the model", 0),
     "offset_examples": ("doc/calibration.md", "## Operating code", 0),
     "margins": ("doc/calibration.md", "## Operating code", 1),
     "calibration_figures": ("doc/calibration.md", "## Figures", 0),
@@ -38,7 +42,7 @@ TABLES = {
 
 # name: (file, heading, index of the paragraph in that section)
 PARAGRAPHS = {
-    "results_run": ("README.md", "## Results", 0),
+    "results_run": ("doc/runs.md", "## Results", 0),
     "calibration_run": ("doc/calibration.md", "## Figures", 0),
 }
 

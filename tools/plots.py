@@ -51,12 +51,12 @@ class ExtractedBench(rxbench.Bench):
         files = [EXTRACTED] + [ROOT / "spice" / f"{leaf}.spice" for leaf in SCHEMATIC_LEAVES]
         files += [ROOT / "spice/rx.spice", ROOT / "spice/tank_inductor.spice"]
         if wake == "cosim":
-            files.append(ROOT / "spice/rx_wake_cosim.spice")
+            files.append(ROOT / "spice/rx_logic_cosim.spice")
         elif wake is not None:
             raise ValueError(f"no sequencer view {wake}")
         for path in files:
             if not path.exists():
-                raise ngspice.SimulationError(f"{path} is missing; run make rx_wake and make {EXTRACTED.relative_to(ROOT)}")
+                raise ngspice.SimulationError(f"{path} is missing; run make rx_logic and make {EXTRACTED.relative_to(ROOT)}")
         includes = "".join(f'.include "{path}"\n' for path in files)
         deck = f"* {self.name} at {self.corner.name}, extracted rx_core\n{rxbench.header(self.corner)}{self.extra_cards}{includes}{body}"
         return ngspice.run(deck, self.folder, name=label or f"{self.name}{self.runs}")

@@ -1,4 +1,4 @@
-"""Figures of rx_wake from the reports of the OpenROAD flow and of its timing runs."""
+"""Figures of rx_logic from the reports of the OpenROAD flow and of its timing runs."""
 
 import json
 import math

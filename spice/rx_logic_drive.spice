@@ -1,10 +1,10 @@
-* rx_wake output drivers on kit standard cells
+* rx_logic output drivers on kit standard cells
 * The kit's sky130_fd_sc_hd.spice with the parallel fingers of each cell as one device with m (make
-* rx_wake, layout/merge_fingers.py --cells): the same circuit as 30 devices instead of 298, which
+* rx_logic, layout/merge_fingers.py --cells): the same circuit as 42 devices instead of 318, which
 * the transients evaluate every step (rtl/README.md).
-.include ../build/rx_wake/sky130_fd_sc_hd_merged.spice
+.include ../build/rx_logic/sky130_fd_sc_hd_merged.spice
 
-.subckt rx_wake_drive bias_en_logic quench_logic extinct_logic bias_en bias_enb quench quench_b extinct extinct_b vdd vss
+.subckt rx_logic_drive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss
 
 * bias enable
 xbias_input bias_en_logic vss vss vdd vdd bias_en_p sky130_fd_sc_hd__clkbuf_4 ; 2 fF on the logic output, drives 48 fF
@@ -31,5 +31,13 @@ cw_quench quench vss 5f ; estimated wire
 cw_quench_b quench_b vss 5f ; estimated wire
 cw_extinct extinct vss 5f ; estimated wire
 cw_extinct_b extinct_b vss 5f ; estimated wire
+
+* decoder outputs to the macro pins
+xbit bit_logic vss vss vdd vdd bit sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xbit_valid bit_valid_logic vss vss vdd vdd bit_valid sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xlocked locked_logic vss vss vdd vdd locked sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+cw_bit bit vss 5f ; estimated wire
+cw_bit_valid bit_valid vss 5f ; estimated wire
+cw_locked locked vss 5f ; estimated wire
 
 .ends

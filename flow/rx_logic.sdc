@@ -1,4 +1,4 @@
-current_design rx_wake
+current_design rx_logic
 
 create_clock -name clk -period 250 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
@@ -13,6 +13,15 @@ set_max_transition 1.5 [current_design]
 # gated_clk low, so only a bound is kept on it and no hold check.
 set_max_delay 5 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# data is asynchronous to clk and only sets the capture flop through its asynchronous set. The capture
+# gate opens and closes on clk edges while data is low, so the path gets a bound instead of a
+# recovery or setup check, and no hold check.
+set_max_delay 5 -ignore_clock_latency -from [get_ports data]
+set_false_path -hold -from [get_ports data]
+
+# coding is static while en is high, and en low holds every register in reset
+set_false_path -from [get_ports coding]
 
 set_output_delay -max 0 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""rx_wake through the stock OpenROAD flow for sky130hd, then timing at each corner on its own."""
+"""rx_logic through the stock OpenROAD flow for sky130hd, then timing at each corner on its own."""
 
 import os
 import shutil
@@ -7,15 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-import rx_wake_reports as reports
+import rx_logic_reports as reports
 
 ROOT = Path(__file__).absolute().parents[1]
 WORK = ROOT / "build" / "logic_flow"
-CONFIG = ROOT / "flow" / "rx_wake_config.mk"
-STAGE = Path("sky130hd") / "rx_wake" / "base"
+CONFIG = ROOT / "flow" / "rx_logic_config.mk"
+STAGE = Path("sky130hd") / "rx_logic" / "base"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
-# the corners of rx_wake_config.mk
+# the corners of rx_logic_config.mk
 CORNERS = {
     "slow": LIBRARY / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": LIBRARY / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
@@ -24,7 +24,7 @@ CORNERS = {
 TIMING = """\
 read_liberty {liberty}
 read_verilog {results}/6_final.v
-link_design rx_wake
+link_design rx_logic
 read_spef {results}/6_final.spef
 read_sdc {results}/6_final.sdc
 set_propagated_clock [all_clocks]
@@ -59,7 +59,7 @@ def main():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
-    environment = dict(os.environ, RX_WAKE_ROOT=str(ROOT))
+    environment = dict(os.environ, RX_LOGIC_ROOT=str(ROOT))
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=1", "finish"],
         WORK / "flow.log", env=environment)
 
@@ -86,4 +86,4 @@ if __name__ == "__main__":
     try:
         main()
     except reports.ReportError as error:
-        sys.exit(f"rx_wake_orfs: {error}")
+        sys.exit(f"rx_logic_orfs: {error}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised rx_wake netlist as a SPICE subcircuit on kit cells."""
+"""Write the synthesised rx_logic netlist as a SPICE subcircuit on kit cells."""
 
 import argparse
 import json
@@ -8,7 +8,10 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = "clk en bias_en bias_enb quench quench_b extinct extinct_b vdd vss"
+PORTS = "clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss"
+# bit is a SystemVerilog keyword, so the RTL names that output bit_out
+OUTPUTS = {"bias_en": "bias_en", "quench": "quench", "extinct": "extinct", "bit_out": "bit", "bit_valid": "bit_valid",
+           "locked": "locked"}
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 
@@ -32,18 +35,21 @@ def net_names(module):
 
 def convert(netlist, library, drive, output):
     design = json.loads(netlist.read_text())
-    module = design["modules"].get("rx_wake")
+    module = design["modules"].get("rx_logic")
     if module is None:
-        raise SystemExit(f"{netlist} holds no module rx_wake")
+        raise SystemExit(f"{netlist} holds no module rx_logic")
     pins = cell_pins(library)
     names = net_names(module)
+    # an output left open in the RTL (Q_N of the capture flop) is dropped from the cell's connections
+    directions = {kind: {pin: port["direction"] for pin, port in cell_module["ports"].items()}
+                  for kind, cell_module in design["modules"].items()}
 
     ports = {}
     for name, port in module["ports"].items():
         if len(port["bits"]) != 1:
             raise SystemExit(f"port {name} is not one bit wide")
-        ports[port["bits"][0]] = name if port["direction"] == "input" else f"{name}_logic"
-    expected = {"clk", "en", "bias_en_logic", "quench_logic", "extinct_logic"}
+        ports[port["bits"][0]] = name if port["direction"] == "input" else f"{OUTPUTS.get(name, name)}_logic"
+    expected = {"clk", "en", "data", "coding"} | {f"{name}_logic" for name in OUTPUTS.values()}
     if set(ports.values()) != expected:
         raise SystemExit(f"ports {sorted(ports.values())} differ from {sorted(expected)}")
 
@@ -54,9 +60,9 @@ def convert(netlist, library, drive, output):
             return CONSTANTS[bit]
         return ports.get(bit) or f"n_{names.get(bit, bit)}"
 
-    lines = [f"* rx_wake on kit cells, synthesised from rtl/rx_wake.sv",
+    lines = [f"* rx_logic on kit cells, synthesised from rtl/rx_logic.sv",
              f".include {os.path.relpath(drive, output.parent)}", "",
-             f".subckt rx_wake {PORTS}"]
+             f".subckt rx_logic {PORTS}"]
     for index, (name, cell) in enumerate(sorted(module["cells"].items()), start=1):
         kind = cell["type"]
         if kind not in pins:
@@ -65,15 +71,19 @@ def convert(netlist, library, drive, output):
         for pin in pins[kind]:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
-            elif pin in cell["connections"]:
+            elif cell["connections"].get(pin):
                 nodes.append(net(cell["connections"][pin][0]))
+            elif directions.get(kind, {}).get(pin) == "output":
+                nodes.append(f"n_open_{index}_{pin.lower()}")
             else:
                 raise SystemExit(f"pin {pin} of {name} ({kind}) is not connected")
         short = kind.removeprefix("sky130_fd_sc_hd__")
         lines.append(f"x{index}_{short} {' '.join(nodes)} {kind}")
-    lines += ["cw_clk clk vss 2f", "cw_en en vss 2f",
-              "xdrive bias_en_logic quench_logic extinct_logic bias_en bias_enb quench quench_b "
-              "extinct extinct_b vdd vss rx_wake_drive", ".ends", ""]
+    lines += ["cw_clk clk vss 2f ; estimated wire", "cw_en en vss 2f ; estimated wire",
+              "cw_data data vss 2f ; estimated wire from rx_slice", "cw_coding coding vss 2f ; estimated wire",
+              "xdrive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic",
+              "+ bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic_drive",
+              ".ends", ""]
     output.write_text("\n".join(lines))
 
 
@@ -81,7 +91,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path, help="Yosys JSON netlist")
     parser.add_argument("library", type=Path, help="kit standard-cell SPICE")
-    parser.add_argument("drive", type=Path, help="spice/rx_wake_drive.spice")
+    parser.add_argument("drive", type=Path, help="spice/rx_logic_drive.spice")
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args()
     for path in (arguments.netlist, arguments.library, arguments.drive):

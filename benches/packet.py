@@ -1,0 +1,92 @@
+"""packet: a packet from enable, preamble and payload, decoded on chip by rx_decode and, for comparison,
+from the data pulses by the decision rule alone."""
+
+import argparse
+import sys
+
+import numpy as np
+
+import rxbench
+from rxbench import measure
+
+PREAMBLE = {"manchester": [1, 0], "20/80": [1, 1]}
+CODING_PIN = {"manchester": 0, "20/80": 1}
+
+# The last window of a bit is captured until the end of the first extinction clock, 0.5 us after it
+# opens, so a bit cannot be decided before then. rx_decode filters the flags by a median of three
+# windows, so it decides a bit once the next bit's first window is captured, and the run goes on for
+# one quench period after the packet.
+READY_S = (rxbench.PERIODS_PER_BIT - 1) * rxbench.QUENCH_S + 2 * rxbench.CLOCK_S
+TRAILING_PERIODS = 1
+
+# CPU time grows with the packet's length: four bits (43.75 us with the trailing period) took 623 CPU s at
+# tt with the trim searches, about 140 s a bit more. Five bits keep one run under 15 CPU minutes, so make
+# typ refuses a longer packet before simulating.
+MAX_BITS = 5
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pattern", default="01", help="payload bits, after the preamble")
+    parser.add_argument("--dbm", type=float, default=None, help="carrier level; default SIGNOFF_PIN_DBM, else -70")
+    parser.add_argument("--coding", choices=sorted(CODING_PIN), default="manchester")
+    parser.add_argument("--name", default="packet")
+    parser.add_argument("--corner", default=None, help="tt, ss_cold or ff_hot when run outside signoff")
+    parser.add_argument("--check", action="store_true", help="check the arguments and simulate nothing")
+    options = parser.parse_args()
+    try:
+        payload = measure.parse_pattern(options.pattern)
+    except measure.MeasurementError as error:
+        parser.error(str(error))
+    sent = PREAMBLE[options.coding] + payload
+    if len(sent) > MAX_BITS:
+        parser.error(f"{len(sent)} bits with the preamble are more than the {MAX_BITS} that one transient may take")
+    dbm = options.dbm if options.dbm is not None else rxbench.pin_dbm(-70.0)
+    if not np.isfinite(dbm):
+        parser.error(f"the carrier level {dbm} is not a number")
+    if options.check:
+        return 0
+
+    corner = rxbench.CORNERS[options.corner] if options.corner else None
+    bench = rxbench.Bench(options.name, corner)
+    trims = bench.operating_trims()
+    operating = trims.operating()
+    density, _ = bench.input_noise(trims.tune, trims.noise_code)
+    carrier = measure.carrier_flags(sent, options.coding)
+    result = rxbench.run_transient(bench, trims.tune, operating, len(carrier) + TRAILING_PERIODS,
+                                   carrier + [0] * TRAILING_PERIODS, dbm, density, coding=CODING_PIN[options.coding])
+
+    pulses = result.pulses()[:len(carrier)]
+    decide = measure.manchester_bits if options.coding == "manchester" else measure.twenty_eighty_bits
+    from_pulses = decide(pulses)
+    threshold = result.vdd / 2
+    bit_s = rxbench.PERIODS_PER_BIT * rxbench.QUENCH_S
+    decided = measure.chip_bits(result.time, result.bit, result.bit_valid, threshold, rxbench.FIRST_WINDOW_S,
+                                bit_s, READY_S)
+    locks = measure.crossings(result.time, result.locked, threshold)
+
+    def text(bits):
+        return "".join("?" if bit is None else str(bit) for bit in bits)
+
+    print(f"coding    {options.coding}, {dbm:g} dBm at {bench.corner.name}", file=sys.stderr)
+    print(f"sent      {text(sent)} (preamble {text(PREAMBLE[options.coding])})", file=sys.stderr)
+    print(f"pulses    {text(from_pulses)} (the decision rule on the data pulses)", file=sys.stderr)
+    print(f"on chip   {text(decided.get(index) for index in range(len(sent)))} (rx_decode; ? for no bit)", file=sys.stderr)
+    print("windows   " + "".join("|" if flag else "." for flag in pulses), file=sys.stderr)
+
+    preamble = len(PREAMBLE[options.coding])
+    figures = dict(payload_errors=measure.payload_errors(sent, decided, preamble),
+                   pulse_bit_errors=measure.bit_errors(sent, from_pulses),
+                   wrong_pulses=sum(1 for flag, on in zip(pulses, carrier) if flag and not on),
+                   missed_pulses=sum(1 for flag, on in zip(pulses, carrier) if on and not flag),
+                   tune_code=trims.tune, gain_code=operating)
+    if len(locks):
+        figures["lock_bits"] = (locks[0] - rxbench.FIRST_WINDOW_S) / bit_s
+    rxbench.report(**figures)
+    if not len(locks):
+        print("locked never rose: lock_bits has no value", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,37 +1,23 @@
 # caesura-regen-rx
 
-caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 for an implantable nerve stimulator. From a 1.8 V supply it turns a Manchester-coded carrier at -70 dBm from a 50 ohm antenna into one data pulse per 1 us quench period, and it draws under 1 uA in power-down. A quenched, complementary cross-coupled LC oscillator regenerates on an off-chip tank once every quench period, and the time its envelope takes to reach the slicing level reveals the carrier.
+caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 for an implantable nerve stimulator. From a 1.8 V supply it turns a Manchester-coded carrier at -70 dBm from a 50 ohm antenna into one data pulse per 1 us quench period, decides the bits on chip with clock recovery locked to the quench, and draws under 1 uA in power-down. A quenched, complementary cross-coupled LC oscillator regenerates on an off-chip tank once every quench period, and the time its envelope takes to reach the slicing level reveals the carrier.
 
 ```
                  lc_p  lc_n  (off-chip 56 nH, Q 12)
                    |     |
- rf_in --[rx_gm]-->+-----+--[rx_buf]--buf--[rx_env]--env/env_ref--[rx_slice]--> data
-        cascode   |rx_osc|  source      square-law      CS pair, comparator,
-        gm        |pair, tail, 6-bit gain trim,          two inverters
-                  |4-bit tune bank, extinction switch
-                   ^  quench_b, extinct            ^ bias_en
- clk, en --[rx_wake: SystemVerilog, clock gate]---+--------------------------
+ rf_in --[rx_gm]-->+-----+--[rx_buf]--buf--[rx_env]--env/env_ref--[rx_slice]--+--> data
+        cascode   |rx_osc|  source      square-law      CS pair, comparator,   |
+        gm        |pair, tail, 6-bit gain trim,          two inverters         |
+                  |4-bit tune bank, extinction switch                          |
+                   ^  quench_b, extinct            ^ bias_en                   v
+ clk, en --[rx_logic: rx_wake sequencer, clock gates | rx_decode: capture, phase, decision]--> bit, bit_valid, locked
+ coding ---------------------------------------------^
  ibias ---[rx_bias: 10 uA copies to every block]
 ```
 
-| Block | File | Function |
-|---|---|---|
-| rx_gm | spice/rx_gm.spice | cascode transconductor, 0.64 mA, 9.5 mS or more, with a matched pmos source |
-| rx_osc | spice/rx_osc.spice | cross-coupled pair on split, degenerated tails; gain[5:0] legs of 2 uA; quench switch; extinction switch; fixed MIM and tune[3:0] bank |
-| rx_buf | spice/rx_buf.spice | AC-coupled pfet_01v8_lvt source followers |
-| rx_env | spice/rx_env.spice | source-coupled square-law detector, 20 ns filter, replica reference |
-| rx_slice | spice/rx_slice.spice | two resistor-loaded pairs, offset storage on capacitors in the settle phase with the designed offset after it, comparator, two inverters |
-| rx_bias | spice/rx_bias.spice | 10 uA reference copied to every block |
-| rx_core | spice/rx_core.spice, layout/rx_core.py | the drawn core, rx_gm and rx_osc (doc/layout.md) |
-| rx | spice/rx.spice | the top, with rx_analog, its analog part |
-| rx_wake | rtl/rx_wake.sv | wake-up sequencer, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench |
-| tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
-
-The ports, phases and calibration sequence of rx_wake are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, the model of errors and noise with its fit at tt in doc/model.md, and the design review's findings with the runs that cover them in doc/design_review.rst. Each design failure met on the way has a note in doc/failures/.
-
 ## Results
 
-These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 8429a9f on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS; the four planted faults caught), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The run that made the table (commit, machine, CPU time) is named in doc/runs.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,18 +66,16 @@ These rows are spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
-## Tools
-
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every row of the specification on the project's benches at each corner. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 (with vlnggen), Verilator, Yosys, Magic (for the kit's device generators), the sky130A PDK under $PDK_ROOT, GNU make and Python 3 with NumPy, gdstk, matplotlib and rst2pdf. tools/install.sh checks for the tools and installs what is missing from Debian's packages and PyPI. NumPy, gdstk, matplotlib and rst2pdf come from PyPI, since the python3 on PATH is not Debian's.
+Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. Stretch rows gate nothing.
 
 ## Use
 
 ```
-make typ                           # the whole receiver at tt, pattern 01 at -70 dBm, prints the bits sent and recovered
-make typ PATTERN=0110 PIN_DBM=-65  # another pattern and level
+make typ                           # the whole receiver at tt, preamble 10 and pattern 01 at -70 dBm, prints the bits sent, decided from the pulses and decoded on chip
+make typ PATTERN=110 PIN_DBM=-65   # another pattern (at most 3 bits) and level
 make test                          # unit tests, then signoff run on every configuration in signoff/
 make layout                        # draws rx_core, extracts it, signoff run signoff/core.toml
-make corners                       # the receiver over corners and crossings, mismatch at tt, into doc/corners.md
+make corners                       # the receiver over corners and crossings, mismatch at tt, packets decoded on chip, into doc/corners.md
 make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
 make model                         # the model of errors and noise fitted at tt, its MDS, doc/model_ber.png and doc/model_pulse_probability.png
 make op                            # operating point of every device, into doc/operating_point.md
@@ -100,36 +84,35 @@ make plots                         # the datasheet's curves on the extracted cor
 make datasheet                     # the datasheet from doc/datasheet.rst, build/datasheet/caesura-regen-rx.pdf
 ```
 
-They build what they need from source: the d_cosim library of rx_wake (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit, which cut the drivers of rx_wake from 298 devices to 30 and a receiver transient's CPU time by about 2.8 times; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings are not part of CI; make corners took 1628 s and 9177 CPU s on 8 cores from a clean clone of commit c8297c8 (doc/corners.md), and make crossings, last run before the drivers' cells were merged, took 735 s (doc/corners.md). `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
+make typ simulates the netlist that CI signs off: it writes build/typ/rx_typ.toml, a copy of signoff/rx.toml with one bench (benches/packet.py), and runs it with `signoff sim` at tt, so that rx_core is its extraction. It prints the bits sent with the preamble in front, the bits that the decision rule gives from the data pulses, the bits that rx_decode decided on chip (a ? where it decided none, as for the first preamble bit, which gives the phase) and the pulse of each window. PATTERN must be of 0 and 1 and PIN_DBM a number, and the packet must fit one transient run of 15 CPU minutes (five bits with the preamble), or nothing is simulated.
 
-make datasheet simulates nothing. It copies the tables that it shares with other documents (the results above, the blocks, the calibration figures, the phases of rx_wake, the layout's figures and signoff/pending) out of those files, so that each table is kept in one place, and it fails when an image or table that doc/datasheet.rst names is missing, among them doc/model_ber.png and doc/model_pulse_probability.png of make model. make plots (tools/plots.py) runs the trim search, calibration and a transient from enable through the receiver benches' decks (benches/rxbench.py) on the extracted core, at most two ngspice processes at once, and writes doc/log_gain_per_code.png, doc/tank_frequency_per_tune.png and doc/supply_current_by_phase.png with their tables; it is not part of CI.
+The targets build what they need from source: the d_cosim library of rx_logic (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings are not part of CI. `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
+
+make datasheet simulates nothing. It copies the tables that it shares with other documents (the results above, the blocks, the calibration figures, the phases of rx_wake, the decoder's tables, the layout's figures and signoff/pending) out of those files, so that each table is kept in one place, and it fails when an image or table that doc/datasheet.rst names is missing, among them doc/model_ber.png and doc/model_pulse_probability.png of make model. make plots (tools/plots.py) runs the trim search, calibration and a transient from enable through the receiver benches' decks (benches/rxbench.py) on the extracted core, at most two ngspice processes at once, and writes doc/log_gain_per_code.png, doc/tank_frequency_per_tune.png and doc/supply_current_by_phase.png with their tables; it is not part of CI.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges every row of the specification on the project's benches at each corner. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 (with vlnggen), Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts, Magic (for the kit's device generators), the sky130A PDK under $PDK_ROOT, GNU make and Python 3 with NumPy, gdstk, matplotlib and rst2pdf. tools/install.sh checks for the tools and installs what is missing from Debian's packages and PyPI. NumPy, gdstk, matplotlib and rst2pdf come from PyPI, since the python3 on PATH is not Debian's.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| rx_gm | spice/rx_gm.spice | cascode transconductor, 0.64 mA, 9.5 mS or more, with a matched pmos source |
+| rx_osc | spice/rx_osc.spice | cross-coupled pair on split, degenerated tails; gain[5:0] legs of 2 uA; quench switch; extinction switch; fixed MIM and tune[3:0] bank |
+| rx_buf | spice/rx_buf.spice | AC-coupled pfet_01v8_lvt source followers |
+| rx_env | spice/rx_env.spice | source-coupled square-law detector, 20 ns filter, replica reference |
+| rx_slice | spice/rx_slice.spice | two resistor-loaded pairs, offset storage on capacitors in the settle phase with the designed offset after it, comparator, two inverters |
+| rx_bias | spice/rx_bias.spice | 10 uA reference copied to every block |
+| rx_core | spice/rx_core.spice, layout/rx_core.py | the drawn core, rx_gm and rx_osc (doc/layout.md) |
+| rx | spice/rx.spice | the top, with rx_analog, its analog part, and rx_logic |
+| rx_wake | rtl/rx_wake.sv | wake-up sequencer and quench |
+| rx_decode | rtl/rx_decode.sv | window capture, marker and phase, clock recovery, Manchester and 20/80 decisions |
+| rx_logic | rtl/rx_logic.sv, spice/rx_logic_cosim.spice | rx_wake and rx_decode, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench and the OpenROAD flow |
+| tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
+
+The ports, phases, decoder and calibration sequence of the logic are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, the model of errors and noise with its fit at tt and the decoder against it in doc/model.md, the design review's findings with the runs that cover them in doc/design_review.rst, and the runs behind the figures, with the CPU time of each bench, in doc/runs.md. Each design failure met on the way has a note in doc/failures/.
 
 ## Benches
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
-
-CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone of commit 8429a9f after its CI run. For its first 20 minutes make corners ran beside it in another clone, so that 8 to 12 simulations shared the 8 cores, and the figures may read higher than on an idle machine.
-
-| Bench | CPU at tt (s) | Content |
-|---|---|---|
-| tank | 7 | .ac over the 16 tune codes |
-| startup | 69 | trim search, calibration search, settled amplitude (each of the 10 mismatch samples adds about 15 s) |
-| noise | 14 | trim search and .noise |
-| isolation | 15 | trim search and .ac from the tank to rf_in |
-| drift | 132 | trim and calibration searches at three temperatures, held codes at two more |
-| mds_carrier | 357 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
-| mds_noise | 365 | the same with noise alone |
-| decode | 360 | the same with pattern 10 at -60 dBm from enable |
-| typ | 357 | pattern 01 at -70 dBm from enable |
-| supply | 150 | wake-up and 6 quench periods |
-| sleep | 96 | 2 us power-down with the gate-level sequencer |
-| chain_level | 77 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
-| chain_wake | 5 | the chain and its bias from enable to the first window |
-| env_cm_step | 10 | common-mode and supply steps, and the step on the window edge, no carrier |
-| wake_phases | 14 | sequencer phases and the calibration hold |
-| model | 708 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
-| logic_bench | 11 | Verilator bench of rx_wake against its phase table |
-| logic_reset | 1 | Icarus reset test |
-| logic_flow | 63 | rx_wake through the kit's OpenROAD flow, slow and fast corners |
-
-Every bench stays under the 900 CPU s allowed for one transient run, trims and calibration included; the model bench runs its two transients in parallel after a fit of about 130 CPU s (make model), so each took about 290 CPU s. The whole CI run (`bash .ci/run` on a clean clone of commit 8429a9f with an empty HOME: tools check, unit tests, builds of the sequencer and of the layout with its extraction, `signoff run` on signoff/core.toml and signoff/rx.toml with their planted faults) took 999 s on this machine's 8 cores and 6575 s of CPU (GNU time, user and system), with nothing else running, against the aims of 30 minutes and 12000 CPU s; the clean-clone CI of commit 5b7e5b8, whose changes since 8429a9f leave every deck of signoff/rx.toml as it was, took 1290 s and 8619 CPU s on the same machine and gave the same results table. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md); before that the clean-clone CI of commit e1fb329 had taken 5141 s and 35296 CPU s on the machine of an earlier stop, whose cores took about twice as long per step as this one's (91 against 42 CPU s for the same 1.5 us segment of the receiver). CI prints its time but does not gate on it, because a time limit would judge the machine as well as the project.

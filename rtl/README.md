@@ -40,23 +40,27 @@ These counts hold when en rises at least 0.5 ns before a rising clk edge, which 
 
 ## Build
 
-flow/rx_wake.mk is included by the project's Makefile and needs yosys, verilator and ngspice.
+flow/rx_logic.mk is included by the project's Makefile and needs yosys, verilator and ngspice. The logic top rx_logic (rtl/rx_logic.sv) holds rx_wake and rx_decode, and every view below is of that top.
 
 | Target | Result |
 |---|---|
-| rx_wake_cosim | `$(RX_WAKE_COSIM_LIB)`, the Verilator model for d_cosim, and `$(RX_WAKE_COSIM_MODEL)`, its `.model rx_wake_logic` card with the library's absolute path |
-| rx_wake_gates | `$(RX_WAKE_NETLIST)`, the Yosys netlist on the tt Liberty, and `$(RX_WAKE_GATES)`, the same netlist as the SPICE subcircuit `rx_wake` on kit cells |
-| rx_wake | both of the above |
-| rx_wake_phases | benches/wake_phases.sp on the d_cosim model at `$(RX_WAKE_PHASES_CORNER)` |
-| rx_wake_sleep | benches/wake_sleep.sp on the gate-level netlist at `$(RX_WAKE_SLEEP_CORNER)` |
-| rx_wake_clean | removes `$(RX_WAKE_BUILD)` |
-| logic_bench | the Verilator testbench against the phase table; fails on any failure |
-| logic_reset | the Icarus reset test; fails on any unknown output |
-| logic_flow | the OpenROAD flow and the timing at each corner (build/logic_flow) |
+| rx_logic_cosim | `$(RX_LOGIC_COSIM_LIB)`, the Verilator model for d_cosim, and `$(RX_LOGIC_COSIM_MODEL)`, its `.model rx_logic_logic` card with the library's absolute path |
+| rx_logic_gates | `$(RX_LOGIC_NETLIST)`, the Yosys netlist on the tt Liberty, and `$(RX_LOGIC_GATES)`, the same netlist as the SPICE subcircuit `rx_logic` on kit cells |
+| rx_logic | both of the above |
+| rx_logic_phases | benches/wake_phases.sp on the d_cosim model at `$(RX_LOGIC_PHASES_CORNER)` |
+| rx_logic_sleep | benches/wake_sleep.sp on the gate-level netlist at `$(RX_LOGIC_SLEEP_CORNER)` |
+| rx_logic_clean | removes `$(RX_LOGIC_BUILD)` |
+| logic_bench | the Verilator testbench of rx_wake against the phase table; fails on any failure |
+| logic_reset | the Icarus reset test of rx_logic; fails on any unknown output |
+| logic_flow | the OpenROAD flow of rx_logic and the timing at each corner (build/logic_flow) |
 
-All outputs lie under `$(RX_WAKE_BUILD)` (default build/rx_wake). The d_cosim model takes one input vector {en, clk} and one output vector {bias_en, quench, extinct} through rtl/rx_wake_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt.
+All outputs lie under `$(RX_LOGIC_BUILD)` (default build/rx_logic). The d_cosim model takes one input vector {coding, data, en, clk} and one output vector {locked, bit_valid, bit, bias_en, quench, extinct} through rtl/rx_logic_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt. Both SPICE views are the subcircuit
 
-Both SPICE views drive the six outputs through spice/rx_wake_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. The cells come from build/rx_wake/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluate 30 devices a step for the drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Decks include either spice/rx_wake_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
+    .subckt rx_logic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss
+
+Both views drive bias_en, quench and extinct and their complements through spice/rx_logic_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. bit, bit_valid and locked each leave through a buf_2. The data input carries 4 fF in the d_cosim view (the capture gate's pin and about 20 um of wire from rx_slice) and 2 fF of wire in the gate-level view, whose cells have their own pins. The cells come from build/rx_logic/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluated 30 devices a step for the six drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Those runs were made with rx_wake alone, before rx_decode joined it. Decks include either spice/rx_logic_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
+
+A packet of eight bits driven at tt through a plain deck decoded to the same bits, lock time and bit_valid times on both views, which checks the vector order of the d_cosim view and the gate-level conversion.
 
 ## Measured
 
@@ -75,7 +79,7 @@ Runs of the two benches at the specification's corners and at the crossings (ss 
 | power-down current from vdd, gate level (nA) | 30 | 15 | 40 | 21 | 33 |
 | clk pin charge at 4 MHz, as a current (nA) | 31 | 31 | 33 | 24 | 34 |
 
-The power-down current is the average over 2 us with en low and clk running. With clk held still it falls to 4.6 nA at ff_hot, so most of it is the clock-gate cell's own clock inverter. The clk pin charge is drawn from the clock's driver, not from this block's supply.
+The power-down current is the average over 2 us with en low and clk running, for rx_wake alone. With clk held still it falls to 4.6 nA at ff_hot, so most of it is the clock-gate cell's own clock inverter. rx_logic, with rx_decode and its own clock gate, draws 86.9 nA at ff_hot in the same deck (make rx_logic_sleep), which was not run at the other corners. The clk pin charge is drawn from the clock's driver, not from this block's supply.
 
 The phase bench measures edges on the d_cosim model, whose bridge breakpoints keep the time steps short at each edge. The same deck on the gate-level netlist gives the same phases and edge counts at all five corners, but its edge figures need a maximum step of 50 ps (0.34 ns at ss_cold), because the default 5 ns step reads them up to 0.57 ns.
 
@@ -100,13 +104,13 @@ bias_en must rise on the 2nd edge, the first settle on the 10th and the first wi
 
 ### Reset test
 
-benches/rx_wake_reset.sv runs on Icarus with the kit's cell models as shipped. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. Every output of both is checked from 1 ps onward, and each one that turns X or Z is counted. benches/logic_reset.py prints each and then `unknown_outputs = N`.
+benches/rx_wake_reset.sv runs rx_logic, that is rx_wake and rx_decode, on Icarus with the kit's cell models as shipped. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. The first wake-up lasts 110 us and receives a Manchester packet of 8 bits from its first window, which it must lock to and decode, and then data pulses every 933 ns, which drift through every phase of the quench and of the capture gate. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. All six outputs of both (bias_en, quench, extinct, bit, bit_valid, locked) are checked from 1 ps onward, and each one that turns X or Z is counted. benches/logic_reset.py prints `decided_bits`, `locks`, each unknown output and then `unknown_outputs = N`. It fails when fewer than 7 bits were decided or the decoder never locked, because the decoder's outputs would then not have been exercised.
 
 The registers clear on the falling edge of en in an event-driven simulator (doc/failures/wake-reset-at-start.md). A testbench that only declares en as 0 therefore sees known outputs in power-down, but unknown ones from the first gated clk edge after en rises. en must be driven, for example by an assignment at time zero.
 
 ### Physical design
 
-flow/rx_wake_orfs.py takes rx_wake through the stock OpenROAD flow for sky130hd with flow/rx_wake_config.mk and flow/rx_wake.sdc, on one thread in build/logic_flow. It then loads the routed netlist and its extracted parasitics in OpenSTA once for each corner and reads the worst setup and hold slack from that run's report. The route violations come from the detailed router's DRC report and must agree with its metrics. Any missing or unreadable report fails the script.
+flow/rx_logic_orfs.py takes rx_logic through the stock OpenROAD flow for sky130hd with flow/rx_logic_config.mk and flow/rx_logic.sdc, on one thread in build/logic_flow. It then loads the routed netlist and its extracted parasitics in OpenSTA once for each corner and reads the worst setup and hold slack from that run's report. The route violations come from the detailed router's DRC report and must agree with its metrics. Any missing or unreadable report fails the script.
 
 | Corner | Liberty | Covers |
 |---|---|---|
@@ -115,25 +119,127 @@ flow/rx_wake_orfs.py takes rx_wake through the stock OpenROAD flow for sky130hd 
 
 The kit has no view at 1.62 V or 1.98 V. The slow view is the slower of the two at 1.60 V, and the fast one gave less hold slack than the other view at 1.95 V (0.10 against 0.12 ns). The clock gate is timed as a clock-gating cell, so every register behind it is clocked by clk. The timing run fails unless each register's clock pin carries exactly one clock.
 
-The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period.
+The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period. data reaches only the asynchronous set of the capture flop, whose gate opens and closes on clk edges while data is low, so it has a 5 ns maximum delay and no hold check. coding is a false path, because it is static while en is high and en low holds every register in reset.
 
 | Figure | Value |
 |---|---|
-| cells (fill and taps aside) | 45 |
-| die | 50 x 50 um |
+| cells (fill and taps aside) | 309 |
+| registers | 42 |
+| die | 100 x 100 um |
 | route violations | 0 |
-| setup slack, slow (ns) | 3.48 |
-| hold slack, slow (ns) | 0.58 |
-| setup slack, fast (ns) | 4.52 |
-| hold slack, fast (ns) | 0.10 |
+| setup slack, slow (ns) | 1.64 |
+| hold slack, slow (ns) | 0.61 |
+| setup slack, fast (ns) | 4.01 |
+| hold slack, fast (ns) | 0.11 |
 
-The setup slack at both corners is that of the 5 ns bound from en to bias_en; the register paths have about 247 ns. The least hold slack is the direct path from enable_seen to bias_on.
+The setup slack at the slow corner is that of the 5 ns bound from en through the decoder's window enable to its bit register; the register paths have about 245 ns. The least hold slack is the direct path from enable_seen to bias_on. rx_wake alone had 29 cells besides its 16 taps on a 50 x 50 um die.
 
 | Command | Wall time | CPU time |
 |---|---|---|
 | logic_bench | 11 s | 11 s |
-| logic_reset | 0.9 s | 1.2 s |
-| logic_flow | 53 s | 54 s |
+| logic_reset | 2.9 s | 3.5 s |
+| decoder_bench | 32 s | 32 s |
+| logic_flow | 123 s | 115 s |
 
 The times are those of `signoff sim signoff/rx.toml BENCH`, most of them spent building the Verilator model and in the flow.
 
+
+# rx_decode and rx_logic
+
+rx_decode turns the slicer's data pulses into bits. It runs on the quench, captures one flag a window, finds the bit phase from a marker in the preamble, follows the transmitter's bit rate, and decides each bit from the windows of its two halves. rx_logic holds rx_wake and rx_decode, and is the logic that the macro instantiates. rx_decode takes the quench phase from rx_wake's quench output and gates clk in its own sky130_fd_sc_hd__dlclkp_1, so nothing in it toggles while en is low.
+
+## Ports of rx_logic
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 4 MHz clock |
+| en | input | asynchronous enable, high to receive |
+| data | input | slicer output, asynchronous to clk |
+| coding | input | 0 Manchester, 1 the 20/80 variant, static while en is high |
+| bias_en, quench, extinct | output | as rx_wake |
+| bit_out | output | the last decided bit (the macro's pin bit) |
+| bit_valid | output | high for one clk period for each decided bit |
+| locked | output | the decoder holds the bit phase |
+
+rtl/rx_logic_cosim.sv gives d_cosim the input vector {coding, data, en, clk} and the output vector {locked, bit_valid, bit_out, bias_en, quench, extinct}. The SPICE subcircuit is `rx_logic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss`.
+
+## Packet
+
+A packet begins with a preamble of at least two bits, 10 in Manchester and 11 in the 20/80 variant, and the payload follows. It may begin in the first window after en. A bit lasts 10 quench periods (100 kb/s).
+
+| Coding | Bit 1 | Bit 0 |
+|---|---|---|
+| Manchester | carrier in windows 0 to 4 | carrier in windows 5 to 9 |
+| 20/80 | carrier in windows 0 to 7 | carrier in windows 8 and 9 |
+
+## Window capture
+
+A capture gate opens on the clk edge that opens the window and closes on the edge 250 ns after the window's end. It is a register, so it changes only on clk edges, while data is low. Data sets the capture flop, a sky130_fd_sc_hd__dfbbp_1, asynchronously while the gate is open. The flag is read on the edge that closes the gate and cleared one clk period later. A carrier of -10 dBm lifts data about 665 ns after the window's end, after the gate has closed, so it sets no flag.
+
+## Acquisition and clock recovery
+
+The flags are taken one window behind the newest. In Manchester, runs and edges are found after a median of three windows. The 20/80 variant takes the flags as captured, because a 0 carries only two windows of carrier, which can leave a single pulse when both carrier edges fall inside windows, and two 1 bits can be parted by a single empty window.
+
+Activity starts when 4 of the last 5 windows pulse. It ends when the lock is lost, or while unlocked when a run exceeds 12 windows. During activity, a marker sets the phase:
+
+| Coding | Marker | Phase it sets |
+|---|---|---|
+| Manchester | a run of 8 to 12 equal windows that began and ended with an edge (10 nominal, one window either way for a carrier edge inside a window and one more for a noise pulse beside the run) | the window after it is window 5 of a bit |
+| 20/80 | a run of 7 to 12 pulsed windows ending in carrier-off | the window after it is window 8 of a 1 |
+
+The phase counts 0 to 9 on the quench. It equals the window of the bit in Manchester and runs one window behind in the 20/80 variant, so that the expected edge (mid-bit in Manchester, carrier-off or carrier-on at window 8 in 20/80) sits at phase 5 or 7 with two phases on either side. A later marker replaces the lock only when fewer than two bits have been decided and the marker lies two or more windows from the expected edge.
+
+The expected edge is a change of the captured flags that the next window confirms, in the direction that the bit's first half points to, within two windows of its place. A noise pulse beside a run moves an edge by one window, so the phase moves by one window only when two bits in a row put the edge early (or late), at most once a bit. This follows a transmitter bit rate within 2% of 100 kb/s. The lock is lost when three bits in a row have no change of the filtered flags within one window of the expected edge.
+
+## Decision
+
+| Coding | Rule | Erasure |
+|---|---|---|
+| Manchester | pulses in windows 1 to 3 against windows 6 to 8, the larger wins | a tie |
+| 20/80 | 1 when at least 3 of windows 1 to 6 pulse beside a pulsed neighbour, otherwise 0 | a 0 with no pulse in windows 8, 9 and the next bit's window 0 |
+
+The Manchester windows leave out the two windows next to each half's edges, so that they stay in their half while the phase is a window off, which a 2% rate error gives between corrections. The 20/80 count ignores isolated noise pulses. An erasure still gives a bit, whose value is 0, and sets the internal register `erased` of rx_decode, which testbenches read. It is no port, and synthesis removes it.
+
+## Output timing
+
+bit_valid rises on the rising clk edge that ends the first extinction clock, 250 ns after the end of the window, in the quench period of window 0 of the next bit (Manchester) or of window 1 of the next bit (20/80), both counted in the decoder's phase. Counted from en, these are edges 13 + 4n. It falls on the next rising edge. bit_out changes on the same edge as bit_valid rises and holds its value until the next decision.
+
+| Event | When |
+|---|---|
+| first decided bit, Manchester | the second preamble bit, 0 |
+| first decided bit, 20/80 | the first preamble bit, 1 |
+| locked rises, Manchester preamble 10 from the first window | about 16.5 us after the packet starts |
+| locked rises, 20/80 preamble 11 from the first window | about 9.5 us after the packet starts |
+| after the packet, no noise | two erasures, then locked falls on the edge of the third decision |
+
+In noise the lock can last several bits beyond the packet, because a noise pulse in windows 7 to 9 passes for the expected edge of a 20/80 bit 0 (and more rarely for a Manchester edge).
+
+While en is low, every register of rx_decode is cleared asynchronously, the clock gate holds the gated clock low, and bit_out, bit_valid and locked are forced to 0 through one gate each, as in rx_wake.
+
+## Decoder testbench
+
+benches/rx_decode_bench.sv checks rx_logic on Verilator against a model of the packet and of the decision rules, which shares no code with the RTL. clk runs at 4 MHz, and the first window of each wake-up is the 11th rising clk edge after en. The model places the transmitter's carrier in time at its own bit rate. A window pulses when the carrier covers more than half of it (or more than 100 or 150 ns in the cases of carrier edges inside windows). data then rises at 2 to 245 ns into the window and falls 10 to 40 ns after its end, both drawn from a fixed seed. Noise pulses take the same shape in windows without carrier.
+
+| Case | Stimulus |
+|---|---|
+| start | both codings, first payload bit 0 and 1, packet start 0 to 9 windows after the first window, preamble of 2 bits and 16 payload bits (40 cases) |
+| bit rate | both codings, 2% slow and 2% fast, preamble of 4 bits, 64 payload bits, start 310 and 770 ns into the quench period |
+| edges inside windows | both codings, carrier edges in the middle of the window, the partial windows pulsing or not, 32 payload bits |
+| noise | noise pulses in 3% of the windows, 2000 idle windows in each coding, and packets of 64 payload bits at the nominal rate and 2% slow and fast, after 17 to 40 idle windows |
+| strong carrier | both codings, data also high from 665 ns after the end of each window to 1 ns before the next window with carrier |
+| en falling | en falling 9 or 12 bits into a packet, data pulsing while en is low, then a new wake-up and packet, with the coding kept or changed while en is low |
+
+For every packet the decided bits must equal the bits sent from some point in the preamble to the end of the payload, locked must be high at the end of the preamble and stay high to the last payload bit, and no payload bit may be an erasure. Without noise exactly two erasures follow the packet, and locked falls within the 50 idle windows after it (200 with noise). Nothing may be decided before a packet or in the idle cases. bit_valid must rise only on edges 13 + 4n after en and last exactly one clk period, and bit_out, bit_valid and locked must be 0 while en is low, including 50 ps after it falls. The model also applies the decision rules to the windows as driven at the transmitter's alignment, so a noise seed that made a payload bit undecidable would fail as a stimulus error.
+
+benches/decoder_bench.py prints each failure, `cases`, `bits` (payload bits compared), `windows`, `noise_pulses`, `late_rises` and then `failures = N`. It fails when fewer than 62 cases ran or, in a run without failures, fewer than 1602 payload bits were compared.
+
+| Figure | Value |
+|---|---|
+| cases | 62 |
+| payload bits compared | 1606 |
+| windows driven | 25880 |
+| noise pulses | 214 |
+| late rises of a strong carrier | 334 |
+| failures | 0 |
+
+Over 301 other seeds of the same bench (1806 noisy packets), 5 packets had a bit error or erasure, 2 packets with the 2-bit preamble locked only after it, and 12 seeds drew three noise pulses in a row, which made a bit undecidable by the rules themselves. Every other case passed for every seed.

@@ -13,11 +13,11 @@ PREAMBLE = {"manchester": [1, 0], "20/80": [1, 1]}
 CODING_PIN = {"manchester": 0, "20/80": 1}
 
 # The last window of a bit is captured until the end of the first extinction clock, 0.5 us after it
-# opens, so a bit cannot be decided before then. rx_decode filters the flags by a median of three
-# windows, so it decides a bit once the next bit's first window is captured, and the run goes on for
-# one quench period after the packet.
+# opens, so a bit cannot be decided before then. rx_decode takes its flags one window behind the newest
+# and decides a Manchester bit in the period of the next bit's first window, a 20/80 bit in that of its
+# second (which confirms a 0), so the run goes on for that many quench periods after the packet.
 READY_S = (rxbench.PERIODS_PER_BIT - 1) * rxbench.QUENCH_S + 2 * rxbench.CLOCK_S
-TRAILING_PERIODS = 1
+TRAILING_PERIODS = {"manchester": 1, "20/80": 2}
 
 # CPU time grows with the packet's length: four bits (43.75 us with the trailing period) took 623 CPU s at
 # tt with the trim searches, about 140 s a bit more. Five bits keep one run under 15 CPU minutes, so make
@@ -53,8 +53,9 @@ def main():
     operating = trims.operating()
     density, _ = bench.input_noise(trims.tune, trims.noise_code)
     carrier = measure.carrier_flags(sent, options.coding)
-    result = rxbench.run_transient(bench, trims.tune, operating, len(carrier) + TRAILING_PERIODS,
-                                   carrier + [0] * TRAILING_PERIODS, dbm, density, coding=CODING_PIN[options.coding])
+    trailing = TRAILING_PERIODS[options.coding]
+    result = rxbench.run_transient(bench, trims.tune, operating, len(carrier) + trailing, carrier + [0] * trailing,
+                                   dbm, density, coding=CODING_PIN[options.coding])
 
     pulses = result.pulses()[:len(carrier)]
     decide = measure.manchester_bits if options.coding == "manchester" else measure.twenty_eighty_bits

@@ -13,7 +13,7 @@ Design
 
 caesura-regen-rx receives a Manchester-coded OOK carrier at 433 MHz for an implantable nerve stimulator. From a 1.8 V supply it turns a carrier at -70 dBm from a 50 ohm antenna into one data pulse per 1 us quench period, ten quench periods to a bit at 100 kbps, and it draws under 1 uA in power-down.
 
-A cascode transconductor injects the antenna current into an off-chip LC tank, across which a complementary cross-coupled pair regenerates once in every quench period. The oscillation grows from the carrier when one is present and from noise otherwise, so whether the tank's envelope reaches the slicing level (0.1 V differential peak) before the end of the 250 ns window reveals the carrier. AC-coupled source followers isolate the tank, a square-law detector with a half-size replica recovers the envelope against the followers' common mode, and a resistor-loaded slicer with offset storage and two inverters turns it into data. The sequencer rx_wake wakes the receiver and derives the quench from the 4 MHz clock.
+A cascode transconductor injects the antenna current into an off-chip LC tank, across which a complementary cross-coupled pair regenerates once in every quench period. The oscillation grows from the carrier when one is present and from noise otherwise, so whether the tank's envelope reaches the slicing level (0.1 V differential peak) before the end of the 250 ns window reveals the carrier. AC-coupled source followers isolate the tank, a square-law detector with a half-size replica recovers the envelope against the followers' common mode, and a resistor-loaded slicer with offset storage and two inverters turns it into data. The sequencer rx_wake wakes the receiver and derives the quench from the 4 MHz clock, and the decoder rx_decode turns the data pulses into bits with clock recovery locked to the quench (see Decoder).
 
 The regeneration gain over the window is exponential in the net negative conductance of the tank, which at the operating point is only a few tenths of the tank loss. The regeneration trim gain[5:0] is therefore calibrated on each part, and the receiver runs at an operating code derived from the calibrated one (see Calibration).
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before design by reviewers who had no part in it, working concrete cases by hand (findings R1 to R13). A second reading of the plan and the specification gave six more cases (D1 to D6). The first cut on transistors and the revised plan were then read again (F1 to F3 from the netlists and waveforms of the first cut, S1 to S5 from the revised plan). Each finding is kept below with the case that fails, its severity, the fix taken, the test or run that covers it in this project and its result at the time of the run named in the README. A row of the project's own configuration is named as ``row name``; every such row is in signoff/rx.toml.
+The plan of the receiver was reviewed before design by reviewers who had no part in it, working concrete cases by hand (findings R1 to R13). A second reading of the plan and the specification gave six more cases (D1 to D6). The first cut on transistors and the revised plan were then read again (F1 to F3 from the netlists and waveforms of the first cut, S1 to S5 from the revised plan). Each finding is kept below with the case that fails, its severity, the fix taken, the test or run that covers it in this project and its result at the time of the run named in doc/runs.md. A row of the project's own configuration is named as ``row name``; every such row is in signoff/rx.toml.
 
 Findings of the first review
 ----------------------------
@@ -227,13 +227,13 @@ The receiver as signed off was read on a clean clone (N1 to N4), and the plan fo
      - serious
      - make typ runs the netlist that CI signs off, through `signoff sim` on a copy of signoff/rx.toml with the packet bench, PATTERN and PIN_DBM passed in and checked before anything is simulated (doc/failures/typ-schematic-tank.md).
      - .ci/run runs ``make typ`` once as the README types it
-     - fixed: see doc/runs.md for the run
+     - fixed: in the clean-clone CI of commit 3cea547 make typ printed the bits 1001 sent and ?001 decoded on chip, the first preamble bit giving the phase (doc/runs.md)
    * - N4
      - At -10 dBm the carrier drives the closed extinction switch above the slicing level, so data rises about 665 ns into the extinction before each carrier onset.
      - minor
      - rx_decode's capture gate closes on the clk edge 250 ns after the window, before that rise (rtl/README.md, Window capture).
      - decoder_bench, case strong carrier (data high from 665 ns after each window to the next window with carrier); packet_strong at -10 dBm in make corners (doc/corners.md)
-     - decoder_bench: 334 late rises, no failure; packet_strong: see doc/corners.md
+     - decoder_bench: 334 late rises, no failure; packet_strong at -10 dBm: data rose in 2 carrier-free periods at tt and ss_cold (0 at ff_hot), and the payload decoded on chip without error at all three corners (make corners on commit 3cea547 with the bench's trailing periods mended, doc/corners.md)
    * - V1
      - A Manchester packet that begins with 0 gives its first pulses at mid-bit, so a decoder that takes them as a bit boundary decides 00 as 11.
      - serious
@@ -245,13 +245,13 @@ The receiver as signed off was read on a clean clone (N1 to N4), and the plan fo
      - serious
      - A 1 when at least 3 of windows 1 to 6 pulse beside a pulsed neighbour; windows 8, 9 and the next bit's window 0 confirm a 0 (doc/failures/decode-2080-median.md).
      - decode_model in the 20/80 coding against the model's pulse streams; decoder_bench with 3% noise; packet_2080 in make corners
-     - 4.5e-4 at -79.68 dBm and no error from -78.68 dBm (doc/model.md); decoder_bench met
+     - 4.5e-4 at -79.68 dBm and no error from -78.68 dBm (doc/model.md); decoder_bench met; packet_2080 (preamble 11, payload 01, -70 dBm) decoded on chip without error and locked 0.95 bits after the packet's start at tt, ss_cold and ff_hot, after its second trailing period was added (doc/failures/bench-packet-2080-trailing.md)
    * - V5
      - A transistor packet bench that waits for idle windows before its packet takes 58.75 us, over the 15-minute rule, and the seed decides whether it locks.
      - serious
      - The wake-up counts as idle and the packet begins in the first window, with one quench period after it for the last decision: 43.75 us.
      - the CPU table of doc/runs.md
-     - 623 CPU s at tt for the packet bench, trims included
+     - 607 CPU s at tt for the packet bench, trims included (doc/runs.md)
 
 Cases found by the benches
 --------------------------

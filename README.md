@@ -17,7 +17,7 @@ caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 fo
 
 ## Results
 
-These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The run that made the table (commit, machine, CPU time) is named in doc/runs.md.
+These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic rows name the wake-up logic, as the specification's rows do; the flow's rows and the reset test judge rx_logic (rx_wake and rx_decode), and logic_bench_failures judges rx_wake alone. The run that made the table (commit, machine, CPU time) is named in doc/runs.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.44642 | % | ff_hot | -0.44642 | 0.11571 | met on the schematic |
 | tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.11571 | % | tt | -4.1075 | 4.5427 | measured on the schematic (stretch) |
 | average active supply current | at most 2.2 | 1.0903 | mA | tt | 1.0903 | 1.0903 | met on the schematic |
-| power-down supply current | at most 1 | 0.081071 | uA | ff_hot | 0.081071 | 0.081071 | met on the schematic |
+| power-down supply current | at most 1 | 0.13293 | uA | ff_hot | 0.13293 | 0.13293 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 12 | code | tt | 12 | 26 | met on the schematic |
 | regeneration codes left above the calibrated operating code | at least 0 | 19 | codes | ff_hot | 19 | 37 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 1 | 5 | 26 | met on the schematic |
@@ -41,10 +41,10 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | self-checking bench of the wake-up logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow corner with a 5% derate | at least 0 | 3.4764 | ns | tt | 3.4764 | 3.4764 | met |
-| hold slack at the slow corner with a 5% derate | at least 0 | 0.584 | ns | tt | 0.584 | 0.584 | met |
-| setup slack at the fast corner with a 5% derate | at least 0 | 4.5193 | ns | tt | 4.5193 | 4.5193 | met |
-| hold slack at the fast corner with a 5% derate | at least 0 | 0.1038 | ns | tt | 0.1038 | 0.1038 | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | 1.6395 | ns | tt | 1.6395 | 1.6395 | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.61 | ns | tt | 0.61 | 0.61 | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | 4.0092 | ns | tt | 4.0092 | 4.0092 | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1119 | ns | tt | 0.1119 | 0.1119 | met |
 | data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | data pulses when the tank's common-mode step falls on the window edge, where the offset storage is released (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.1177 | V | ff_hot | 0.089519 | 0.1177 | met on the schematic |
@@ -61,8 +61,12 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.0109 | nat | ff_hot | 0.62481 | 1.0109 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3537 | nat | ff_hot | 3.7399 | 4.3537 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4617 | nat | ss_cold | 3.4617 | 4.0768 | missed on the schematic |
-| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3011 | nat | ss_cold pin_dbm=-70 | 1.3011 | 1.473 | met on the schematic |
-| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.52251 | nat | ff_hot | 0.52251 | 0.72746 | met on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3005 | nat | ss_cold pin_dbm=-70 | 1.3005 | 1.4688 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.52251 | nat | ff_hot | 0.52251 | 0.72372 | met on the schematic |
+| payload bit errors decoded on chip by rx_decode, preamble 10 and payload 01 at -70 dBm from enable (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| time from the packet's first window to locked, in bits: within the two bits of the preamble | at most 2 | 1.6501 | bits | ss_cold | 1.6501 | 1.6501 | met on the schematic |
+| self-checking bench of the decoder and clock recovery against its packet model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
+| in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.79444 | dB | tt | 0.79444 | 0.79444 | met on the schematic |
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
@@ -116,3 +120,5 @@ The ports, phases, decoder and calibration sequence of the logic are in rtl/READ
 ## Benches
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
+
+The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).

@@ -158,6 +158,41 @@ typ ss_passives_low: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, w
 typ ff_passives_high: bit_errors=0, pulses=10, wrong_pulses=0, missed_pulses=0, wake_edges=0, tune_code=2, gain_code=51, first_pulse_us=7.8606
 ```
 
+## Packets decoded on chip
+
+The packet decoded on chip by rx_decode in the 20/80 coding (preamble 11, payload 01, -70 dBm; packet_2080) and in Manchester with a carrier of -10 dBm, which lifts data late in the extinction (packet_strong), at tt, ss_cold and ff_hot.
+
+Made by `python3 tools/corners.py decoder` on commit 3cea547-dirty, which ran `signoff sim build/corners/rx_corners.toml packet_2080 packet_strong --corner tt,ss_cold,ff_hot -j 6 --out build/corners/decoder --samples 0` (exit code 0, 1103 s of wall time).
+
+Values by corner:
+
+| Row | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| corners_packet_2080_errors | bits | 0 | 0 | 0 |
+| corners_packet_2080_lock | bits | 0.9501 | 0.9501 | 0.9501 |
+| corners_packet_strong_errors | bits | 0 | 0 | 0 |
+| corners_packet_strong_lock | bits | 1.65 | 1.65 | 1.65 |
+
+Rows as signoff judged them over these corners:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| payload bit errors on chip, 20/80 coding, preamble 11 and payload 01 at -70 dBm | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits to locked, 20/80 coding | at most 2 | 0.95009 | bits | ss_cold | 0.95008 | 0.95009 | met on the schematic |
+| payload bit errors on chip, preamble 10 and payload 01 at -10 dBm | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| bits to locked at -10 dBm | at most 2 | 1.6501 | bits | ss_cold | 1.6501 | 1.6501 | met on the schematic |
+
+Figures as each bench printed them:
+
+```
+packet_2080 tt: payload_errors=0, pulse_bit_errors=0, wrong_pulses=0, missed_pulses=0, tune_code=7, gain_code=26, lock_bits=0.95008
+packet_2080 ss_cold: payload_errors=0, pulse_bit_errors=0, wrong_pulses=0, missed_pulses=0, tune_code=2, gain_code=27, lock_bits=0.95009
+packet_2080 ff_hot: payload_errors=0, pulse_bit_errors=0, wrong_pulses=0, missed_pulses=0, tune_code=12, gain_code=44, lock_bits=0.95008
+packet_strong tt: payload_errors=0, pulse_bit_errors=0, wrong_pulses=2, missed_pulses=0, tune_code=7, gain_code=26, lock_bits=1.6501
+packet_strong ss_cold: payload_errors=0, pulse_bit_errors=0, wrong_pulses=2, missed_pulses=0, tune_code=2, gain_code=27, lock_bits=1.6501
+packet_strong ff_hot: payload_errors=0, pulse_bit_errors=0, wrong_pulses=0, missed_pulses=0, tune_code=12, gain_code=44, lock_bits=1.6501
+```
+
 ## Mismatch at tt
 
 5 mismatch samples at tt of mds_carrier, mds_noise and startup, with the margins in nat and the calibrated start-up code.

@@ -107,5 +107,5 @@ The decoder reaches 1e-3 in Manchester at -79.88 dBm, 0.79 dB above the model's 
 | 20/80 | -78.68 | 0.999 | 1.1e-11 | 0 | 0 |
 | 20/80 | -77.68 | 1.000 | 5.6e-48 | 0 | 0 |
 
-The figures are from `signoff sim` of decode_model at tt on the extracted core with the rx_decode of this design (fit, 14 streams, 184 CPU s). The 20/80 decoder reaches 1e-3 between -79.68 and -80.68 dBm, which the bench does not interpolate; no row judges it.
+The figures are from `signoff sim` of decode_model at tt on the extracted core, with the rx_decode of commit 3cea547 (fit and 14 streams, 184 CPU s); the clean-clone CI of that commit gave the same 0.79 dB. The 20/80 decoder reaches 1e-3 between -79.68 and -80.68 dBm, which the bench does not interpolate; no row judges it.
 

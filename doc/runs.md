@@ -4,31 +4,52 @@ Every figure of the README and the datasheet comes from a run named here. All ru
 
 ## Results
 
-The README's results table is spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 8429a9f on 2026-12-23 (SIGNOFF OPEN; signoff/core.toml gave SIGNOFF PASS; the four planted faults caught), with an empty HOME, on a machine of 8 cores.
+The README's results table is spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 3cea547 on 2026-12-24, with an empty HOME, on a machine of 8 cores (Debian 13) with nothing else running. signoff/rx.toml gave SIGNOFF OPEN, 39 of 43 spec items met and the four open ones on signoff/pending; signoff/core.toml gave SIGNOFF PASS; the five planted faults were caught (four in rx, one in core). make typ, run by .ci/run beside `make test`, exited 0 and printed the bits below. The whole run took 1713 s of wall time and 10159 CPU s (GNU time, user and system), against the aims of 30 minutes (40 at most) and 12000 CPU s.
+
+```
+coding    manchester, -70 dBm at tt
+sent      1001 (preamble 10)
+pulses    1001 (the decision rule on the data pulses)
+on chip   ?001 (rx_decode; ? for no bit)
+windows   |||||..........|||||.....||||||||||.....
+```
+
+The first preamble bit gives the decoder its phase, so it is never decided on chip (rtl/README.md, Output timing).
+
+Earlier runs: the clean-clone CI of commit 8429a9f took 999 s and 6575 CPU s on a machine of the same kind, and that of 5b7e5b8 1290 s and 8619 CPU s, both before rx_decode. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md).
 
 ## CPU time of the benches
 
-CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone of commit 8429a9f after its CI run.
+CPU time of each bench at tt without mismatch samples, one ngspice thread each, user and system seconds of `signoff sim` measured with `python3 tools/bench_times.py --jobs 4` in the clean clone of commit 3cea547 after its CI run. For the whole of it, `python3 tools/corners.py decoder --jobs 3` ran beside it in the working tree, so that up to 7 simulations shared the 8 cores, and the figures may read somewhat higher than on an idle machine.
 
 | Bench | CPU at tt (s) | Content |
 |---|---|---|
-| tank | 7 | .ac over the 16 tune codes |
+| tank | 8 | .ac over the 16 tune codes |
 | startup | 69 | trim search, calibration search, settled amplitude (each of the 10 mismatch samples adds about 15 s) |
-| noise | 14 | trim search and .noise |
+| noise | 15 | trim search and .noise |
 | isolation | 15 | trim search and .ac from the tank to rf_in |
-| drift | 132 | trim and calibration searches at three temperatures, held codes at two more |
-| mds_carrier | 357 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
-| mds_noise | 365 | the same with noise alone |
-| decode | 360 | the same with pattern 10 at -60 dBm from enable |
-| typ | 357 | pattern 01 at -70 dBm from enable |
-| supply | 150 | wake-up and 6 quench periods |
-| sleep | 96 | 2 us power-down with the gate-level sequencer |
-| chain_level | 77 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
-| chain_wake | 5 | the chain and its bias from enable to the first window |
+| mds_carrier | 327 | trims, calibration, .noise, 22.75 us transient with carrier and noise, at -70 dBm |
+| mds_noise | 338 | the same with noise alone |
+| decode | 329 | the same with pattern 10 at -60 dBm from enable |
+| typ | 319 | pattern 01 at -70 dBm from enable |
+| supply | 139 | wake-up and 6 quench periods |
+| sleep | 116 | 2 us power-down with rx_logic as its gate-level netlist on kit cells (at tt here; the row runs at ff_hot) |
+| packet | 607 | trims, calibration, .noise, 43.75 us transient from enable, preamble 10 and payload 01 at -70 dBm, decoded on chip |
+| model | 723 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
 | env_cm_step | 10 | common-mode and supply steps, and the step on the window edge, no carrier |
-| wake_phases | 14 | sequencer phases and the calibration hold |
-| model | 708 | trims, calibration, .noise, chain and held-window runs for the fit, then two 22.75 us transients in parallel at the model's MDS less and plus 2 dB |
-| logic_bench | 11 | Verilator bench of rx_wake against its phase table |
-| logic_reset | 1 | Icarus reset test |
-| logic_flow | 63 | rx_wake through the kit's OpenROAD flow, slow and fast corners |
+| chain_level | 75 | slicing level of rx_buf, rx_env and rx_slice, growth, quiet chain, power-down |
+| chain_wake | 5 | the chain and its bias from enable to the first window |
+| wake_phases | 15 | sequencer phases and the calibration hold |
+| logic_bench | 12 | Verilator bench of rx_wake against its phase table |
+| logic_reset | 3 | Icarus reset test of rx_logic with a packet |
+| logic_flow | 133 | rx_logic through the kit's OpenROAD flow, slow and fast corners |
+| decoder_bench | 35 | Verilator bench of rx_logic against its packet model, 62 cases |
+| decode_model | 195 | trims, calibration and block runs for the model's fit, then rx_logic on Verilator on 14 streams of 100032 payload bits |
+| drift | 126 | trim and calibration searches at three temperatures, held codes at two more |
+
+Every bench stays under the 900 CPU s allowed for one transient run, trims and calibration included. The model bench runs its two transients in parallel after a fit of about 130 CPU s, so each took about 300 CPU s. The packet bench is the longest single transient, 43.75 us at about 13 CPU s a simulated microsecond, so make typ accepts at most five bits with the preamble.
+
+## Make targets outside CI
+
+`python3 tools/corners.py decoder` (part of make corners) ran the 20/80 packet and the Manchester packet at -10 dBm at tt, ss_cold and ff_hot in the working tree of commit 3cea547 with benches/packet.py's second trailing period for the 20/80 coding, on 6 of the 8 cores, in 1103 s of wall time (doc/corners.md). Its first run, without that period, is recorded in doc/failures/bench-packet-2080-trailing.md. The other parts of make corners and make crossings were not run again: make corners took 1628 s and 9177 CPU s on 8 cores from a clean clone of commit c8297c8, and make crossings, last run before the drivers' cells were merged, took 735 s, both before rx_decode existed, and their sections of doc/corners.md are those runs.
 

@@ -14,6 +14,8 @@ on chip   ?001 (rx_decode; ? for no bit)
 windows   |||||..........|||||.....||||||||||.....
 ```
 
+The clean-clone CI of commit 6e0e28f, whose only change to a bench since 3cea547 is the second trailing period of the 20/80 packet, which no configuration of signoff/ runs, also exited 0 in 1749 s and 10303 CPU s on the same machine, with the same verdicts, the same faults caught, the same bits from make typ and a results table identical row for row.
+
 The first preamble bit gives the decoder its phase, so it is never decided on chip (rtl/README.md, Output timing).
 
 Earlier runs: the clean-clone CI of commit 8429a9f took 999 s and 6575 CPU s on a machine of the same kind, and that of 5b7e5b8 1290 s and 8619 CPU s, both before rx_decode. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md).

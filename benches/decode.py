@@ -27,8 +27,7 @@ def main():
     trims = bench.operating_trims()
     operating = trims.operating()
     density, _ = bench.input_noise(trims.tune, max(trims.startup - 1, 0))
-    half = rxbench.PERIODS_PER_BIT // 2
-    carrier = [flag for bit in sent for flag in ([1] * half + [0] * half if bit else [0] * half + [1] * half)]
+    carrier = measure.carrier_flags(sent, "manchester", rxbench.PERIODS_PER_BIT)
     result = rxbench.run_transient(bench, trims.tune, operating, len(carrier), carrier, options.dbm, density)
     pulses = result.pulses()
     received = measure.manchester_bits(pulses)

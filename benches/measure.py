@@ -350,7 +350,7 @@ def chip_bits(time, bit, bit_valid, threshold, first_window_s, bit_s, ready_s):
     time, bit, bit_valid = _arrays(time, bit, bit_valid)
     decided = {}
     for edge in crossings(time, bit_valid, threshold):
-        # the bit's level half a clk period after bit_valid rose, so that it is read while bit_valid is high
+        # the bit's level 1 ns after bit_valid rose, so that it is read while bit_valid is high
         value = float(np.interp(edge + 1e-9, time, bit))
         index = int(np.floor((edge - first_window_s - ready_s) / bit_s))
         if index < 0:

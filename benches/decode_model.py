@@ -33,7 +33,6 @@ LABELS = {"manchester": "manchester", "20/80": "twenty_eighty"}
 # rx_decode decides a bit on its median-filtered flags, which run one window behind, so bit_valid
 # comes in the period of the window after the bit's last
 DECISION_DELAY = 1
-RTL = [ROOT / "rtl" / name for name in ("rx_wake.sv", "rx_decode.sv", "rx_logic.sv")]
 HARNESS = ROOT / "benches" / "rx_logic_stream.sv"
 TOP = "rx_logic_stream"
 WORKERS = 2
@@ -56,15 +55,11 @@ def offset_label(offset):
 
 def build(folder):
     """The Verilator model of rx_logic in its harness, from this tree's RTL."""
-    for path in RTL + [HARNESS]:
+    for path in logic_sim.LOGIC_RTL + [HARNESS]:
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing")
     folder.mkdir(parents=True, exist_ok=True)
-    model = folder / "model"
-    logic_sim.run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-DFUNCTIONAL", "-DUNIT_DELAY=",
-                   "--top-module", TOP, "-Mdir", str(model), *map(str, logic_sim.CELL_MODELS), *map(str, RTL), str(HARNESS)],
-                  folder / "build.log", folder)
-    return model / f"V{TOP}"
+    return logic_sim.verilator_binary(folder, HARNESS, TOP, logic_sim.LOGIC_RTL)
 
 
 def run_point(binary, folder, receiver, coding, offset, dbm):

@@ -55,14 +55,19 @@ def run(command, log, cwd):
     return Path(log).read_text()
 
 
-def verilator(name, bench, top, rtl=(RTL,)):
-    """Self-checking bench on Verilator, built from the RTL of this tree in its own folder."""
-    work = folder(name)
+def verilator_binary(work, bench, top, rtl=(RTL,)):
+    """A bench on Verilator, built from the RTL of this tree in the folder work; returns the executable."""
     model = work / "model"
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-DFUNCTIONAL", "-DUNIT_DELAY=",
          "--top-module", top, "-Mdir", str(model), *map(str, CELL_MODELS), *map(str, rtl), str(bench)],
         work / "build.log", work)
-    return run([str(model / f"V{top}")], work / "run.log", work)
+    return model / f"V{top}"
+
+
+def verilator(name, bench, top, rtl=(RTL,)):
+    """Self-checking bench on Verilator, built from the RTL of this tree in its own folder."""
+    work = folder(name)
+    return run([str(verilator_binary(work, bench, top, rtl))], work / "run.log", work)
 
 
 def icarus(name, bench, rtl=(RTL,)):

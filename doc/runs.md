@@ -16,6 +16,8 @@ windows   |||||..........|||||.....||||||||||.....
 
 The clean-clone CI of commit 6e0e28f, whose only change to a bench since 3cea547 is the second trailing period of the 20/80 packet, which no configuration of signoff/ runs, also exited 0 in 1749 s and 10303 CPU s on the same machine, with the same verdicts, the same faults caught, the same bits from make typ and a results table identical row for row.
 
+The README's table was then made again by the clean-clone CI of commit c10cdc1 with ../shared beside the clone, so that signoff's lock check compared signoff/rx.limits.toml with the locked copy (passed for both configurations): exit 0 in 1861 s and 10119 CPU s, SIGNOFF PASS for core and SIGNOFF OPEN for rx with 39 of 43 rows, the five faults caught, make typ decoding ?001 for 1001, and a results table identical row for row to the README's. The commits between 6e0e28f and c10cdc1 route the decode bench's carrier flags and decode_model's Verilator build through the shared helpers, with the same flags and binary.
+
 The first preamble bit gives the decoder its phase, so it is never decided on chip (rtl/README.md, Output timing).
 
 Earlier runs: the clean-clone CI of commit 8429a9f took 999 s and 6575 CPU s on a machine of the same kind, and that of 5b7e5b8 1290 s and 8619 CPU s, both before rx_decode. The long transients became about 2.8 times cheaper when the drivers of rx_wake went from 298 devices to 30 on the merged cells (doc/failures/bench-driver-fingers.md).

@@ -10,4 +10,4 @@ Not found yet. vgain5 is the ideal source that holds gain[5] of the bench, so th
 
 ## Status
 
-Open. The README's example of another pattern uses two payload bits at -65 dBm, whose length (four bits) has run without error, and names this failure. make typ still accepts five bits with the preamble.
+Open. The README's example of another pattern uses two payload bits at -65 dBm (`make typ PATTERN=10 PIN_DBM=-65`), which ran on a clean clone of commit c1daa6b and decoded ?010 for 1010, and it names this failure. make typ still accepts five bits with the preamble.

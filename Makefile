@@ -64,9 +64,10 @@ $(CORE_EXTRACTED): $(CORE_GDS) layout/merge_fingers.py
 layout: $(CORE_EXTRACTED)
 	signoff run signoff/core.toml
 
-# outside CI: whole receiver over corners and crossings, a mismatch run at tt, packets decoded on chip, then doc/corners.md
+# outside CI: whole receiver over corners and crossings, a mismatch run at tt, packets decoded on chip, the noise
+# margin over noise records, then doc/corners.md
 corners: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
-	$(PYTHON) tools/corners.py receiver mismatch decoder; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+	$(PYTHON) tools/corners.py receiver mismatch decoder seeds; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 crossings: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status

@@ -13,15 +13,17 @@ PERIODS = 20
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("carrier", "noise"))
+    parser.add_argument("--noise-seed", type=int, default=rxbench.NOISE_SEED)
+    parser.add_argument("--name", help="bench name, for runs with another noise seed")
     options = parser.parse_args()
-    bench = rxbench.Bench(f"mds_{options.mode}")
+    bench = rxbench.Bench(options.name or f"mds_{options.mode}")
     trims = bench.operating_trims()
     operating = trims.operating()
     density, figure = bench.input_noise(trims.tune, trims.noise_code)
     level = rxbench.pin_dbm(-70.0)
     carrier = [1] * PERIODS if options.mode == "carrier" else None
     result = rxbench.run_transient(bench, trims.tune, operating, PERIODS, carrier, level, density,
-                                   probes=("v(lc_p)", "v(lc_n)"))
+                                   probes=("v(lc_p)", "v(lc_n)"), noise_seed=options.noise_seed)
     pulses = result.pulses()
 
     tank = ngspice.read_table(bench.folder / "probes.dat", ["p", "n"])
@@ -31,7 +33,8 @@ def main():
     print("margins   " + " ".join(f"{value:.2f}" for value in margins), file=sys.stderr)
     rxbench.report(pulses=sum(pulses), margin_nat=min(margins), tune_code=trims.tune, gain_code=operating,
                    startup_code=trims.startup, calibrated_code=trims.calibrated, offset_codes=trims.offset,
-                   log_gain_nat=trims.log_gain(operating), noise_density_nv=density * 1e9, pin_dbm=level)
+                   log_gain_nat=trims.log_gain(operating), noise_density_nv=density * 1e9, pin_dbm=level,
+                   noise_seed=options.noise_seed)
 
 
 if __name__ == "__main__":

@@ -368,11 +368,12 @@ class Transient:
 
 
 def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise_density=None, wake="cosim", enable=True,
-                  stop_s=None, probes=(), coding=0, max_step_s=TRAN_STEP_S):
+                  stop_s=None, probes=(), coding=0, max_step_s=TRAN_STEP_S, noise_seed=NOISE_SEED):
     """The receiver from enable: clock and enable through 100 ohm with 0.3 ns edges, the carrier gated per quench
     period, seeded noise at the 50 ohm source, and the ibias sink switched on with en. coding is the static
     level of the coding pin (0 Manchester, 1 the 20/80 variant). max_step_s may be longer than the carrier's
-    step only for a run without a carrier (power-down)."""
+    step only for a run without a carrier (power-down). noise_seed draws another noise record; a mismatch
+    sample adds its own number to it."""
     vdd = bench.corner.vdd
     stop = stop_s or FIRST_WINDOW_S + periods * QUENCH_S
     amplitude = measure.available_power_amplitude(pin_dbm, SOURCE_OHMS) if carrier is not None else 0.0
@@ -381,7 +382,7 @@ def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise
     enable_level = vdd if enable else 0
     noise = "vnoise rf_src car dc 0\n"
     if noise_density:
-        write_noise(bench.folder / "noise.txt", noise_density, stop, NOISE_SEED + bench.corner.seed)
+        write_noise(bench.folder / "noise.txt", noise_density, stop, noise_seed + bench.corner.seed)
         noise = ("anoise %vd([rf_src car]) noise_file\n"
                  '.model noise_file filesource (file="noise.txt" amploffset=[0] amplscale=[1] timeoffset=0 '
                  "timescale=1 timerelative=false amplstep=false)\n")

@@ -4,6 +4,7 @@ mismatch run, through `signoff sim` on a configuration made from signoff/rx.toml
     python3 tools/corners.py crossings      # each block's shortest bench at the crossings
     python3 tools/corners.py receiver       # patterns 10 and 01 and a packet from enable at every corner and crossing
     python3 tools/corners.py decoder        # packets in the 20/80 coding and at -10 dBm, decoded on chip
+    python3 tools/corners.py seeds          # the noise-only margin over five noise records at every corner
     python3 tools/corners.py mismatch       # margins and calibrated start-up code over samples at tt
     python3 tools/corners.py doc            # doc/corners.md from the last runs
 
@@ -56,6 +57,13 @@ DECODER_ROWS = [
      "payload bit errors on chip, preamble 10 and payload 01 at -10 dBm"),
     ("corners_packet_strong_lock", "packet_strong.lock_bits", "max = 2", "bits", "bits to locked at -10 dBm"),
 ]
+# the noise-only margin on four noise records beside the benches' own (rxbench.NOISE_SEED, 1000)
+NOISE_SEEDS = [1001, 1002, 1003, 1004]
+SEED_COMMANDS = {f"mds_noise_seed{seed}": f"python3 benches/mds.py noise --noise-seed {seed} --name mds_noise_seed{seed}"
+                 for seed in NOISE_SEEDS}
+SEED_ROWS = [(f"corners_noise_margin_seed{seed}", f"mds_noise_seed{seed}.margin_nat", "min = 0.3", "nat",
+              f"noise-only margin at the operating code, noise record {seed}") for seed in NOISE_SEEDS]
+
 MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
 MISMATCH_SAMPLES = 5
 
@@ -71,10 +79,11 @@ RUNS = {
     "receiver": (RECEIVER_BENCHES, CORNERS + [name for name, *_ in CROSSINGS], None),
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
     "decoder": (list(DECODER_COMMANDS), CORNERS, None),
+    "seeds": (["mds_noise"] + list(SEED_COMMANDS), CORNERS, None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder", "seeds": "seeds"}
 
 
 def make_config(samples_only=False):
@@ -103,11 +112,11 @@ def make_config(samples_only=False):
         parts.append("\n")
     for bench in EXTRA_BENCHES:
         parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
-    for bench, command in DECODER_COMMANDS.items():
+    for bench, command in (DECODER_COMMANDS | SEED_COMMANDS).items():
         parts.append(f'[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
                      'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 40\n\n')
     if not samples_only:
-        for name, figure, bound, unit, about in DECODER_ROWS:
+        for name, figure, bound, unit, about in DECODER_ROWS + SEED_ROWS:
             parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nunit = "{unit}"\nabout = "{about}"\n\n')
     for name, figure, bound, unit, about in MISMATCH_ROWS:
         parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nsamples = {MISMATCH_SAMPLES}\n'
@@ -243,6 +252,10 @@ def document():
                     "The packet decoded on chip by rx_decode in the 20/80 coding (preamble 11, payload 01, -70 dBm; "
                     "packet_2080) and in Manchester with a carrier of -10 dBm, which lifts data late in the extinction "
                     "(packet_strong), at tt, ss_cold and ff_hot.", committed),
+            section("seeds", "Noise margin over noise records",
+                    "The noise-only margin of the calibrated mode at the operating code, 20 quench periods, on the "
+                    "benches' own noise record (mds_noise, seed 1000) and on four others (seeds " +
+                    ", ".join(str(seed) for seed in NOISE_SEEDS) + "), at tt, ss_cold and ff_hot.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code.", committed)]

@@ -10,7 +10,7 @@ ROOT = Path(__file__).absolute().parents[1]
 CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 CELL_MODELS = [CELLS / "primitives.v", CELLS / "sky130_fd_sc_hd.v"]
 RTL = ROOT / "rtl" / "rx_wake.sv"
-LOGIC_RTL = [ROOT / "rtl" / name for name in ("rx_wake.sv", "rx_decode.sv", "rx_logic.sv")]
+LOGIC_RTL = [ROOT / "rtl" / name for name in ("rx_wake.sv", "rx_decode.sv", "rx_track.sv", "rx_logic.sv")]
 
 
 class LogError(Exception):

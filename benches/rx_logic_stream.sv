@@ -15,12 +15,16 @@ module rx_logic_stream;
     logic en = 1'b0;
     logic data = 1'b0;
     logic coding = 1'b0;
+    logic track_en = 1'b0;
+    logic [5:0] gain = 6'd0;
     wire bias_en;
     wire quench;
     wire extinct;
     wire bit_out;
     wire bit_valid;
     wire locked;
+    wire [7:0] code;
+    wire clip;
 
     rx_logic dut (.*);
 

@@ -18,7 +18,17 @@ ren en_drive en 100
 vdata data vss 0
 vcoding coding vss 0
 
-xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
+* calibrated mode, gain 101101, which code[7:2] must repeat
+vtrack track_en vss 0
+vgain0 gain0 vss {vdd}
+vgain1 gain1 vss 0
+vgain2 gain2 vss {vdd}
+vgain3 gain3 vss {vdd}
+vgain4 gain4 vss 0
+vgain5 gain5 vss {vdd}
+
+xlogic clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b
++ extinct extinct_b bit bit_valid locked code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss rx_logic
 
 * switch gates downstream
 cbias_en bias_en vss 100f
@@ -28,7 +38,7 @@ cquench_b quench_b vss 300f
 cextinct extinct vss 300f
 cextinct_b extinct_b vss 300f
 
-.save v(clk) v(en) v(vdd) v(bias_en) v(bias_enb) v(quench) v(quench_b) v(extinct) v(extinct_b)
+.save v(clk) v(en) v(vdd) v(bias_en) v(bias_enb) v(quench) v(quench_b) v(extinct) v(extinct_b) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(clip)
 * edge figures rely on the dac bridges breaking the time step at every edge.
 * on the synthesised netlist they need a 50 ps maximum step.
 .tran 5n 31u
@@ -95,6 +105,18 @@ meas tran off_quench find v(quench) at=30.5u
 meas tran off_extinct find v(extinct) at=30.5u
 let check_power_down = (down_bias_en lt low) and (down_quench gt high) and (down_extinct gt high) and (off_bias_en lt low) and (off_bias_enb gt high) and (off_quench gt high) and (off_extinct gt high)
 
+* code pins in the calibrated mode
+meas tran code0_level find v(code0) at=20u
+meas tran code1_level find v(code1) at=20u
+meas tran code2_level find v(code2) at=20u
+meas tran code3_level find v(code3) at=20u
+meas tran code4_level find v(code4) at=20u
+meas tran code5_level find v(code5) at=20u
+meas tran code6_level find v(code6) at=20u
+meas tran code7_level find v(code7) at=20u
+meas tran clip_level find v(clip) at=20u
+let check_code = (code0_level lt low) and (code1_level lt low) and (code2_level gt high) and (code3_level lt low) and (code4_level gt high) and (code5_level gt high) and (code6_level lt low) and (code7_level gt high) and (clip_level lt low)
+
 * output edges into their loads, 10 to 90 %
 meas tran edge_bias_en trig v(bias_en) val=low rise=1 targ v(bias_en) val=high rise=1
 meas tran edge_bias_enb trig v(bias_enb) val=high fall=1 targ v(bias_enb) val=low fall=1
@@ -129,7 +151,7 @@ print phase_wake_ns phase_settle_ns phase_window_ns phase_extinction_ns
 print phase_period_ns phase_settle5_ns phase_window5_ns phase_extinction5_ns quench_to_extinct_ps
 print edges_en_to_bias edges_en_to_settle
 print stopped_us stopped_quench_max stopped_extinct_max stopped_quench_b_min stopped_extinct_b_min check_clock_stop
-print check_power_down edge_max_ns skew_quench_ps skew_extinct_ps
+print check_power_down check_code edge_max_ns skew_quench_ps skew_extinct_ps
 .endc
 
 .end

@@ -14,7 +14,16 @@ ven en vss 0
 vdata data vss 0
 vcoding coding vss 0
 
-xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
+vtrack track_en vss 0
+vgain0 gain0 vss 0
+vgain1 gain1 vss 0
+vgain2 gain2 vss 0
+vgain3 gain3 vss 0
+vgain4 gain4 vss 0
+vgain5 gain5 vss 0
+
+xlogic clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b
++ extinct extinct_b bit bit_valid locked code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss rx_logic
 
 * switch gates downstream
 cbias_en bias_en vss 100f

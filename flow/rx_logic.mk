@@ -4,7 +4,7 @@ RX_LOGIC_LIBERTY ?= $(RX_LOGIC_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RX_LOGIC_CELL_SPICE ?= $(RX_LOGIC_CELLS)/spice/sky130_fd_sc_hd.spice
 RX_LOGIC_CELL_VERILOG ?= $(RX_LOGIC_CELLS)/verilog/primitives.v $(RX_LOGIC_CELLS)/verilog/sky130_fd_sc_hd.v
 
-RX_LOGIC_RTL := rtl/rx_wake.sv rtl/rx_decode.sv rtl/rx_logic.sv
+RX_LOGIC_RTL := rtl/rx_wake.sv rtl/rx_decode.sv rtl/rx_track.sv rtl/rx_logic.sv
 RX_LOGIC_COSIM_RTL := rtl/rx_logic_cosim.sv
 RX_LOGIC_COSIM_LIB := $(RX_LOGIC_BUILD)/rx_logic_cosim.so
 RX_LOGIC_COSIM_MODEL := $(RX_LOGIC_BUILD)/rx_logic_cosim.model

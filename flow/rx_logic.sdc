@@ -20,8 +20,13 @@ set_false_path -hold -from [get_ports en]
 set_max_delay 5 -ignore_clock_latency -from [get_ports data]
 set_false_path -hold -from [get_ports data]
 
-# coding is static while en is high, and en low holds every register in reset
+# coding and track_en are static while en is high, and en low holds every register in reset
 set_false_path -from [get_ports coding]
+set_false_path -from [get_ports track_en]
+
+# gain is static on the first clk edge after en, where the loop loads it. It is written back while en is
+# high, when only the calibrated mode passes it to the code pins, through a multiplexer and no register.
+set_false_path -from [get_ports {gain[*]}]
 
 set_output_delay -max 0 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

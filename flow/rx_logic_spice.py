@@ -8,10 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = "clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss"
+CODE = " ".join(f"code{index}" for index in range(8))
+PORTS = ("clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b extinct "
+         f"extinct_b bit bit_valid locked {CODE} clip vdd vss")
+INPUTS = {"clk", "en", "data", "coding", "track_en"} | {f"gain{index}" for index in range(6)}
 # bit is a SystemVerilog keyword, so the RTL names that output bit_out
 OUTPUTS = {"bias_en": "bias_en", "quench": "quench", "extinct": "extinct", "bit_out": "bit", "bit_valid": "bit_valid",
-           "locked": "locked"}
+           "locked": "locked", "clip": "clip"} | {f"code{index}": f"code{index}" for index in range(8)}
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 
@@ -44,12 +47,13 @@ def convert(netlist, library, drive, output):
     directions = {kind: {pin: port["direction"] for pin, port in cell_module["ports"].items()}
                   for kind, cell_module in design["modules"].items()}
 
+    # a bus becomes one pin a bit, gain[5:0] as gain0 to gain5
     ports = {}
     for name, port in module["ports"].items():
-        if len(port["bits"]) != 1:
-            raise SystemExit(f"port {name} is not one bit wide")
-        ports[port["bits"][0]] = name if port["direction"] == "input" else f"{OUTPUTS.get(name, name)}_logic"
-    expected = {"clk", "en", "data", "coding"} | {f"{name}_logic" for name in OUTPUTS.values()}
+        for index, bit in enumerate(port["bits"]):
+            pin = name if len(port["bits"]) == 1 else f"{name}{index}"
+            ports[bit] = pin if port["direction"] == "input" else f"{OUTPUTS.get(pin, pin)}_logic"
+    expected = INPUTS | {f"{name}_logic" for name in OUTPUTS.values()}
     if set(ports.values()) != expected:
         raise SystemExit(f"ports {sorted(ports.values())} differ from {sorted(expected)}")
 
@@ -79,10 +83,15 @@ def convert(netlist, library, drive, output):
                 raise SystemExit(f"pin {pin} of {name} ({kind}) is not connected")
         short = kind.removeprefix("sky130_fd_sc_hd__")
         lines.append(f"x{index}_{short} {' '.join(nodes)} {kind}")
+    code_logic = " ".join(f"code{index}_logic" for index in range(8))
     lines += ["cw_clk clk vss 2f ; estimated wire", "cw_en en vss 2f ; estimated wire",
               "cw_data data vss 2f ; estimated wire from rx_slice", "cw_coding coding vss 2f ; estimated wire",
+              "cw_track_en track_en vss 2f ; estimated wire",
+              *(f"cw_gain{index} gain{index} vss 2f ; estimated wire" for index in range(6)),
               "xdrive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic",
-              "+ bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic_drive",
+              f"+ {code_logic} clip_logic",
+              "+ bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked",
+              f"+ {CODE} clip vdd vss rx_logic_drive",
               ".ends", ""]
     output.write_text("\n".join(lines))
 

@@ -6,7 +6,20 @@ module rx_decode (
     input  logic quench,
     output logic bit_out,
     output logic bit_valid,
-    output logic locked
+    output logic locked,
+    // strobes for rx_track, valid on the edge that ends each window's capture
+    output logic window_done,
+    output logic window_flag,
+    output logic idle,
+    output logic activity_start,
+    output logic phase_held,
+    output logic marker_taken,
+    output logic half_flag,
+    output logic first_half,
+    output logic second_half,
+    output logic bit_done,
+    output logic bit_decision,
+    output logic bit_erased
 );
 
     logic gated_clk;
@@ -15,7 +28,6 @@ module rx_decode (
     logic capture_set;
     logic capture_hold;
     logic captured;
-    logic window_done;
 
     logic [3:0] recent;
     logic smooth;
@@ -268,6 +280,19 @@ module rx_decode (
     always_ff @(posedge gated_clk or negedge en)
         if (!en) valid <= 1'b0;
         else     valid <= window_done & emit;
+
+    // exports for rx_track
+    assign window_flag    = captured;
+    assign idle           = !(active | active_next);
+    assign activity_start = active_next & !active;
+    assign phase_held     = lock;
+    assign marker_taken   = take_marker;
+    assign half_flag      = recent[0];
+    assign first_half     = in_first;
+    assign second_half    = in_second;
+    assign bit_done       = emit;
+    assign bit_decision   = decision;
+    assign bit_erased     = erasure;
 
     assign bit_out   = bit_value & en;
     assign bit_valid = valid & en;

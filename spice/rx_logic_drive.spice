@@ -1,10 +1,13 @@
 * rx_logic output drivers on kit standard cells
 * The kit's sky130_fd_sc_hd.spice with the parallel fingers of each cell as one device with m (make
-* rx_logic, layout/merge_fingers.py --cells): the same circuit as 42 devices instead of 318, which
+* rx_logic, layout/merge_fingers.py --cells): the same circuit as 78 devices instead of 372, which
 * the transients evaluate every step (rtl/README.md).
 .include ../build/rx_logic/sky130_fd_sc_hd_merged.spice
 
-.subckt rx_logic_drive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss
+.subckt rx_logic_drive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic
++ code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic code6_logic code7_logic clip_logic
++ bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked
++ code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss
 
 * bias enable
 xbias_input bias_en_logic vss vss vdd vdd bias_en_p sky130_fd_sc_hd__clkbuf_4 ; 2 fF on the logic output, drives 48 fF
@@ -39,5 +42,25 @@ xlocked locked_logic vss vss vdd vdd locked sky130_fd_sc_hd__buf_2 ; 2 fF on the
 cw_bit bit vss 5f ; estimated wire
 cw_bit_valid bit_valid vss 5f ; estimated wire
 cw_locked locked vss 5f ; estimated wire
+
+* regeneration code, to the leg switch gates of rx_osc (up to about 20 fF a line) and the macro pins
+xcode0 code0_logic vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode1 code1_logic vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode2 code2_logic vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode3 code3_logic vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode4 code4_logic vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode5 code5_logic vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode6 code6_logic vss vss vdd vdd code6 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xcode7 code7_logic vss vss vdd vdd code7 sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+xclip clip_logic vss vss vdd vdd clip sky130_fd_sc_hd__buf_2 ; 2 fF on the logic output
+cw_code0 code0 vss 5f ; estimated wire
+cw_code1 code1 vss 5f ; estimated wire
+cw_code2 code2 vss 5f ; estimated wire
+cw_code3 code3 vss 5f ; estimated wire
+cw_code4 code4 vss 5f ; estimated wire
+cw_code5 code5 vss 5f ; estimated wire
+cw_code6 code6 vss 5f ; estimated wire
+cw_code7 code7 vss 5f ; estimated wire
+cw_clip clip vss 5f ; estimated wire
 
 .ends

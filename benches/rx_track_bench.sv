@@ -1,0 +1,477 @@
+`timescale 1ns / 1ps
+
+module rx_track_bench;
+
+    localparam real HALF = 125.0;
+    localparam int MAX_WINDOWS = 40000;
+    localparam int MAX_BITS = 4000;
+
+    logic clk = 1'b0;
+    logic en = 1'b0;
+    logic data = 1'b0;
+    logic coding = 1'b0;
+    logic track_en = 1'b1;
+    logic [5:0] gain = 6'd0;
+    wire bias_en;
+    wire quench;
+    wire extinct;
+    wire bit_out;
+    wire bit_valid;
+    wire locked;
+    wire [7:0] code;
+    wire clip;
+
+    rx_logic dut (.*);
+
+    initial forever #(HALF) clk = ~clk;
+
+    int failures = 0;
+    int cases = 0;
+    int updates_seen = 0;
+    int clips_seen = 0;
+    int counted_total = 0;
+    int bits_counted = 0;
+    int fast_steps = 0;
+    string scenario = "start";
+
+    function automatic void fail(string what);
+        failures = failures + 1;
+        $display("FAIL %0.3f ns [%s] %s", $realtime, scenario, what);
+    endfunction
+
+    // xorshift, fixed seed
+    int unsigned random_state = 32'h6a09e667;
+
+    function automatic int unsigned draw();
+        random_state = random_state ^ (random_state << 13);
+        random_state = random_state ^ (random_state >> 17);
+        random_state = random_state ^ (random_state << 5);
+        return random_state;
+    endfunction
+
+    function automatic real uniform();
+        return real'(draw()) / 4294967296.0;
+    endfunction
+
+    // stimulus of a wake-up: one flag a window, and the bits of its packets by first window
+    logic flags [MAX_WINDOWS];
+    int bit_first [MAX_BITS];
+    logic bit_sent [MAX_BITS];
+    int bit_total = 0;
+    int planned = 0;
+
+    // reference model of the loop, one step a window, from the flags as driven and the decoder's state
+    int model_code;
+    logic model_clip;
+    int idle_run;
+    int block_windows;
+    int block_pulses;
+    int fast_windows;
+    int fast_pulses;
+    int fast_grace;
+    logic skip_bit;
+    int event_index;
+
+    function automatic void model_reset();
+        model_code = {gain, 2'b00};
+        model_clip = 1'b0;
+        idle_run = 0;
+        block_windows = 0;
+        block_pulses = 0;
+        fast_windows = 0;
+        fast_pulses = 0;
+        fast_grace = 0;
+        skip_bit = 1'b0;
+        event_index = 0;
+    endfunction
+
+    // the bit whose last window is `last`, or -1
+    function automatic int sent_bit(int last);
+        for (int b = 0; b < bit_total; b++)
+            if (bit_first[b] + 9 == last) return b;
+        return -1;
+    endfunction
+
+    function automatic void step_code(logic down);
+        updates_seen = updates_seen + 1;
+        if (down ? model_code == 0 : model_code == 255) begin
+            model_clip = 1'b1;
+            clips_seen = clips_seen + 1;
+        end else begin
+            model_code = down ? model_code - 1 : model_code + 1;
+            model_clip = 1'b0;
+        end
+    endfunction
+
+    // n is the window just captured; the decoder's state is taken before and after the update
+    function automatic void model_step(int n, logic was_active, logic is_active, logic was_locked, logic lock_rose,
+                                       logic decided, logic value, logic erased, output int windows,
+                                       output int pulses);
+        int b;
+        int start;
+        int first;
+        int last;
+        logic fast;
+        windows = 0;
+        pulses = 0;
+
+        // idle windows count once the eight after them were idle too
+        idle_run = was_active || is_active ? 0 : idle_run + 1;
+        if (idle_run > 8) begin
+            windows = 1;
+            pulses = int'(flags[n - 8]);
+        end
+
+        // inside a packet: the carrier-free half of each decided bit, away from its edges
+        if (lock_rose) skip_bit = 1'b1;
+        if (decided && was_locked) begin
+            if (!skip_bit && !erased && !(coding && value)) begin
+                // Bits after a packet, decided from noise before the lock is lost, keep the packet's grid.
+                start = (coding ? n - 2 : n - 1) - 9;
+                b = sent_bit(start + 9);
+                if (b >= 0 && value !== bit_sent[b]) fail($sformatf("bit %0d decided %b, sent %b", b, value, bit_sent[b]));
+                first = coding ? 1 : (value ? 6 : 1);
+                last = coding ? 6 : (value ? 8 : 3);
+                for (int k = first; k <= last; k++) begin
+                    windows = windows + 1;
+                    pulses = pulses + int'(flags[start + k]);
+                end
+                bits_counted = bits_counted + 1;
+            end
+            skip_bit = 1'b0;
+        end
+        counted_total = counted_total + windows;
+
+        // fast attack on every 16 windows outside a lock, except the first 48 after activity starts
+        fast = 1'b0;
+        if (was_locked) begin
+            fast_windows = 0;
+            fast_pulses = 0;
+            fast_grace = 0;
+        end else if (!was_active && is_active) begin
+            fast_windows = 0;
+            fast_pulses = 0;
+            fast_grace = 3;
+        end else begin
+            fast_windows = fast_windows + 1;
+            fast_pulses = fast_pulses + int'(flags[n]);
+            if (fast_windows == 16) begin
+                fast = fast_pulses > 8 && fast_grace == 0;
+                fast_windows = 0;
+                fast_pulses = 0;
+                if (fast_grace > 0) fast_grace = fast_grace - 1;
+            end
+        end
+
+        if (fast) begin
+            fast_steps = fast_steps + 1;
+            step_code(1'b1);
+            block_windows = 0;
+            block_pulses = 0;
+        end else begin
+            block_windows = block_windows + windows;
+            block_pulses = block_pulses + pulses;
+            if (block_windows >= 256) begin
+                if (block_pulses > 8) step_code(1'b1);
+                else if (block_pulses == 0) step_code(1'b0);
+                block_windows = block_windows - 256;
+                block_pulses = 0;
+            end
+        end
+    endfunction
+
+    // the loop's update, checked against the model on every window
+    always @(negedge clk) if (en && track_en && dut.decode.window_done) begin
+        logic was_active;
+        logic was_locked;
+        int rtl_windows;
+        int rtl_pulses;
+        int windows;
+        int pulses;
+        int n;
+        was_active = dut.decode.active;
+        was_locked = locked;
+        rtl_windows = int'(dut.track.added_windows);
+        rtl_pulses = int'(dut.track.added_pulses);
+        n = event_index;
+        event_index = event_index + 1;
+        if (n < MAX_WINDOWS && dut.decode.captured !== flags[n])
+            fail($sformatf("window %0d captured %b, driven %b", n, dut.decode.captured, flags[n]));
+        @(posedge clk);
+        #1;
+        if (en) begin
+            model_step(n, was_active, dut.decode.active, was_locked, locked & !was_locked, bit_valid, bit_out,
+                       dut.decode.erased, windows, pulses);
+            if (rtl_windows != windows || rtl_pulses != pulses)
+                fail($sformatf("window %0d: the loop counted %0d windows with %0d pulses, the model %0d with %0d",
+                               n, rtl_windows, rtl_pulses, windows, pulses));
+            // the model takes the loop's state after a difference, so that one fault is reported once
+            if (code !== 8'(model_code) || clip !== model_clip) begin
+                fail($sformatf("window %0d: code %0d clip %b, model %0d clip %b", n, code, clip, model_code,
+                               model_clip));
+                model_code = int'(code);
+                model_clip = clip;
+            end
+        end
+    end
+
+    // calibrated mode and power-down show the pins' code
+    always @(negedge clk)
+        if ((!en || !track_en) && (code !== {gain, 2'b00} || clip !== 1'b0))
+            fail($sformatf("code %0d clip %b with en %b track_en %b, gain %0d", code, clip, en, track_en, gain));
+
+    always @(negedge en) #0.05
+        if (code !== {gain, 2'b00} || clip !== 1'b0)
+            fail($sformatf("code %0d clip %b 50 ps after en fell", code, clip));
+
+    // One window a quench period, data rising inside it and falling 10 to 40 ns after it. Windows past the
+    // planned ones stay empty, and flags keeps what was driven.
+    int opened = 0;
+
+    always @(negedge extinct) if (en) begin
+        int n;
+        n = opened;
+        opened = opened + 1;
+        if (n >= MAX_WINDOWS) fail("too many windows");
+        else begin
+            if (n >= planned) flags[n] = 1'b0;
+            // en falling lifts extinct, which ends a pulse in flight
+            if (flags[n]) begin
+                #(2.0 + real'(draw() % 243));
+                if (en) begin
+                    data = 1'b1;
+                    @(posedge extinct);
+                    #(10.0 + real'(draw() % 31)) data = 1'b0;
+                end
+            end
+        end
+    end
+
+    task automatic drive(int count);
+        planned = opened + count;
+        wait (opened >= planned);
+    endtask
+
+    task automatic wake(int start_gain, logic mode, logic use_coding);
+        gain = 6'(start_gain);
+        track_en = mode;
+        coding = use_coding;
+        @(posedge clk);
+        #(real'(1 + draw() % 240)) en = 1'b1;
+        model_reset();
+        planned = 0;
+        opened = 0;
+        for (int k = 0; k < MAX_WINDOWS; k++) flags[k] = 1'b0;
+        bit_total = 0;
+        #0.05;
+        if (code !== {gain, 2'b00}) fail($sformatf("code %0d after en rose, gain %0d", code, gain));
+    endtask
+
+    task automatic sleep();
+        #(real'(5 + draw() % 200)) en = 1'b0;
+        data = 1'b0;
+        #(4000.0);
+    endtask
+
+    // stimulus: idle windows with pulses drawn at rate, or a pattern repeated
+    task automatic plan_noise(int first, int count, real rate);
+        for (int k = first; k < first + count; k++) flags[k] = uniform() < rate;
+    endtask
+
+    task automatic plan_pattern(int first, int count, int period, int pulses, int spacing);
+        for (int k = first; k < first + count; k++)
+            flags[k] = (k - first) % period < pulses * spacing && (k - first) % period % spacing == 0;
+    endtask
+
+    // Patterns of the fast attack, driven in the 20/80 coding, whose marker needs 7 pulsed windows in a row
+    localparam string HEAVY = "1101101101101101";
+    localparam string NINE = "1111100001111000";
+    localparam string SPARSE = "10000";
+
+    task automatic plan_repeat(int first, int count, string pattern);
+        for (int k = first; k < first + count; k++) flags[k] = pattern[(k - first) % pattern.len()] == "1";
+    endtask
+
+    // A packet from window first on: preamble and random payload. Noise pulses are placed only in the middle
+    // windows of each carrier-free half (2 and 7 in Manchester, 2 to 5 of a 20/80 0), where the decoder
+    // neither moves its phase nor counts them toward the decision.
+    task automatic plan_packet(int first, logic use_coding, int preamble, int payload, real inner_rate);
+        logic value;
+        logic on;
+        for (int b = 0; b < preamble + payload; b++) begin
+            value = b < preamble ? (use_coding ? 1'b1 : b % 2 == 0) : draw() % 2 == 1;
+            bit_first[bit_total] = first + 10 * b;
+            bit_sent[bit_total] = value;
+            bit_total = bit_total + 1;
+            for (int k = 0; k < 10; k++) begin
+                on = use_coding ? (value ? k < 8 : k >= 8) : (value ? k < 5 : k >= 5);
+                if (!on && inner_rate > 0.0 && (use_coding ? !value && k >= 2 && k <= 5 : k == 2 || k == 7))
+                    on = uniform() < inner_rate;
+                flags[first + 10 * b + k] = on;
+            end
+        end
+    endtask
+
+    // threshold of one block: a pattern of `pulses` in every 256 windows
+    task automatic threshold_case(int pulses, int direction);
+        int start;
+        scenario = $sformatf("%0d pulses in 256 idle windows", pulses);
+        cases = cases + 1;
+        wake(30, 1'b1, 1'b0);
+        start = code;
+        plan_pattern(0, 8 + 256 * 6, 256, pulses, 28);
+        drive(8 + 256 * 6);
+        repeat (8) @(posedge clk);
+        if (code != start + 6 * direction)
+            fail($sformatf("code %0d after 6 blocks from %0d, expected %0d", code, start, start + 6 * direction));
+        sleep();
+    endtask
+
+    // fast attack on a pattern of 16 windows
+    task automatic fast_case(string pattern, int expected_drop);
+        int start;
+        scenario = $sformatf("fast attack, %s", pattern);
+        cases = cases + 1;
+        wake(40, 1'b1, 1'b1);
+        start = code;
+        plan_repeat(0, 160, pattern);
+        drive(160);
+        repeat (8) @(posedge clk);
+        if (start - code != expected_drop)
+            fail($sformatf("code fell %0d in 160 windows, expected %0d", start - code, expected_drop));
+        sleep();
+    endtask
+
+    initial begin
+        int mark;
+        int written;
+        #(3000.0);
+
+        // update direction and thresholds
+        threshold_case(0, 1);
+        threshold_case(1, 0);
+        threshold_case(8, 0);
+        threshold_case(9, -1);
+
+        // fast attack, and the same half that falls short of it
+        fast_case(NINE, 6);
+        fast_case(HEAVY, 6);
+        fast_case("1111111111111111", 6);
+        fast_case("1010101010101010", 0);
+
+        // clipping at both ends, then leaving each
+        scenario = "clip at the top";
+        cases = cases + 1;
+        wake(63, 1'b1, 1'b1);
+        plan_noise(0, 8 + 256 * 5, 0.0);
+        plan_repeat(8 + 256 * 5, 80, HEAVY);
+        drive(8 + 256 * 5);
+        repeat (8) @(posedge clk);
+        if (clip !== 1'b1 || code != 255) fail($sformatf("code %0d clip %b at the top", code, clip));
+        drive(80);
+        repeat (8) @(posedge clk);
+        if (clip !== 1'b0 || code == 255) fail($sformatf("code %0d clip %b after leaving the top", code, clip));
+        sleep();
+
+        scenario = "clip at the bottom";
+        cases = cases + 1;
+        wake(1, 1'b1, 1'b1);
+        plan_repeat(0, 160, HEAVY);
+        plan_noise(160, 400, 0.0);
+        drive(160);
+        repeat (8) @(posedge clk);
+        if (clip !== 1'b1 || code != 0) fail($sformatf("code %0d clip %b at the bottom", code, clip));
+        drive(400);
+        if (code != 1 || clip !== 1'b0) fail($sformatf("code %0d clip %b after leaving the bottom", code, clip));
+        sleep();
+
+        // counting stops while activity has started and has not locked
+        scenario = "active, not locked";
+        cases = cases + 1;
+        wake(32, 1'b1, 1'b1);
+        plan_noise(0, 300, 0.0);
+        plan_repeat(300, 5, "11110");
+        plan_repeat(305, 600, SPARSE);
+        plan_noise(905, 400, 0.0);
+        mark = counted_total;
+        drive(905);
+        if (counted_total - mark > 300) fail($sformatf("%0d windows counted, at most 300", counted_total - mark));
+        drive(400);
+        sleep();
+
+        // packets of both codings in idle noise, and noise in their carrier-free halves
+        for (int c = 0; c < 2; c++) begin
+            scenario = $sformatf("coding %0d, packets in noise", c);
+            cases = cases + 1;
+            wake(32, 1'b1, c[0]);
+            mark = bits_counted;
+            planned = 0;
+            begin
+                int cursor = 0;
+                for (int p = 0; p < 6; p++) begin
+                    int gap = 60 + int'(draw() % 140);
+                    plan_noise(cursor, gap, 0.02);
+                    cursor = cursor + gap;
+                    plan_packet(cursor, c[0], 4, 64, 0.08);
+                    cursor = cursor + 680;
+                end
+                plan_noise(cursor, 200, 0.02);
+                drive(cursor + 200);
+            end
+            if (bits_counted - mark < 6 * 20) fail($sformatf("%0d bits counted", bits_counted - mark));
+            sleep();
+        end
+
+        // the code written back into gain starts the next wake-up; gain may change while en is high
+        scenario = "write-back";
+        cases = cases + 1;
+        wake(20, 1'b1, 1'b0);
+        plan_noise(0, 8 + 256 * 9, 0.0);
+        drive(8 + 256 * 9);
+        written = code;
+        gain = 6'(written >> 2);
+        #(500.0);
+        if (code != written) fail($sformatf("code %0d changed to %0d with gain", written, code));
+        sleep();
+        wake(written >> 2, 1'b1, 1'b0);
+        plan_noise(0, 300, 0.0);
+        drive(300);
+        if (code != (written & 8'hfc) + 1) fail($sformatf("code %0d after the write-back of %0d", code, written));
+        sleep();
+
+        // the calibrated mode holds the pins' code and clocks nothing in the loop
+        scenario = "calibrated";
+        cases = cases + 1;
+        wake(45, 1'b0, 1'b0);
+        plan_repeat(0, 600, HEAVY);
+        drive(600);
+        if (dut.track.loop_code !== 8'd0 || dut.track.started !== 1'b0) fail("the loop ran in the calibrated mode");
+        sleep();
+
+        // en falling in the middle of a block and in a fast attack
+        for (int cut = 0; cut < 2; cut++) begin
+            scenario = $sformatf("en falls, %s", cut ? "in a fast attack" : "in a block");
+            cases = cases + 1;
+            wake(33, 1'b1, 1'b1);
+            if (cut) plan_repeat(0, 100, HEAVY);
+            else plan_noise(0, 8 + 256 + 100, 0.0);
+            drive(cut ? 100 : 8 + 256 + 100);
+            sleep();
+            wake(33, 1'b1, 1'b0);
+            plan_noise(0, 8 + 256 + 10, 0.0);
+            drive(8 + 256 + 10);
+            if (code != 133) fail($sformatf("code %0d one block after waking again, expected 133", code));
+            sleep();
+        end
+
+        $display("cases = %0d", cases);
+        $display("updates = %0d", updates_seen);
+        $display("fast_steps = %0d", fast_steps);
+        $display("clips = %0d", clips_seen);
+        $display("counted_windows = %0d", counted_total);
+        $display("bits_counted = %0d", bits_counted);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -40,7 +40,7 @@ These counts hold when en rises at least 0.5 ns before a rising clk edge, which 
 
 ## Build
 
-flow/rx_logic.mk is included by the project's Makefile and needs yosys, verilator and ngspice. The logic top rx_logic (rtl/rx_logic.sv) holds rx_wake and rx_decode, and every view below is of that top.
+flow/rx_logic.mk is included by the project's Makefile and needs yosys, verilator and ngspice. The logic top rx_logic (rtl/rx_logic.sv) holds rx_wake, rx_decode and rx_track, and every view below is of that top.
 
 | Target | Result |
 |---|---|
@@ -54,13 +54,14 @@ flow/rx_logic.mk is included by the project's Makefile and needs yosys, verilato
 | logic_reset | the Icarus reset test of rx_logic; fails on any unknown output |
 | logic_flow | the OpenROAD flow of rx_logic and the timing at each corner (build/logic_flow) |
 
-All outputs lie under `$(RX_LOGIC_BUILD)` (default build/rx_logic). The d_cosim model takes one input vector {coding, data, en, clk} and one output vector {locked, bit_valid, bit, bias_en, quench, extinct} through rtl/rx_logic_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt. Both SPICE views are the subcircuit
+All outputs lie under `$(RX_LOGIC_BUILD)` (default build/rx_logic). The d_cosim model takes one input vector {gain[5:0], track_en, coding, data, en, clk} and one output vector {clip, code[7:0], locked, bit_valid, bit, bias_en, quench, extinct} through rtl/rx_logic_cosim.sv, because vlnggen reorders scalar ports. Its bridges have 100 ps edges and the model a 0.3 ns output delay, the clk-to-q of dfrtp_1 at tt. Both SPICE views are the subcircuit
 
-    .subckt rx_logic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss
+    .subckt rx_logic clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b
+    + extinct extinct_b bit bit_valid locked code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss
 
-Both views drive bias_en, quench and extinct and their complements through spice/rx_logic_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. bit, bit_valid and locked each leave through a buf_2. The data input carries 4 fF in the d_cosim view (the capture gate's pin and about 20 um of wire from rx_slice) and 2 fF of wire in the gate-level view, whose cells have their own pins. The cells come from build/rx_logic/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluated 30 devices a step for the six drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Those runs were made with rx_wake alone, before rx_decode joined it. Decks include either spice/rx_logic_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
+Both views drive bias_en, quench and extinct and their complements through spice/rx_logic_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. bit, bit_valid, locked, clip and code0 to code7 each leave through a buf_2. The code lines drive the leg switch gates of rx_osc (code0 and code1 the fine legs, code2 to code7 gain0 to gain5 of rx_analog), up to about 20 fF each, and the macro pins. The data input carries 4 fF in the d_cosim view (the capture gate's pin and about 20 um of wire from rx_slice) and 2 fF of wire in the gate-level view, whose cells have their own pins. The cells come from build/rx_logic/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluated 30 devices a step for the six drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Those runs were made with rx_wake alone, before rx_decode joined it. Decks include either spice/rx_logic_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
 
-A packet of eight bits driven at tt through a plain deck decoded to the same bits, lock time and bit_valid times on both views, which checks the vector order of the d_cosim view and the gate-level conversion.
+A packet of eight bits driven at tt through a plain deck decoded to the same bits, lock time and bit_valid times on both views, which checks the vector order of the d_cosim view and the gate-level conversion. benches/wake_phases.sp holds gain at 101101 in the calibrated mode and reads code[7:0] as 10110100 and clip as 0 (check_code), which checks the order of gain, code and clip in the vectors.
 
 ## Measured
 
@@ -79,7 +80,7 @@ Runs of the two benches at the specification's corners and at the crossings (ss 
 | power-down current from vdd, gate level (nA) | 30 | 15 | 40 | 21 | 33 |
 | clk pin charge at 4 MHz, as a current (nA) | 31 | 31 | 33 | 24 | 34 |
 
-The power-down current is the average over 2 us with en low and clk running, for rx_wake alone. With clk held still it falls to 4.6 nA at ff_hot, so most of it is the clock-gate cell's own clock inverter. rx_logic, with rx_decode and its own clock gate, draws 86.9 nA at ff_hot in the same deck (make rx_logic_sleep), which was not run at the other corners. The clk pin charge is drawn from the clock's driver, not from this block's supply.
+The power-down current is the average over 2 us with en low and clk running, for rx_wake alone. With clk held still it falls to 4.6 nA at ff_hot, so most of it is the clock-gate cell's own clock inverter. rx_logic with rx_decode and its own clock gate drew 86.9 nA at ff_hot in the same deck (make rx_logic_sleep). With rx_track and its third clock gate as well it draws 141 nA there, and its clk pin takes 70 nA. Neither was run at the other corners. The clk pin charge is drawn from the clock's driver, not from this block's supply.
 
 The phase bench measures edges on the d_cosim model, whose bridge breakpoints keep the time steps short at each edge. The same deck on the gate-level netlist gives the same phases and edge counts at all five corners, but its edge figures need a maximum step of 50 ps (0.34 ns at ss_cold), because the default 5 ns step reads them up to 0.57 ns.
 
@@ -104,7 +105,7 @@ bias_en must rise on the 2nd edge, the first settle on the 10th and the first wi
 
 ### Reset test
 
-benches/rx_wake_reset.sv runs rx_logic, that is rx_wake and rx_decode, on Icarus with the kit's cell models as shipped. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. The first wake-up lasts 110 us and receives a Manchester packet of 8 bits from its first window, which it must lock to and decode, and then data pulses every 933 ns, which drift through every phase of the quench and of the capture gate. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. All six outputs of both (bias_en, quench, extinct, bit, bit_valid, locked) are checked from 1 ps onward, and each one that turns X or Z is counted. benches/logic_reset.py prints `decided_bits`, `locks`, each unknown output and then `unknown_outputs = N`. It fails when fewer than 7 bits were decided or the decoder never locked, because the decoder's outputs would then not have been exercised.
+benches/rx_wake_reset.sv runs rx_logic, that is rx_wake, rx_decode and rx_track, on Icarus with the kit's cell models as shipped, in the tracking mode from gain 40. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. The first wake-up lasts 360 us and receives a Manchester packet of 8 bits from its first window, which it must lock to and decode, then data pulses every 933 ns, which drift through every phase of the quench and of the capture gate, and then a pulse in each of 120 windows, on which the fast attack lowers the code. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. All eight outputs of both (bias_en, quench, extinct, bit, bit_valid, locked, code and clip) are checked from 1 ps onward, and each one that turns X or Z is counted, code once for any of its bits. benches/logic_reset.py prints `decided_bits`, `locks`, `code_changes`, each unknown output and then `unknown_outputs = N`. It fails when fewer than 7 bits were decided, the decoder never locked or the code never changed, because those outputs would then not have been exercised.
 
 The registers clear on the falling edge of en in an event-driven simulator (doc/failures/wake-reset-at-start.md). A testbench that only declares en as 0 therefore sees known outputs in power-down, but unknown ones from the first gated clk edge after en rises. en must be driven, for example by an assignment at time zero.
 
@@ -119,34 +120,35 @@ flow/rx_logic_orfs.py takes rx_logic through the stock OpenROAD flow for sky130h
 
 The kit has no view at 1.62 V or 1.98 V. The slow view is the slower of the two at 1.60 V, and the fast one gave less hold slack than the other view at 1.95 V (0.10 against 0.12 ns). The clock gate is timed as a clock-gating cell, so every register behind it is clocked by clk. The timing run fails unless each register's clock pin carries exactly one clock.
 
-The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period. data reaches only the asynchronous set of the capture flop, whose gate opens and closes on clk edges while data is low, so it has a 5 ns maximum delay and no hold check. coding is a false path, because it is static while en is high and en low holds every register in reset.
+The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period. data reaches only the asynchronous set of the capture flop, whose gate opens and closes on clk edges while data is low, so it has a 5 ns maximum delay and no hold check. coding and track_en are false paths, because they are static while en is high and en low holds every register in reset. gain is a false path too: rx_track loads it on the first clk edge after en, when it is static, and after that it reaches the code pins only in the calibrated mode, through a multiplexer.
 
 | Figure | Value |
 |---|---|
-| cells (fill and taps aside) | 309 |
-| registers | 42 |
-| die | 100 x 100 um |
+| cells (fill and taps aside) | 723 |
+| registers | 99 |
+| die | 140 x 140 um |
 | route violations | 0 |
-| setup slack, slow (ns) | 1.64 |
-| hold slack, slow (ns) | 0.61 |
-| setup slack, fast (ns) | 4.01 |
+| setup slack, slow (ns) | 0.95 |
+| hold slack, slow (ns) | 0.60 |
+| setup slack, fast (ns) | 3.85 |
 | hold slack, fast (ns) | 0.11 |
 
-The setup slack at the slow corner is that of the 5 ns bound from en through the decoder's window enable to its bit register; the register paths have about 245 ns. The least hold slack is the direct path from enable_seen to bias_on. rx_wake alone had 29 cells besides its 16 taps on a 50 x 50 um die.
+The setup slack at the slow corner is that of the 5 ns bound from en through the window strobe of rx_decode (quench carries en) to the enables of rx_track's registers; the register paths have about 230 ns. The least hold slack is the direct path from enable_seen to bias_on. rx_wake and rx_decode alone had 309 cells and 42 registers on a 100 x 100 um die, with 1.64 ns of setup slack at the slow corner, and rx_wake alone 29 cells besides its 16 taps on a 50 x 50 um die.
 
 | Command | Wall time | CPU time |
 |---|---|---|
 | logic_bench | 11 s | 11 s |
 | logic_reset | 2.9 s | 3.5 s |
 | decoder_bench | 32 s | 32 s |
-| logic_flow | 123 s | 115 s |
+| track_bench | 23 s | 20 s |
+| logic_flow | 327 s | not measured |
 
 The times are those of `signoff sim signoff/rx.toml BENCH`, most of them spent building the Verilator model and in the flow.
 
 
 # rx_decode and rx_logic
 
-rx_decode turns the slicer's data pulses into bits. It runs on the quench, captures one flag a window, finds the bit phase from a marker in the preamble, follows the transmitter's bit rate, and decides each bit from the windows of its two halves. rx_logic holds rx_wake and rx_decode, and is the logic that the macro instantiates. rx_decode takes the quench phase from rx_wake's quench output and gates clk in its own sky130_fd_sc_hd__dlclkp_1, so nothing in it toggles while en is low.
+rx_decode turns the slicer's data pulses into bits. It runs on the quench, captures one flag a window, finds the bit phase from a marker in the preamble, follows the transmitter's bit rate, and decides each bit from the windows of its two halves. rx_logic holds rx_wake, rx_decode and rx_track (the regeneration loop, described below), and is the logic that the macro instantiates. rx_decode takes the quench phase from rx_wake's quench output and gates clk in its own sky130_fd_sc_hd__dlclkp_1, so nothing in it toggles while en is low.
 
 ## Ports of rx_logic
 
@@ -156,12 +158,16 @@ rx_decode turns the slicer's data pulses into bits. It runs on the quench, captu
 | en | input | asynchronous enable, high to receive |
 | data | input | slicer output, asynchronous to clk |
 | coding | input | 0 Manchester, 1 the 20/80 variant, static while en is high |
+| track_en | input | 1 for the tracking mode, static while en is high |
+| gain[5:0] | input | regeneration code of the calibrated mode, start code of the loop |
 | bias_en, quench, extinct | output | as rx_wake |
 | bit_out | output | the last decided bit (the macro's pin bit) |
 | bit_valid | output | high for one clk period for each decided bit |
 | locked | output | the decoder holds the bit phase |
+| code[7:0] | output | regeneration code in use, {gain[5:0], 2'b00} in the calibrated mode |
+| clip | output | the loop's code sits at 0 or 255 and an update asked to go beyond |
 
-rtl/rx_logic_cosim.sv gives d_cosim the input vector {coding, data, en, clk} and the output vector {locked, bit_valid, bit_out, bias_en, quench, extinct}. The SPICE subcircuit is `rx_logic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss`.
+rtl/rx_logic_cosim.sv gives d_cosim the input vector {gain[5:0], track_en, coding, data, en, clk} and the output vector {clip, code[7:0], locked, bit_valid, bit_out, bias_en, quench, extinct}. The SPICE subcircuit is `rx_logic clk en data coding track_en gain0 ... gain5 bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked code0 ... code7 clip vdd vss`.
 
 ## Packet
 
@@ -243,3 +249,111 @@ benches/decoder_bench.py prints each failure, `cases`, `bits` (payload bits comp
 | failures | 0 |
 
 Over 301 other seeds of the same bench (1806 noisy packets), 5 packets had a bit error or erasure, 2 packets with the 2-bit preamble locked only after it, and 12 seeds drew three noise pulses in a row, which made a bit undecidable by the rules themselves. Every other case passed for every seed.
+
+# rx_track regeneration loop
+
+In the tracking mode (track_en high) rx_track drives the 8-bit regeneration code code[7:0], whose two low bits switch the fine legs of rx_osc (a quarter and a half of the coarse unit) and whose six high bits switch the coarse legs. The loop counts pulses in windows known to be free of carrier and holds the noise pulse rate in a band of about 0.4% to 3%. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 2'b00}, clip is 0, and rx_track's own clock gate, a third sky130_fd_sc_hd__dlclkp_1 enabled by en and track_en, stays closed. rx_wake and rx_decode behave the same in both modes.
+
+## Start and write-back
+
+While en is low the loop's registers are cleared and code[7:0] shows {gain[5:0], 2'b00} through one multiplexer from the pins. In the tracking mode the loop loads {gain[5:0], 2'b00} on the first rising clk edge after en, so the code pins carry the same value before and after the load. gain is read only on that edge. The system reads code[7:0] and writes code[7:2] into gain[5:0] before en falls, which leaves the code as it is while en stays high, so the next wake-up starts within three fine steps below the code at which the loop stopped.
+
+## Counted windows
+
+The loop counts a window only where it is known to carry no carrier. Nothing is counted while activity has started and the decoder holds no lock, so the isolated pulses of a weak packet do not lower the gain.
+
+| State of rx_decode | Windows counted |
+|---|---|
+| idle (no activity) | every window that was idle at its own update and at the eight updates after it, counted eight windows late |
+| active, no lock | none |
+| locked, Manchester, bit decided 1 | windows 6 to 8 of the bit |
+| locked, Manchester, bit decided 0 | windows 1 to 3 of the bit |
+| locked, 20/80, bit decided 0 | windows 1 to 6 of the bit |
+| locked, 20/80, bit decided 1 | none |
+
+The delay of eight windows drops the pulses that start a packet, since activity starts on 4 of 5 pulsed windows and a weak packet can show a few scattered pulses before that. Inside a lock the counted windows are those that the decision itself uses for the carrier-free half, one window from each edge of that half, with the window numbers of the decoder's phase. rx_track counts the flags of both halves while the bit runs, because the 20/80 decision ignores isolated pulses and the noise count must not, and adds the count of the carrier-free half when the bit is decided. The bit is decided a window after its end in Manchester and two in 20/80. An erasure, the bit in which a marker set the phase, and a bit that ends in the loss of the lock add nothing.
+
+## Update
+
+The counted windows form blocks of 256. At the end of a block the code is lowered by one step when more than 8 of its windows pulsed, raised by one step when none did, and held otherwise. A decided bit adds its 3 (Manchester) or 6 (20/80) windows at once, one more or one fewer when the phase moved inside the bit, so a block ends on the first update that brings it to 256 or more, its pulses include those of that bit, and the windows beyond 256 start the next block.
+
+## Fast attack
+
+Outside a lock the loop also counts every window in blocks of 16, active or idle. A block with more than 8 pulsed windows lowers the code by one step at once and starts the block of 256 afresh, so the code falls by one step every 16 us (0.06 to 0.12 nat) for as long as pulses fill more than half of the windows. The block of 16 restarts when a lock is taken and when activity starts, and the first three blocks after activity starts are not judged. A 20/80 preamble pulses in 8 windows of 10 and is locked only by its first marker, a bit or two later when a carrier pulse is missed, so without this grace 14 of 248 packets lowered the code by a step against a plant of 2% noise and 98% carrier (loop_sim, seed 7).
+
+## Clip and saturation
+
+The code spans 0 to 255 and saturates. clip rises on an update that asks to go below 0 or above 255 and falls on the next update that moves the code.
+
+## Timing
+
+Every change of code and clip is made on the rising clk edge that ends the first extinction clock, 250 ns after the window's end, the edge on which bit_valid rises (edges 13 + 4n after en). The leg switches therefore move while quench holds the tail off, and the new code holds from the next settle phase.
+
+| Event | Windows |
+|---|---|
+| first update from a quiet channel, from en | 264 (256 windows counted eight late) |
+| each further update in a quiet channel | 256 |
+| first fast step on a channel that pulses in every window | 68 (activity starts on window 3, then 48 windows not judged) |
+| each further fast step | 16 |
+
+## Outputs while en is low
+
+| Output | Level |
+|---|---|
+| code[7:0] | {gain[5:0], 2'b00}, following the pins |
+| clip | 0 |
+
+The registers of rx_track are cleared asynchronously, as in rx_wake and rx_decode, its clock gate holds its gated clock low, and clip is forced to 0 by a gate with en, so both outputs are known even in a simulation that never saw en fall.
+
+## Strobes from rx_decode
+
+rx_decode exports the strobes that the loop needs. They are read on the edge that ends each window's capture, and rx_decode does not use them itself.
+
+| Strobe | Meaning |
+|---|---|
+| window_done | the edge of the window's update |
+| window_flag | the flag of the window just captured |
+| idle | no activity before or after this update |
+| activity_start | activity starts at this update |
+| phase_held | the decoder's lock register, without the en gate of locked |
+| marker_taken | a marker sets the phase at this update |
+| half_flag, first_half, second_half | the flag of the window that the decoder places in its bit, and whether the decision counts it in the first or second half |
+| bit_done, bit_decision, bit_erased | a bit is decided at this update, its value, and whether it is an erasure |
+
+## Loop testbench
+
+benches/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased) and takes the counted windows of a decided bit from the bit grid of the packet that the bench sent. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
+
+| Case | Stimulus |
+|---|---|
+| thresholds | idle windows with 0, 1, 8 and 9 pulses in every 256, six blocks each: up six steps, held, held, down six steps |
+| fast attack | 20/80, 16-window patterns of 9, 11 and 16 pulses whose runs make no marker, 160 windows: six steps each; 8 pulses of 16, alternating: none |
+| clip | from gain 63 up to 255 and clip, then a pulsing pattern moves it down and clears clip; from gain 1 down to 0 and clip, then quiet windows move it up |
+| active, not locked | 20/80, 4 pulses in 5 windows start activity, then one pulse in 5 windows for 600 windows: no window counted |
+| packets | both codings, six packets of a 4-bit preamble and 64 payload bits at the nominal rate with 60 to 200 idle windows of 2% noise between them, and noise in 8% of the middle windows of each carrier-free half |
+| write-back | gain set to code[7:2] while en is high (the code holds), then a wake-up from it |
+| calibrated | track_en low with a pulsing pattern: the loop's registers stay cleared |
+| en falling | en falling inside a block and inside a fast attack, then a new wake-up counts from a fresh block |
+
+benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `clips`, `counted_windows`, `bits_counted` and then `failures = N`. It fails when fewer than 17 cases ran, or, in a run without failures, fewer than 60 updates were made or 400 bits counted.
+
+| Figure | Value |
+|---|---|
+| cases | 17 |
+| updates | 85 |
+| fast steps | 27 |
+| clipping updates | 4 |
+| counted windows | 20928 |
+| bits counted | 593 |
+| failures | 0 |
+
+## Plant harness
+
+benches/loop_sim.py runs rx_logic on Verilator in benches/rx_logic_loop.sv against a plant given as a table of pulse probabilities by code: for a window without carrier and for one with carrier, each after an empty and after a pulsed window. Each window draws its pulse from the table at the code in use when it opens, with the previous window's outcome as the condition, from a fixed seed. Packets follow the conventions of benches/bitstream.py: each window samples the transmitter at its middle, every packet starts at a random phase after a gap drawn uniformly, and the bit rate is off by rate_offset with the sign alternating. data rises 2 to 245 ns into a pulsed window and falls 10 to 40 ns after it. Payload bits are aligned with the decisions by bitstream.align, one window after each bit's end, and every bit of a packet that is not acquired is an error.
+
+| Call | Result |
+|---|---|
+| `build(folder)` | the Verilator binary of the harness and rtl/ |
+| `run(binary, folder, plant, gain=, windows=, seed=, track_en=1, traffic=None)` | a `Run`: start and final code, every change of code with its first window, idle windows and pulses outside packets, windows and pulses counted by rx_track, windows with clip high, packets sent and acquired, payload bits and bit errors |
+
+run() raises on a missing binary, a table that does not have 256 rows of probabilities, a harness that fails, and any line of its output that it cannot read. One million windows take 3 to 7 s, with the alignment of the decided bits.

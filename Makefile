@@ -10,7 +10,7 @@ include flow/rx_logic.mk
 CORE_GDS := build/layout/rx_core.gds
 CORE_EXTRACTED := build/extracted/rx_core_merged.spice
 
-.PHONY: all typ test unit signoff gmid op layout corners crossings model gm plots datasheet clean check-pattern
+.PHONY: all typ test unit signoff gmid op layout corners crossings model loop_ber gm plots datasheet clean check-pattern
 
 all: rx_logic
 
@@ -84,6 +84,20 @@ model: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	rm -f $(MODEL_FIT)
 	signoff sim $(MODEL_CONFIG) model_fit --corner tt
 	$(PYTHON) model/plot.py $(MODEL_FIT)
+
+# outside CI: the loop bench at each corner, recording its plants for the plot of both modes
+LOOP_CONFIG := build/loop/rx_loop.toml
+LOOP_CORNERS := tt ss_cold ff_hot
+
+loop_ber: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
+	mkdir -p build/loop
+	sed 's/^name = "rx"$$/name = "rx_loop"/' signoff/rx.toml > $(LOOP_CONFIG)
+	grep -q '^name = "rx_loop"$$' $(LOOP_CONFIG)
+	printf '\n[[bench]]\nname = "loop_record"\ncommand = "$(PYTHON) benches/loop.py --write build/loop"\ncell = %s\nminutes = 40\n' \
+		'$(CELLS_OF_RX)' >> $(LOOP_CONFIG)
+	rm -f $(LOOP_CORNERS:%=build/loop/%.json)
+	for corner in $(LOOP_CORNERS); do signoff sim $(LOOP_CONFIG) loop_record --corner $$corner || exit 1; done
+	$(PYTHON) model/plot.py --loop $(LOOP_CORNERS:%=build/loop/%.json)
 
 # outside CI: the rx_gm decks on its schematic, which rx_core's extraction replaced in signoff/rx.toml
 GM_BENCHES := gm_block gm_levels gm_sleep

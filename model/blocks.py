@@ -228,11 +228,12 @@ def chain(bench):
     return level, time_constant, law
 
 
-def second_window(bench, tune, gain, dbm=WINDOW_DBM):
+def second_window(bench, tune, gain, dbm=WINDOW_DBM, carrier_from_s=0.0, label="window"):
     """Time after the extinction switch's edge and the tank's envelope in the second of two windows at this
     code, with the carrier on throughout. The first window regenerates to the pair's full amplitude, as a
     window with carrier does in the receiver, and is followed by the extinction and settle phases; the
-    second is held open for WINDOW_HOLD_S so that the envelope reaches its limit."""
+    second is held open for WINDOW_HOLD_S so that the envelope reaches its limit. A carrier that starts
+    at carrier_from_s, after the first window, leaves that window empty instead."""
     vdd = bench.corner.vdd
     edge = 0.3e-9
     first = FIRST_WINDOW_S
@@ -250,18 +251,18 @@ def second_window(bench, tune, gain, dbm=WINDOW_DBM):
     fixture = bench.analog_fixture(tune, gain, sources={
         "vquench_b": pwl(*quench_b), "vextinct": pwl(*extinct),
         "vextinct_b": pwl(*[(time, vdd - level) for time, level in extinct]),
-        "vsig": f"dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_SOURCE_HZ:.7g})"})
+        "vsig": f"dc 0 sin(0 {amplitude:.6g} {rxbench.CARRIER_SOURCE_HZ:.7g} {carrier_from_s:.6g})"})
     body = fixture + f""".tran {rxbench.TRAN_STEP_S} {stop:.6g} 0 {rxbench.TRAN_STEP_S}
 .control
 save v(lc_p) v(lc_n)
 run
 set wr_vecnames=0
 let tank = v(lc_p)-v(lc_n)
-wrdata window.dat tank
+wrdata {label}.dat tank
 .endc
 """
-    bench.run(body, label="window")
-    table = ngspice.read_table(bench.folder / "window.dat", ["tank"])
+    bench.run(body, label=label)
+    table = ngspice.read_table(bench.folder / f"{label}.dat", ["tank"])
     if table["x"][-1] < stop - rxbench.TRAN_STEP_S:
         raise BlockError(f"the window run stopped at {table['x'][-1]:.4g} s")
     keep = table["x"] >= second - 2 / rxbench.CARRIER_HZ

@@ -1,5 +1,6 @@
 """Bit error rate and pulse probability against input power, from the fitted parameters that
-benches/model_mds.py --fit writes."""
+benches/model_mds.py --fit writes, and the bit error rate of both modes from the plants that
+benches/loop.py --write writes."""
 
 import argparse
 import json
@@ -14,7 +15,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import regen  # noqa: E402
+from model import plant, regen  # noqa: E402
+
+CORNER_COLOURS = {"tt": "C0", "ss_cold": "C1", "ff_hot": "C3"}
 
 
 def load(path):
@@ -32,11 +35,50 @@ def figure(title, note):
     return fig, axes
 
 
+def load_loop(path):
+    path = Path(path)
+    if not path.exists():
+        raise plant.PlantError(f"{path} is missing")
+    values = json.loads(path.read_text())
+    try:
+        found = plant.Plant.from_json(json.dumps(values["plant"]))
+        return values["corner"], found, int(values["operating_code"]), found.code_at_rate(float(values["settled_noise_rate"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise plant.PlantError(f"{path} is not a loop bench's record: {error}") from None
+
+
+def loop_ber(paths, out):
+    """Manchester bit error rate of the model's own decision in both modes, one curve a mode and corner."""
+    levels = np.arange(-96.0, -70.0, 0.25)
+    fig, axes = figure("Manchester bit error rate, calibrated and tracking modes",
+                       "model fitted to block runs on the extracted core; tracking at the loop's settled noise rate")
+    for path in paths:
+        corner, found, operating, tracking = load_loop(path)
+        colour = CORNER_COLOURS.get(corner, "0.3")
+        for code, style, mode in ((operating, "--", "calibrated"), (tracking, "-", "tracking")):
+            errors = np.array([found.bit_error_rate(code, level) for level in levels])
+            axes.semilogy(levels, np.maximum(errors, 1e-12), style, color=colour,
+                          label=f"{corner}, {mode}, code {code}, noise rate {found.noise_rate(code):.1e}")
+            print(f"{corner} {mode} code {code}: bit error rate 1e-3 at "
+                  f"{np.interp(3, -np.log10(np.maximum(errors, 1e-30)), levels):.1f} dBm")
+    axes.set_ylabel("bit error rate")
+    axes.set_ylim(1e-8, 1)
+    axes.legend(fontsize=7, loc="lower left")
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.savefig(out / "loop_ber.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("fit", type=Path)
+    parser.add_argument("fit", type=Path, nargs="?")
+    parser.add_argument("--loop", type=Path, nargs="+", help="records of benches/loop.py --write, one a corner")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args()
+    if options.loop:
+        loop_ber(options.loop, options.out)
+        return 0
+    if options.fit is None:
+        parser.error("a fit or --loop is needed")
     receiver, corner = load(options.fit)
     mds = receiver.mds_dbm()
     note = f"model fitted at {corner} to block runs on the extracted core; MDS {mds:.1f} dBm"

@@ -1,0 +1,279 @@
+"""loop: the tracking mode's regeneration loop, rx_logic on Verilator against the plant fitted at this
+corner, at 10 K colder and at 10 K warmer: settled noise rate and log gain, their change with
+temperature, settling time, and bit errors with packets at -85 and -88 dBm."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+import loop_sim  # noqa: E402
+import rxbench  # noqa: E402
+from rxbench import measure  # noqa: E402
+
+from model import plant  # noqa: E402
+
+IDLE_WINDOWS = 1_000_000
+STEP_C = 10.0
+LEVEL_DBM = -85.0
+WEAK_DBM = -88.0
+PAYLOAD_BITS = 100_000
+SEED = 4340
+WORKERS = 2
+# the code is judged settled over the last half of each run
+SETTLED_SHARE = 0.5
+# one step either side of the settled median, held for 10 ms. A step two codes away is part of the settled
+# loop (2 to 15 in 1e6 windows at tt), so the code is not asked to stay near the median to the run's end.
+SETTLED_STEPS = 1
+SETTLED_HOLD = 10_000
+TEMPERATURES = {"nominal": 0.0, "cold": -STEP_C, "hot": STEP_C}
+
+
+# code traces
+
+@dataclasses.dataclass(frozen=True)
+class Trace:
+    """The loop's code window by window, as segments: starts[i] is the first window of codes[i]."""
+    starts: np.ndarray
+    codes: np.ndarray
+    windows: int
+
+    def lengths(self, first=0):
+        """Windows that each segment spends at or after window `first`."""
+        ends = np.append(self.starts[1:], self.windows)
+        return np.maximum(ends - np.maximum(self.starts, first), 0)
+
+
+def code_trace(start_code, updates, windows):
+    """The trace of a run that starts at start_code and changes code at each (window, code) of updates."""
+    if not (isinstance(windows, int) and windows > 0):
+        raise measure.MeasurementError(f"{windows!r} is not a count of windows")
+    pairs = [(0, start_code)]
+    for update in updates:
+        if len(update) != 2:
+            raise measure.MeasurementError(f"the update {update!r} is not a window and a code")
+        pairs.append(tuple(update))
+    for window, code in pairs:
+        if not (isinstance(window, (int, np.integer)) and isinstance(code, (int, np.integer))):
+            raise measure.MeasurementError(f"the update {window!r}, {code!r} is not two integers")
+        if not (0 <= code < plant.CODES and 0 <= window < windows):
+            raise measure.MeasurementError(f"code {code} at window {window} lies outside the run")
+    starts = np.array([window for window, _ in pairs], dtype=np.int64)
+    if np.any(np.diff(starts) <= 0):
+        raise measure.MeasurementError("the updates' windows must rise, after window 0")
+    return Trace(starts, np.array([code for _, code in pairs], dtype=np.int64), windows)
+
+
+def settled_from(trace):
+    return int(trace.windows * (1 - SETTLED_SHARE))
+
+
+def settled_median(trace):
+    """The median code over the settled part of the run, each code weighted by its windows; of two
+    codes that share the middle, the lower."""
+    lengths = trace.lengths(settled_from(trace))
+    order = np.argsort(trace.codes, kind="stable")
+    total = np.cumsum(lengths[order])
+    return int(trace.codes[order][np.searchsorted(total, total[-1] / 2)])
+
+
+def settling_window(trace, median, steps=SETTLED_STEPS, hold=SETTLED_HOLD):
+    """The first window after which the code stays within `steps` of median for `hold` windows; it must
+    fall before the settled part starts."""
+    inside = np.abs(trace.codes - median) <= steps
+    ends = np.append(trace.starts[1:], trace.windows)
+    for index in np.nonzero(inside)[0]:
+        if index > 0 and inside[index - 1]:
+            continue
+        after = np.nonzero(~inside[index:])[0]
+        until = ends[-1] if len(after) == 0 else trace.starts[index + after[0]]
+        if until - trace.starts[index] >= hold:
+            window = int(trace.starts[index])
+            if window > settled_from(trace):
+                break
+            return window
+    raise measure.MeasurementError(f"the code never stays within {steps} of {median} for {hold} windows "
+                                   f"before window {settled_from(trace)}")
+
+
+def settled_rate(trace, rates):
+    """Mean of a per-code rate over the settled part of the run, each code weighted by its windows."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.shape != (plant.CODES,) or not np.all(np.isfinite(rates)) or np.any(rates < 0) or np.any(rates > 1):
+        raise measure.MeasurementError(f"the rates must be {plant.CODES} probabilities")
+    lengths = trace.lengths(settled_from(trace))
+    return float(np.sum(lengths * rates[trace.codes]) / np.sum(lengths))
+
+
+def log_gain_change(before, after, code_before, code_after):
+    """Change of the log gain from code_before on one plant to code_after on another."""
+    return after.log_gain(code_after) - before.log_gain(code_before)
+
+
+# fits
+
+@dataclasses.dataclass
+class Fit:
+    temperature: float
+    tune: int
+    calibrated: int
+    operating: int
+    plant: plant.Plant
+
+
+def own_trims(corner, folder, temperature):
+    bench = rxbench.Bench("loop", corner)
+    bench.folder = folder
+    folder.mkdir(parents=True, exist_ok=True)
+    if temperature != corner.temp:
+        bench.at_temperature(temperature)
+    return bench, bench.operating_trims(), temperature
+
+
+def held_fit(trimmed, nominal):
+    """The plant at this bench's temperature with the nominal tune and operating codes held."""
+    bench, trims, temperature = trimmed
+    tune, gain = nominal.result()[1].tune, nominal.result()[1].operating()
+    found = plant.fit(bench, tune, gain, trims.by_gain if trims.tune == tune else None)
+    fit = Fit(temperature, trims.tune, trims.calibrated, trims.operating(), found)
+    (bench.folder / "fit.json").write_text(json.dumps(dataclasses.asdict(fit) | dict(plant=json.loads(found.to_json())), indent=1) + "\n")
+    return fit
+
+
+def load_fit(path):
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"{path} is missing")
+    values = json.loads(path.read_text())
+    try:
+        return Fit(float(values["temperature"]), int(values["tune"]), int(values["calibrated"]), int(values["operating"]),
+                   plant.Plant.from_json(json.dumps(values["plant"])))
+    except (KeyError, TypeError, ValueError) as error:
+        raise measure.MeasurementError(f"{path} is not a stored fit: {error}") from None
+
+
+# loop runs
+
+def run_loop(binary, folder, tables, gain, windows, seed, traffic=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    found = loop_sim.run(binary, folder, loop_sim.Plant(**tables), gain=gain, windows=windows, seed=seed, traffic=traffic)
+    return found, code_trace(found.start_code, found.updates, windows)
+
+
+def traffic_windows(traffic, bits):
+    """Windows enough for `bits` payload bits in packets with the longest gaps and a slow transmitter."""
+    packets = math.ceil(bits / traffic.payload_bits) + 1
+    packet = rxbench.PERIODS_PER_BIT * (traffic.preamble_bits + traffic.payload_bits) * (1 + traffic.rate_offset)
+    return math.ceil(packets * (packet + traffic.gap_windows[1]))
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write", type=Path, help="a folder for CORNER.json, the plant and settled code for model/plot.py")
+    parser.add_argument("--fits", type=Path, help="a folder of nominal/, cold/ and hot/fit.json of an earlier run, "
+                        "in place of fitting again (runs by hand)")
+    options = parser.parse_args()
+
+    bench = rxbench.Bench("loop")
+    corner = bench.corner
+    started = time.monotonic()
+    if options.fits:
+        fits = {name: load_fit(options.fits / name / "fit.json") for name in TEMPERATURES}
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            trimmed = {name: pool.submit(own_trims, corner, bench.folder / name, corner.temp + change)
+                       for name, change in TEMPERATURES.items()}
+            fitted = {name: pool.submit(held_fit, future.result(), trimmed["nominal"]) for name, future in trimmed.items()}
+            fits = {name: future.result() for name, future in fitted.items()}
+    fit_cpu = cpu_seconds()
+    print(f"fits: {fit_cpu:.0f} CPU s, {time.monotonic() - started:.0f} s", file=sys.stderr)
+
+    nominal, cold, hot = fits["nominal"], fits["cold"], fits["hot"]
+    model = nominal.plant
+    idle = {name: fit.plant.probabilities() for name, fit in fits.items()}
+    rates = {name: [fit.plant.noise_rate(code) for code in range(plant.CODES)] for name, fit in fits.items()}
+    packets = loop_sim.Traffic(coding=0)
+    ber_windows = traffic_windows(packets, PAYLOAD_BITS)
+
+    binary = loop_sim.build(bench.folder / "logic")
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        first = {"nominal": pool.submit(run_loop, binary, bench.folder / "run_nominal", idle["nominal"], nominal.operating,
+                                        IDLE_WINDOWS, SEED)}
+        # a part calibrated 10 K colder or warmer, run at this corner's temperature
+        for name in ("cold", "hot"):
+            first[f"from_{name}"] = pool.submit(run_loop, binary, bench.folder / f"run_from_{name}", idle["nominal"],
+                                                fits[name].operating, IDLE_WINDOWS, SEED + 1)
+        runs["nominal"] = first["nominal"].result()
+        settled = settled_median(runs["nominal"][1])
+        # the system writes code[7:2] back into gain[5:0], from which the next wake-up starts
+        written = settled // plant.FINE_STEPS
+        later = {name: pool.submit(run_loop, binary, bench.folder / f"run_{name}", idle[name], written, IDLE_WINDOWS, SEED + 2)
+                 for name in ("cold", "hot")}
+        for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
+            later[name] = pool.submit(run_loop, binary, bench.folder / f"run_{name}", model.probabilities(dbm), written,
+                                      ber_windows, SEED + 3, packets)
+        runs |= {name: future.result() for name, future in (first | later).items() if name != "nominal"}
+
+    figures = dict(tune_code=nominal.tune, calibrated_code=nominal.calibrated, gain_code=nominal.operating,
+                   gain_code_cold=cold.operating, gain_code_hot=hot.operating,
+                   operating_log_gain_nat=model.log_gain(plant.FINE_STEPS * nominal.operating))
+    # the window runs at the operating code and near the settled one
+    for label, index in (("", 0), ("_settled", -1)):
+        code = model.fit_codes[index]
+        figures |= {f"window_code{label}": code, f"ac_growth{label}_per_us": model.tank.log_gain(code, 1e-6),
+                    f"growth_after_empty{label}_per_us": model.after_empty[index].rate * 1e-6,
+                    f"growth_after_pulse{label}_per_us": model.after_pulse[index].rate * 1e-6}
+    medians = {}
+    for name in ("nominal", "cold", "hot"):
+        found, trace = runs[name]
+        medians[name] = median = settled_median(trace)
+        suffix = "" if name == "nominal" else f"_{name}"
+        figures |= {f"settled_code{suffix}": median, f"settled_log_gain{suffix}_nat": fits[name].plant.log_gain(median),
+                    f"settled_noise_rate{suffix}": settled_rate(trace, rates[name]),
+                    f"counted_noise_rate{suffix}": found.idle_pulses / found.idle_windows,
+                    f"clipped_windows{suffix}": found.clipped_windows}
+    figures["settled_noise_probability_after_empty"] = model.noise_probability(medians["nominal"], "empty")
+    figures["settled_noise_probability_after_pulse"] = model.noise_probability(medians["nominal"], "pulsed")
+    figures["fine_step_log_gain_nat"] = model.log_gain(medians["nominal"] + 1) - model.log_gain(medians["nominal"])
+    for name in ("cold", "hot"):
+        figures[f"settled_gain_change_{name}_nat"] = log_gain_change(model, fits[name].plant, medians["nominal"], medians[name])
+    for name, key in (("nominal", "settling_ms"), ("from_cold", "settling_from_cold_ms"), ("from_hot", "settling_from_hot_ms")):
+        trace = runs[name][1]
+        figures[key] = settling_window(trace, settled_median(trace)) * rxbench.QUENCH_S * 1e3
+    for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
+        found, trace = runs[name]
+        if found.bits < PAYLOAD_BITS:
+            raise measure.MeasurementError(f"the run at {dbm:g} dBm sent {found.bits} payload bits, not {PAYLOAD_BITS}")
+        label = f"{abs(dbm):g}dbm"
+        figures |= {f"bit_error_rate_{label}": found.bit_errors / found.bits, f"bits_{label}": found.bits,
+                    f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
+                    f"acquired_packets_{label}": found.acquired_packets,
+                    f"code_change_{label}": settled_median(trace) - medians["nominal"]}
+    print(f"loop runs: {cpu_seconds() - fit_cpu:.0f} CPU s, {cpu_seconds():.0f} CPU s in all", file=sys.stderr)
+
+    if options.write:
+        options.write.mkdir(parents=True, exist_ok=True)
+        (options.write / f"{corner.name}.json").write_text(json.dumps(dict(
+            corner=corner.name, operating_code=plant.FINE_STEPS * nominal.operating, settled_code=medians["nominal"],
+            settled_noise_rate=figures["settled_noise_rate"], plant=json.loads(model.to_json())), indent=1) + "\n")
+    rxbench.report(**figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

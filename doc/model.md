@@ -109,3 +109,113 @@ The decoder reaches 1e-3 in Manchester at -79.88 dBm, 0.79 dB above the model's 
 
 The figures are from `signoff sim` of decode_model at tt on the extracted core, with the rx_decode of commit 3cea547 (fit and 14 streams, 184 CPU s); the clean-clone CI of that commit gave the same 0.79 dB. The 20/80 decoder reaches 1e-3 between -79.68 and -80.68 dBm, which the bench does not interpolate; no row judges it.
 
+## Plant of the regeneration loop
+
+In the tracking mode rx_logic moves an 8-bit code to hold the noise pulse rate of carrier-free windows, and each of its updates takes at least 256 windows, far too long for a transistor run. The loop bench (benches/loop.py) therefore runs rx_logic on Verilator against a plant drawn from the model, fitted at the bench's corner. The plant is written in model/plant.py. It gives, for every code from 0 to 255, the probability that a window pulses from noise alone or with the carrier, given whether the window before it pulsed.
+
+### Equations
+
+Code k carries the tail current I_base + I_unit k / 4, so the two fine legs make a step a quarter of a coarse one. The .ac runs of the 64 coarse codes (Bench.admittances, k = 4 gain) give the tank's conductance G_ac, capacitance C and resonance f_0. Between two coarse codes all three are taken linear in k, and codes 253 to 255 continue the step from gain 62 to 63. The fine legs are not in the netlist yet. Once they are, one .ac run at a fine code checks this interpolation.
+
+Each window is a model window (model/regen.py) with its own net conductance, which depends on whether the window before it was empty or pulsed (x):
+
+    G_x(k) = G_ac(k) + dG_x(k),        dG_x(k_f) = -2 C(k_f) sigma_x(k_f) - G_ac(k_f)
+
+    sigma_x(k) = -G_x(k) / 2C(k)
+
+where sigma_x(k_f) is the growth fitted by a transient at a code k_f. There are two such codes, or one where they coincide: four times the calibrated operating code, and the coarse code nearest the code at which the plant from the first runs gives a noise rate of 1.5%, where the loop will settle. dG_x is linear in k between them and held beyond them, and each code takes the start of regeneration and the limiting table of the nearer run. The pulse probabilities of a window are those of the model, with the seed threshold r_x(k) and the noise seed s_x(k) of that window:
+
+    P_n,x(k) = exp(-r_x^2 / 2 s_x^2)        P_c,x(k) = Q_1(mu_x / s_x, r_x / s_x)
+
+A code whose G_x is not negative gives no pulse. In a long run of carrier-free windows the share that pulse is the stationary rate of the two-state chain,
+
+    p(k) = P_n,empty(k) / (1 + P_n,empty(k) - P_n,pulsed(k))
+
+which is the noise rate of a code below. The model's Manchester decision on windows drawn this way (five windows against five, a tie an error) is computed exactly over the ten windows of a bit, with the state entering a bit taken from the random bits before it. With P_x equal after empty and pulsed windows it reduces to the bit error rate of the model above.
+
+### Conditioning on the previous window
+
+Both growths come from the run of blocks.second_window at each k_f, two windows of rx_analog with the carrier at -78 dBm and the second window held open. After a pulsed window the carrier is on throughout, so the first window regenerates past the slicing level, as a pulsed window does. After an empty one the carrier starts in the extinction after the first window, and the bench fails unless the first window stays below 0.3 of the slicing level. The growth, the start of regeneration and the limiting table of each run are fitted as in the model, and the other parameters (G_m, e_n, A_L, tau and k) are fitted as in the model at the same corner and temperature.
+
+### Loop bench
+
+benches/loop.py finds the trims and the calibrated operating code at the corner's temperature T, at T - 10 K and at T + 10 K (Bench.at_temperature), and fits the plant at each temperature with the tune code and the first k_f of T held. The second k_f is each temperature's own. It then runs the loop harness (benches/loop_sim.py) in the tracking mode, at most two runs at once, with fixed seeds:
+
+| Run | Plant | Start (gain) | Windows | Traffic |
+|---|---|---|---|---|
+| settled state at T | T | calibrated operating code at T | 1e6 | none |
+| settled state at T - 10 K and T + 10 K | T - 10 K, T + 10 K | code[7:2] of the code settled at T | 1e6 | none |
+| settling of a part calibrated 10 K colder and 10 K warmer | T | calibrated operating code at T - 10 K, T + 10 K | 1e6 | none |
+| bit errors at -85 dBm | T, carrier at -85 dBm | code[7:2] of the code settled at T | 1386956 | Manchester packets |
+| packets at -88 dBm | T, carrier at -88 dBm | the same | 1386956 | the same |
+
+The loop starts at {gain, 00}, so a run that starts from a settled code starts from its coarse part, as the system's write-back of code[7:2] gives it. The packets have a four-bit preamble and 64 payload bits, gaps of 40 to 200 windows and a transmitter 1% slow or fast, and the windows of a packet run are enough for 1564 packets with the longest gaps, so at least 1e5 payload bits are sent. Every payload bit of a packet that is not acquired counts as an error.
+
+Each run is judged on the trace of its code. The settled part is the last half of the run, and the settled median is the median code over it, each code weighted by its windows. The settled noise rate is p(k) averaged over the settled part in the same way, and the rate that the harness counts over the whole run is printed beside it. The settling time is the first window after which the code stays within one step of its settled median for 10 ms, and it must fall in the first half of the run. The hold is needed because a settled loop still steps two codes away from its median, 2 to 15 times in the 1e6 windows of the runs at tt, so a settling time measured to the run's end would measure the last such step. The log gain at a code is the small-signal -G_ac(k) W / 2C(k) over the 250 ns window, as the drift rows take it, so the change of the settled log gain with temperature compares the code at which the loop settles at each temperature on that temperature's own .ac. The bench fails when a fit, a harness run or a stored input cannot be read, when a run does not settle within its first half, and when a packet run sends fewer than 1e5 payload bits.
+
+### Plant at the three corners
+
+The window runs give the same growth after an empty and after a pulsed window, within 0.4% at every corner, temperature and code, and both lie 7 to 11% below the .ac rate at the same code. The first window of the empty run stayed below 2 mV at the operating code at tt, and that of the pulsed run reached 0.153 V. The slower growth of the core is therefore common to every window that follows a quench, whatever the window before it did, and the conditioning moves the noise pulse probability near the settled code by 10% or less, in either direction. The plant keeps both conditions, so that a change of the core that separates them is seen. The conductance offset grows from the operating code to the settled one by 0.4 to 4.8 uS, which the second pair of runs takes into the plant: with the offset of the operating code alone, the plant put the growth at code 128 at tt 1.1% too high (19.81 against 19.60 /us, 0.05 nat of log gain).
+
+| Corner | T (C) | Operating gain | k_f | .ac growth (/us) | After empty (/us) | After pulsed (/us) | dG_empty (uS) | Second k_f | .ac growth (/us) | After empty (/us) | After pulsed (/us) | dG_empty (uS) | Code at 1.5% | Log gain there (nat) | Fine step there (nat) | P_n after empty | P_n after pulsed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 26 | 104 | 15.45 | 14.135 | 14.139 | 6.23 | 128 | 21.12 | 19.595 | 19.573 | 7.24 | 127 | 5.204 | 0.076 | 1.16e-02 | 1.05e-02 |
+| tt | 17 | 23 | 104 | 18.37 | 16.970 | 16.955 | 6.62 | 112 | 20.45 | 18.958 | 18.969 | 7.06 | 114 | 5.209 | 0.049 | 1.39e-02 | 1.44e-02 |
+| tt | 37 | 29 | 104 | 12.60 | 11.361 | 11.375 | 5.91 | 144 | 21.59 | 19.932 | 20.008 | 7.87 | 142 | 5.257 | 0.070 | 1.32e-02 | 1.44e-02 |
+| ss_cold | 0 | 27 | 108 | 14.96 | 13.415 | 13.410 | 7.38 | 132 | 20.58 | 18.847 | 18.836 | 8.27 | 133 | 5.196 | 0.052 | 1.34e-02 | 1.26e-02 |
+| ss_cold | -10 | 24 | 108 | 17.46 | 15.844 | 15.835 | 7.71 | 120 | 20.41 | 18.691 | 18.679 | 8.21 | 122 | 5.191 | 0.044 | 1.62e-02 | 1.49e-02 |
+| ss_cold | 10 | 29 | 108 | 12.53 | 11.124 | 11.156 | 6.74 | 144 | 20.72 | 18.974 | 18.961 | 8.34 | 145 | 5.221 | 0.041 | 1.34e-02 | 1.33e-02 |
+| ff_hot | 70 | 44 | 176 | 16.31 | 14.583 | 14.584 | 8.27 | 208 | 22.27 | 19.951 | 19.953 | 11.14 | 207 | 5.512 | 0.057 | 1.34e-02 | 1.37e-02 |
+| ff_hot | 60 | 39 | 176 | 20.35 | 18.236 | 18.236 | 10.14 | 184 | 21.81 | 19.522 | 19.557 | 10.97 | 185 | 5.496 | 0.043 | 1.39e-02 | 1.44e-02 |
+| ff_hot | 80 | 50 | 176 | 12.17 | 10.889 | 10.877 | 6.15 | 228 | 21.57 | 19.279 | 19.299 | 10.97 | 232 | 5.554 | 0.038 | 1.72e-02 | 1.76e-02 |
+
+The first k_f of the rows at T - 10 K and T + 10 K is that of T, held, and their operating gain is the code that a part calibrated at that temperature uses. Near the settled code at tt the noise rate rises by a factor of 1.3 to 2.1 a code:
+
+| Code | Log gain (nat) | Growth times W' after empty (nat) | P_n after empty | P_n after pulsed | Noise rate p |
+|---|---|---|---|---|---|
+| 124 | 4.976 | 4.534 | 1.61e-3 | 1.40e-3 | 1.61e-3 |
+| 125 | 5.052 | 4.606 | 3.37e-3 | 2.97e-3 | 3.37e-3 |
+| 126 | 5.128 | 4.679 | 6.50e-3 | 5.79e-3 | 6.50e-3 |
+| 127 | 5.204 | 4.751 | 1.16e-2 | 1.05e-2 | 1.16e-2 |
+| 128 | 5.280 | 4.824 | 1.95e-2 | 1.78e-2 | 1.95e-2 |
+| 129 | 5.326 | 4.870 | 2.62e-2 | 2.40e-2 | 2.61e-2 |
+| 130 | 5.373 | 4.915 | 3.44e-2 | 3.17e-2 | 3.43e-2 |
+
+### Loop results
+
+The loop bench at each corner, with rx_logic and its harness as they stand in this tree:
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| settled code at T (calibrated operating code x 4) | 127 (104) | 133 (108) | 207 (176) | |
+| settled noise rate at T, over the last 5e5 windows | 1.51% | 1.49% | 1.49% | 0.2 to 5% |
+| noise rate counted by the harness, whole run | 1.49% | 1.48% | 1.48% | |
+| settled log gain at T | 5.204 nat | 5.196 nat | 5.512 nat | |
+| settled code at T - 10 K and T + 10 K | 114, 142 | 122, 145 | 185, 232 | |
+| change of the settled log gain at T - 10 K | +0.005 nat | -0.005 nat | -0.016 nat | within 0.3 nat |
+| change of the settled log gain at T + 10 K | +0.053 nat | +0.024 nat | +0.042 nat | within 0.3 nat |
+| settling from the calibrated operating code | 6.66 ms | 8.71 ms | 9.48 ms | 5 ms |
+| settling of a part calibrated 10 K colder | 9.99 ms | 10.76 ms | 21.51 ms | 5 ms |
+| settling of a part calibrated 10 K warmer | 3.08 ms | 5.38 ms | 5.38 ms | 5 ms |
+| bit errors at -85 dBm | 16 in 110848 (1.4e-4) | 5 in 110848 (4.5e-5) | 1623 in 110848 (1.5e-2) | 1e-3 |
+| packets acquired at -85 dBm | 1732 of 1732 | 1732 of 1732 | 1732 of 1732 | |
+| code change at -85 dBm (settled median less that of the idle run) | 0 | 0 | 0 | |
+| packets acquired at -88 dBm | 3 of 1732 | 37 of 1732 | 1 of 1732 | |
+| code change at -88 dBm | -14 | -15 | -14 | |
+| CPU time of the fits, of the loop runs | 546 s, 53 s | 476 s, 49 s | 542 s, 54 s | |
+
+No run clipped. The loop settles at the same noise rate and log gain at every corner and temperature, as it should, but it settles slowly. From the calibrated operating code the settled code lies 23 to 31 steps up, and with one step for every 256 counted windows the climb alone takes 5.9 to 7.9 ms, so the settling rows cannot be met from that code with this update rule. A part calibrated 10 K warmer starts higher and settles in 3.1 to 5.4 ms. At ff_hot the bit error rate at -85 dBm is 1.5e-2, because the model's decision there reaches 1e-3 only at -85.8 dBm and the decoder needs about 0.8 dB more.
+
+At -88 dBm, with packets on the channel about 85% of the time, almost no packet is acquired and the code falls 14 to 15 steps (0.64 to 0.84 nat) below its idle median. In the run at tt the loop counted 1386303 of the 1386956 windows, those of the packets included, because the packets' carrier pulses rarely started activity. It held the counted pulse rate at 1.56% by lowering the gain until a window with carrier pulsed with a probability of only 0.037, which is the hazard V8 names: the loop lowers the gain under a signal that it does not acquire. At -85 dBm every packet is acquired and the code does not move.
+
+The plot shows the model's Manchester decision at the calibrated operating code and at the code whose noise rate lies nearest the loop's settled one. At that code the bit error rate of 1e-3 moves from -80.7 to -87.8 dBm at tt, from -80.3 to -88.1 dBm at ss_cold and from -78.0 to -85.8 dBm at ff_hot.
+
+![Bit error rate in both modes](loop_ber.png)
+
+### Use
+
+    signoff sim signoff/rx.toml loop --corner tt      # fits at T, T - 10 K and T + 10 K, then the loop runs
+    make loop_ber                                    # the bench at tt, ss_cold and ff_hot, then doc/loop_ber.png
+
+The fits take 476 to 546 CPU s a corner, 280 to 320 s on two processes, and the loop runs about 50 CPU s. `python3 benches/loop.py --fits FOLDER` takes the nominal, cold and hot fit.json that a run left in its folder instead of fitting again, for runs by hand. The unit tests of the plant and of the code-trace measurements are in tests/test_plant.py.
+

@@ -49,6 +49,9 @@ SLICING_LEVEL_V = 0.1
 SOURCE_OHMS = 50.0
 NOISE_STEP_S = 0.1e-9
 NOISE_SEED = 1000
+
+# the system's register on the code and clip pins, as on bit and locked
+CODE_LOADS = "".join(f"ccode{bit} code{bit} 0 20f\n" for bit in range(8)) + "cclip clip 0 20f\n"
 TRAN_STEP_S = 0.1e-9
 
 # Every transient runs the trapezoidal rule at TRAN_STEP_S, whose tank rings 0.6% below its .ac
@@ -368,10 +371,11 @@ class Transient:
 
 
 def run_transient(bench, tune, gain, periods, carrier=None, pin_dbm=-70.0, noise_density=None, wake="cosim", enable=True,
-                  stop_s=None, probes=(), coding=0, max_step_s=TRAN_STEP_S, noise_seed=NOISE_SEED):
+                  stop_s=None, probes=(), coding=0, max_step_s=TRAN_STEP_S, noise_seed=NOISE_SEED, track_en=0):
     """The receiver from enable: clock and enable through 100 ohm with 0.3 ns edges, the carrier gated per quench
     period, seeded noise at the 50 ohm source, and the ibias sink switched on with en. coding is the static
-    level of the coding pin (0 Manchester, 1 the 20/80 variant). max_step_s may be longer than the carrier's
+    level of the coding pin (0 Manchester, 1 the 20/80 variant) and track_en that of the mode (0 calibrated,
+    1 tracking, where the loop starts from gain). max_step_s may be longer than the carrier's
     step only for a run without a carrier (power-down). noise_seed draws another noise record; a mismatch
     sample adds its own number to it."""
     vdd = bench.corner.vdd
@@ -393,17 +397,19 @@ ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 0.3e-9} {enable_level})
 ren en_src en 100
 iibias ibias 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 10e-9} {10e-6 if enable else 0})
 {bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vcoding coding 0 {vdd * coding}
+vtrack_en track_en 0 {vdd * track_en}
 vcarrier car_raw 0 sin(0 {amplitude:.6g} {CARRIER_SOURCE_HZ:.7g})
 vgate gate 0 pwl({" ".join(f"{t:.6g} {v:g}" for t, v in gate)})
 bcarrier car 0 v=v(car_raw)*v(gate)
 {noise}rsrc rf_src rf_in {SOURCE_OHMS}
 xtank lc_p lc_n 0 tank_inductor
-xrx rf_in lc_p lc_n ibias clk en coding {tune_pins} {gain_pins} data bit bit_valid locked vdd 0 rx
+xrx rf_in lc_p lc_n ibias clk en coding track_en {tune_pins} {gain_pins} data bit bit_valid locked
++ code0 code1 code2 code3 code4 code5 code6 code7 clip vdd 0 rx
 cdata data 0 20f
 cbit bit 0 20f
 cbit_valid bit_valid 0 20f
 clocked locked 0 20f
-.tran {TRAN_STEP_S} {stop:.6g} 0 {max_step_s:.6g}
+{CODE_LOADS}.tran {TRAN_STEP_S} {stop:.6g} 0 {max_step_s:.6g}
 .control
 save v(data) v(xrx.extinct) i(vdd) v(bit) v(bit_valid) v(locked) {" ".join(probes)}
 run

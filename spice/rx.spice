@@ -9,9 +9,12 @@ cw_lc_p lc_p vss 20f ; estimated wire from the core to the pads
 cw_lc_n lc_n vss 20f ; estimated wire from the core to the pads
 .ends rx_analog
 
-.subckt rx rf_in lc_p lc_n ibias clk en coding tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data bit bit_valid locked vdd vss
+.subckt rx rf_in lc_p lc_n ibias clk en coding track_en tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data bit bit_valid locked
++ code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss
 * rx_analog comes first: mismatch draws follow the order of instances, and the trim searches and the
 * .noise run simulate rx_analog alone, so any device ahead of it would give the receiver another die
-xanalog rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 data vdd vss rx_analog
-xlogic clk en data coding bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked vdd vss rx_logic
+* the regeneration legs take the logic's code, gain[5:0] in the calibrated mode and the loop's in the tracking mode
+xanalog rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b tune0 tune1 tune2 tune3 code2 code3 code4 code5 code6 code7 data vdd vss rx_analog
+xlogic clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked
++ code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss rx_logic
 .ends rx

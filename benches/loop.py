@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 import loop_sim  # noqa: E402
+import packet  # noqa: E402
 import rxbench  # noqa: E402
 from rxbench import measure  # noqa: E402
 
@@ -36,6 +37,8 @@ SETTLED_SHARE = 0.5
 SETTLED_STEPS = 1
 SETTLED_HOLD = 10_000
 TEMPERATURES = {"nominal": 0.0, "cold": -STEP_C, "hot": STEP_C}
+# the packet on transistors: preamble 10 and two payload bits, Manchester
+CHIP_PACKET = [1, 0, 0, 1]
 
 
 # code traces
@@ -176,6 +179,18 @@ def traffic_windows(traffic, bits):
     return math.ceil(packets * (packet + traffic.gap_windows[1]))
 
 
+def on_transistors(corner, folder, trimmed, gain):
+    """The receiver from enable in the tracking mode, the loop starting from gain, on CHIP_PACKET at
+    LEVEL_DBM, decoded on chip. No update of the loop falls inside the packet (one needs 256 counted
+    windows), so the legs stay at 4 gain throughout."""
+    own, trims, _ = trimmed
+    density, _ = own.input_noise(trims.tune, trims.noise_code)
+    bench = rxbench.Bench("loop", corner)
+    bench.folder = folder
+    folder.mkdir(parents=True, exist_ok=True)
+    return packet.on_chip(bench, trims.tune, gain, CHIP_PACKET, "manchester", LEVEL_DBM, density, track_en=1)
+
+
 def cpu_seconds():
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
@@ -193,12 +208,14 @@ def main():
     started = time.monotonic()
     if options.fits:
         fits = {name: load_fit(options.fits / name / "fit.json") for name in TEMPERATURES}
+        own = own_trims(corner, bench.folder / "nominal", corner.temp)
     else:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             trimmed = {name: pool.submit(own_trims, corner, bench.folder / name, corner.temp + change)
                        for name, change in TEMPERATURES.items()}
             fitted = {name: pool.submit(held_fit, future.result(), trimmed["nominal"]) for name, future in trimmed.items()}
             fits = {name: future.result() for name, future in fitted.items()}
+            own = trimmed["nominal"].result()
     fit_cpu = cpu_seconds()
     print(f"fits: {fit_cpu:.0f} CPU s, {time.monotonic() - started:.0f} s", file=sys.stderr)
 
@@ -211,6 +228,7 @@ def main():
 
     binary = loop_sim.build(bench.folder / "logic")
     runs = {}
+    transistors = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         first = {"nominal": pool.submit(run_loop, binary, bench.folder / "run_nominal", idle["nominal"], nominal.operating,
                                         IDLE_WINDOWS, SEED)}
@@ -222,6 +240,7 @@ def main():
         settled = settled_median(runs["nominal"][1])
         # the system writes code[7:2] back into gain[5:0], from which the next wake-up starts
         written = settled // plant.FINE_STEPS
+        chip = transistors.submit(on_transistors, corner, bench.folder / "transistors", own, written)
         later = {name: pool.submit(run_loop, binary, bench.folder / f"run_{name}", idle[name], written, IDLE_WINDOWS, SEED + 2)
                  for name in ("cold", "hot")}
         for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
@@ -264,7 +283,10 @@ def main():
                     f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
                     f"acquired_packets_{label}": found.acquired_packets,
                     f"code_change_{label}": settled_median(trace) - medians["nominal"]}
-    print(f"loop runs: {cpu_seconds() - fit_cpu:.0f} CPU s, {cpu_seconds():.0f} CPU s in all", file=sys.stderr)
+    found, locked = chip.result()
+    transistors.shutdown()
+    figures |= {f"chip_{name}": value for name, value in found.items()} | dict(chip_gain_code=written, chip_locked=int(locked))
+    print(f"loop runs and transistors: {cpu_seconds() - fit_cpu:.0f} CPU s, {cpu_seconds():.0f} CPU s in all", file=sys.stderr)
 
     if options.write:
         options.write.mkdir(parents=True, exist_ok=True)

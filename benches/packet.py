@@ -52,13 +52,23 @@ def main():
     trims = bench.operating_trims()
     operating = trims.operating()
     density, _ = bench.input_noise(trims.tune, trims.noise_code)
-    carrier = measure.carrier_flags(sent, options.coding)
-    trailing = TRAILING_PERIODS[options.coding]
-    result = rxbench.run_transient(bench, trims.tune, operating, len(carrier) + trailing, carrier + [0] * trailing,
-                                   dbm, density, coding=CODING_PIN[options.coding])
+    figures, locked = on_chip(bench, trims.tune, operating, sent, options.coding, dbm, density)
+    rxbench.report(**figures, tune_code=trims.tune, gain_code=operating)
+    if not locked:
+        print("locked never rose: lock_bits has no value", file=sys.stderr)
+        return 1
+
+
+def on_chip(bench, tune, gain, sent, coding, dbm, density, track_en=0):
+    """The packet sent from enable at dbm, the bits decided on chip and from the data pulses, printed, and
+    the figures of the run; also whether locked rose."""
+    carrier = measure.carrier_flags(sent, coding)
+    trailing = TRAILING_PERIODS[coding]
+    result = rxbench.run_transient(bench, tune, gain, len(carrier) + trailing, carrier + [0] * trailing,
+                                   dbm, density, coding=CODING_PIN[coding], track_en=track_en)
 
     pulses = result.pulses()[:len(carrier)]
-    decide = measure.manchester_bits if options.coding == "manchester" else measure.twenty_eighty_bits
+    decide = measure.manchester_bits if coding == "manchester" else measure.twenty_eighty_bits
     from_pulses = decide(pulses)
     threshold = result.vdd / 2
     bit_s = rxbench.PERIODS_PER_BIT * rxbench.QUENCH_S
@@ -69,24 +79,21 @@ def main():
     def text(bits):
         return "".join("?" if bit is None else str(bit) for bit in bits)
 
-    print(f"coding    {options.coding}, {dbm:g} dBm at {bench.corner.name}", file=sys.stderr)
-    print(f"sent      {text(sent)} (preamble {text(PREAMBLE[options.coding])})", file=sys.stderr)
+    mode = "tracking" if track_en else "calibrated"
+    print(f"coding    {coding}, {dbm:g} dBm at {bench.corner.name}, {mode} mode from gain code {gain}", file=sys.stderr)
+    print(f"sent      {text(sent)} (preamble {text(PREAMBLE[coding])})", file=sys.stderr)
     print(f"pulses    {text(from_pulses)} (the decision rule on the data pulses)", file=sys.stderr)
     print(f"on chip   {text(decided.get(index) for index in range(len(sent)))} (rx_decode; ? for no bit)", file=sys.stderr)
     print("windows   " + "".join("|" if flag else "." for flag in pulses), file=sys.stderr)
 
-    preamble = len(PREAMBLE[options.coding])
+    preamble = len(PREAMBLE[coding])
     figures = dict(payload_errors=measure.payload_errors(sent, decided, preamble),
                    pulse_bit_errors=measure.bit_errors(sent, from_pulses),
                    wrong_pulses=sum(1 for flag, on in zip(pulses, carrier) if flag and not on),
-                   missed_pulses=sum(1 for flag, on in zip(pulses, carrier) if on and not flag),
-                   tune_code=trims.tune, gain_code=operating)
+                   missed_pulses=sum(1 for flag, on in zip(pulses, carrier) if on and not flag))
     if len(locks):
         figures["lock_bits"] = (locks[0] - rxbench.FIRST_WINDOW_S) / bit_s
-    rxbench.report(**figures)
-    if not len(locks):
-        print("locked never rose: lock_bits has no value", file=sys.stderr)
-        return 1
+    return figures, bool(len(locks))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ vtune0 tune0 0 {vdd}
 vtune1 tune1 0 {vdd}
 vtune2 tune2 0 {vdd}
 vtune3 tune3 0 0
+vfine0 fine0 0 0
+vfine1 fine1 0 0
 vgain0 gain0 0 0
 vgain1 gain1 0 0
 vgain2 gain2 0 0
@@ -20,7 +22,7 @@ vgain5 gain5 0 {vdd}
 vrf rf_src 0 dc 0
 rrf rf_src rf_in 50
 
-xcore rf_in lc_p lc_n ib_gm ib_osc quench_b extinct extinct_b tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb vdd 0 rx_core
+xcore rf_in lc_p lc_n ib_gm ib_osc quench_b extinct extinct_b tune0 tune1 tune2 tune3 fine0 fine1 gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb vdd 0 rx_core
 xtank lc_p lc_n 0 tank_inductor
 iac lc_n lc_p dc 0 ac 1
 

@@ -20,7 +20,7 @@ MARGIN_V = 0.1
 CROSSINGS = (rxbench.Corner("ss_hot", "ss", 1.62, 70), rxbench.Corner("ff_cold", "ff", 1.98, 0))
 
 # switches, pulls, dummies and logic-level stages, which sit in triode or off by design
-SWITCH = re.compile(r"^x(head|moff\w*|off_\w+|mq|sg\d|mx_\w+|sw|dn_[ab]|up_[ab]|dn|dp|mclear\w*|mtap_\w+|"
+SWITCH = re.compile(r"^x(head|moff\w*|off_\w+|mq|s[gf]\d|mx_\w+|sw|dn_[ab]|up_[ab]|dn|dp|mclear\w*|mtap_\w+|"
                     r"minv\w+|mhead|mgain3|mload3|min2_ref|mstore_\w+|msettle_\w+|mpark_\w+|mpreset2)$")
 OFF_A = 0.1e-6
 

@@ -30,8 +30,10 @@ TUNE_CODES = 16
 GAIN_CODES = 64
 
 # The datasheet's operating offset is a fixed share of the tail current at the calibrated start-up code.
-# The base tail of 88 uA is 44 legs of 2 uA, so code c carries 44 + c legs.
-BASE_LEGS = 44
+# The base tail is 20 legs of 3.8 uA as drawn, but the legs' narrow fingers carry less current a micron than
+# the base's wide ones, and at tt the base draws as much as 26 codes. Counting it as 23 legs keeps the share
+# that round(0.19 (44 + c)) gave the former trim of 2 uA legs (doc/failures/osc-trim-top.md).
+BASE_LEGS = 23
 OFFSET_SHARE = 0.19
 
 
@@ -160,9 +162,10 @@ class Bench:
 
     # small-signal fixture
 
-    def analog_fixture(self, tune, gain, extra="", sources=None):
+    def analog_fixture(self, tune, gain, extra="", sources=None, fine=0):
         """rx_analog with its sequencer outputs held as in the receive window, a quiet 50 ohm source and the tank.
-        sources maps a source of the fixture (vextinct, vsig, ...) to the value that replaces its held one."""
+        sources maps a source of the fixture (vextinct, vsig, ...) to the value that replaces its held one. fine
+        is the code of the loop's two fine legs, which the calibrated mode holds at 0."""
         vdd = self.corner.vdd
         tune_pins, gain_pins = pins()
         fixture = f"""vdd vdd 0 {vdd}
@@ -172,10 +175,10 @@ vbias_enb bias_enb 0 0
 vquench_b quench_b 0 {vdd}
 vextinct extinct 0 0
 vextinct_b extinct_b 0 {vdd}
-{bits("tune", tune, 4, vdd)}{bits("gain", gain, 6, vdd)}vsig rf_src 0 dc 0 ac 0
+{bits("tune", tune, 4, vdd)}{bits("fine", fine, 2, vdd)}{bits("gain", gain, 6, vdd)}vsig rf_src 0 dc 0 ac 0
 rsrc rf_src rf_in {SOURCE_OHMS}
 xtank lc_p lc_n 0 tank_inductor
-xrx rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b {tune_pins} {gain_pins} data vdd 0 rx_analog
+xrx rf_in lc_p lc_n ibias bias_en bias_enb quench_b extinct extinct_b {tune_pins} fine0 fine1 {gain_pins} data vdd 0 rx_analog
 cdata data 0 20f
 {extra}"""
         for name, value in (sources or {}).items():
@@ -184,23 +187,25 @@ cdata data 0 20f
                 raise ngspice.SimulationError(f"the analog fixture has {found} sources named {name}, not one")
         return fixture
 
-    def admittances(self, codes, kind, fixed, points=341, start=350e6, stop=520e6):
-        """Differential tank admittance for each code of one trim, the other held at fixed."""
+    def admittances(self, codes, kind, fixed, points=341, start=350e6, stop=520e6, fine=0):
+        """Differential tank admittance for each code of one trim, the other held at fixed, and the fine legs
+        at fine."""
         vdd = self.corner.vdd
         width = 4 if kind == "tune" else 6
         first = codes[0]
         tune, gain = (first, fixed) if kind == "tune" else (fixed, first)
+        suffix = f"_fine{fine}" if fine else ""
         control = ["set wr_vecnames=0"]
         for code in codes:
             for bit in range(width):
                 control.append(f"alter v{kind}{bit} dc={vdd * ((code >> bit) & 1)}")
             control += [f"ac lin {points} {start} {stop}", "let y = 1/(v(lc_p)-v(lc_n))",
-                        f"wrdata {kind}{code}.dat real(y) imag(y)", "destroy all"]
-        body = self.analog_fixture(tune, gain, "iac lc_n lc_p dc 0 ac 1\n") + ".control\n" + "\n".join(control) + "\n.endc\n"
-        self.run(body, label=f"{kind}_sweep")
+                        f"wrdata {kind}{code}{suffix}.dat real(y) imag(y)", "destroy all"]
+        body = self.analog_fixture(tune, gain, "iac lc_n lc_p dc 0 ac 1\n", fine=fine) + ".control\n" + "\n".join(control) + "\n.endc\n"
+        self.run(body, label=f"{kind}_sweep{suffix}")
         found = {}
         for code in codes:
-            table = ngspice.read_table(self.folder / f"{kind}{code}.dat", ["g", "b"])
+            table = ngspice.read_table(self.folder / f"{kind}{code}{suffix}.dat", ["g", "b"])
             found[code] = measure.resonance(table["x"], table["g"], table["b"])
         return found
 

@@ -40,7 +40,11 @@ def main():
     span = conductance[lower] - conductance[upper]
     critical = currents[0] + (currents[1] - currents[0]) * conductance[lower] / span if span > 0 else currents[1]
     step = trims.log_gain(upper) - trims.log_gain(lower)
-    figures = dict(first_code=trims.startup, tune_code=trims.tune, critical_tail_ua=critical * 1e6, lsb_nat=step)
+
+    # the quarter leg of the loop, on at the start-up code
+    fine = bench.admittances([upper], "gain", trims.tune, fine=1)[upper].log_gain(rxbench.WINDOW_S)
+    figures = dict(first_code=trims.startup, tune_code=trims.tune, critical_tail_ua=critical * 1e6, lsb_nat=step,
+                   fine_step_nat=fine - trims.log_gain(upper))
 
     # Mismatch samples skip the transient search, and their headroom is taken from the top of its bracket,
     # unless RX_CALIBRATE_SAMPLES is set (make corners).

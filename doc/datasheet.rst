@@ -113,7 +113,7 @@ Ports and pins
      - static tuning trim of the tank's MIM bank
    * - gain[5:0]
      - input
-     - static regeneration trim, legs of 2 uA on a base tail of 88 uA
+     - static regeneration trim, legs of 3.8 uA on a base tail of 76 uA
    * - data
      - output
      - high while the detected envelope is above the slicing level, one pulse per quench period with the carrier present
@@ -203,15 +203,15 @@ The tuning code and the regeneration code are static inputs held by the system. 
 #. Raise en, give 11 rising clk edges and stop clk low. This holds quench and extinct released, so the receive window stays open.
 #. Step gain[5:0] up from code 0, holding each code for at least 20 us.
 #. Take the first code at which data is high as the calibrated start-up code c.
-#. Set gain[5:0] to the operating code, c + round(0.19 (44 + c)), and restart clk. round() takes the nearest integer and rounds halves up.
+#. Set gain[5:0] to the operating code, c + round(0.19 (23 + c)), and restart clk. round() takes the nearest integer and rounds halves up.
 
-The offset is a fixed share of the tail current at c. The base tail of 88 uA is 44 legs of 2 uA, so code c carries 44 + c legs. An operating code above 63 means that the part is out of trim, and it must be reported, never clipped.
+The offset is a fixed share of the tail current at c. The base tail is drawn as 20 legs of 3.8 uA and carries as much current as 23 legs, so code c carries 23 + c legs. An operating code above 63 means that the part is out of trim, and it must be reported, never clipped.
 
 .. csv-table:: Offset and operating code
    :file: ../build/datasheet/tables/offset_examples.csv
    :header-rows: 1
 
-The calibrated start-up code lies 3 to 4 codes above the small-signal start-up code (the first code whose tank conductance at resonance is negative), because data rises only once the settled amplitude passes the slicing level. The operating code is judged by two margins on the tank's differential envelope over 20 windows, each of which must be at least 0.3 nat at every corner.
+The calibrated start-up code lies 1 to 2 codes above the small-signal start-up code (the first code whose tank conductance at resonance is negative), because data rises only once the settled amplitude passes the slicing level. The operating code is judged by two margins on the tank's differential envelope over 20 windows, each of which must be at least 0.3 nat at every corner.
 
 .. csv-table:: Margins
    :file: ../build/datasheet/tables/margins.csv

@@ -63,10 +63,12 @@ ROWS = [
     # nmos of the transconductor and xdp
     ["xgm.xdp", "xgm.xm1", "xgm.xm2", "xgm.xdn", "xgm.xmb", "xgm.xmn", "xgm.xmcas", "xgm.xmr1", "xgm.xmr2",
      "xgm.xoff_ib", "xgm.xoff_vcas", "xgm.xoff_replica"],
-    # tail mirror, base tail, quench switch, gain legs and their switches, and the resistors
-    ["xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq", *[f"xosc.xmg{bit}" for bit in range(6)],
-     *[f"xosc.xsg{bit}" for bit in range(6)], "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate",
+    # tail mirror, base tail, quench switch, the legs' switches and the resistors
+    ["xosc.xmd", "xosc.xmoff", "xosc.xmbase_p", "xosc.xmbase_n", "xosc.xmq", *[f"xosc.xsg{bit}" for bit in range(6)],
+     "xosc.xsf0", "xosc.xsf1", "xosc.xrdeg_p", "xosc.xrdeg_n", "xosc.xrx_n", "xosc.xrx_p", "xgm.xrgate",
      "xgm.xrfilter", "xgm.xrshift", "xgm.xrlevel"],
+    # gain legs and the stacks of the fine legs, all of one finger
+    [*[f"xosc.xmg{bit}" for bit in range(6)], "xosc.xmf1a", "xosc.xmf1b", *[f"xosc.xmf0{unit}" for unit in "abcd"]],
     # capacitors off the tank
     ["xgm.xcfilter", "xgm.xcvcas", *[f"xgm.xcin{unit}" for unit in range(4)]],
 ]

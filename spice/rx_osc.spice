@@ -1,5 +1,5 @@
 * rx_osc: quenched complementary cross-coupled pair, regeneration trim, extinction switch and tuning bank
-.subckt rx_osc lc_p lc_n ib quench_b extinct extinct_b tune0 tune1 tune2 tune3 gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb vdd vss
+.subckt rx_osc lc_p lc_n ib quench_b extinct extinct_b tune0 tune1 tune2 tune3 fine0 fine1 gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb vdd vss
 
 * cross-coupled pair
 xmp_p lc_p lc_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; gm/ID 7 at 80 uA, strong inversion so that the pmos half stays linear; lvt because 01v8 leaves no room for the tail at ss_cold
@@ -11,26 +11,37 @@ xmn_n lc_n lc_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 nf=4 ad=4.06 a
 xrdeg_p src_p center vss sky130_fd_pr__res_high_po w=2.85 l=3.1 ; half of 1 kohm, gm of the nmos pair cut by about 2
 xrdeg_n src_n center vss sky130_fd_pr__res_high_po w=2.85 l=3.1 ; matches xrdeg_p
 
-* tail: 2 uA units of w=2 l=2, mirrored from the 10 uA reference, wide enough for 0.1 V of margin at ss_cold
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; five units carry the 10 uA reference at gm/ID 14
+* tail: 3.8 uA units of w=3.8 l=2, 1 uA/um as in the mirror, so 0.1 V of margin at ss_cold
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10 uA reference at gm/ID 14, 1 uA/um like every leg
 xmoff ib bias_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls the mirror gate low in power-down
-xmbase_p src_p ib foot vss sky130_fd_pr__nfet_01v8 w=44 l=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 22 units, 44 uA, half of the base, which sits eight codes below start-up at ss_cold
-xmbase_n src_n ib foot vss sky130_fd_pr__nfet_01v8 w=44 l=2 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; matches xmbase_p
+xmbase_p src_p ib foot vss sky130_fd_pr__nfet_01v8 w=38 l=2 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 ; 10 units, 38 uA, half of the base, which stays under start-up at ff_cold with 24% of mismatch
+xmbase_n src_n ib foot vss sky130_fd_pr__nfet_01v8 w=38 l=2 nf=4 ad=5.51 as=8.265 pd=39.16 ps=58.74 ; matches xmbase_p
 xmq foot quench_b vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; quench switch, under 5 mV at 270 uA
 
-* regeneration trim, binary legs into the centre tap, where the pair's signal cancels
-xmg0 tail_g0 ib foot vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
-xmg1 tail_g1 ib foot vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units
-xmg2 tail_g2 ib foot vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four units
-xmg3 tail_g3 ib foot vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; eight units
-xmg4 tail_g4 ib foot vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; sixteen units
-xmg5 tail_g5 ib foot vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; thirty-two units
-xsg0 center gain0 tail_g0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, under 10 mV at 2 uA
-xsg1 center gain1 tail_g1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, under 10 mV at 4 uA
-xsg2 center gain2 tail_g2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; leg switch, scaled with the leg, under 10 mV at ss_cold
-xsg3 center gain3 tail_g3 vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=2 ad=0.7308 as=1.462 pd=5.62 ps=11.24 ; leg switch, scaled with the leg, under 10 mV at ss_cold
-xsg4 center gain4 tail_g4 vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 nf=4 ad=1.462 as=2.192 pd=11.24 ps=16.86 ; leg switch, scaled with the leg, under 10 mV at ss_cold
-xsg5 center gain5 tail_g5 vss sky130_fd_pr__nfet_01v8 w=20.16 l=0.15 nf=4 ad=2.923 as=4.385 pd=21.32 ps=31.98 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+* regeneration trim, binary legs into the centre tap, where the pair's signal cancels; every leg is made of
+* 3.8 um fingers, because the kit's narrower fingers carry less current a micron and would break the binary ratio
+xmg0 tail_g0 ib foot vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; one unit
+xmg1 tail_g1 ib foot vss sky130_fd_pr__nfet_01v8 w=7.6 l=2 nf=2 ad=1.102 as=2.204 pd=8.18 ps=16.36 ; two units
+xmg2 tail_g2 ib foot vss sky130_fd_pr__nfet_01v8 w=15.2 l=2 nf=4 ad=2.204 as=3.306 pd=16.36 ps=24.54 ; four units
+xmg3 tail_g3 ib foot vss sky130_fd_pr__nfet_01v8 w=30.4 l=2 nf=8 ad=4.408 as=5.51 pd=32.72 ps=40.9 ; eight units
+xmg4 tail_g4 ib foot vss sky130_fd_pr__nfet_01v8 w=60.8 l=2 nf=16 ad=8.816 as=9.918 pd=65.44 ps=73.62 ; sixteen units
+xmg5 tail_g5 ib foot vss sky130_fd_pr__nfet_01v8 w=121.6 l=2 nf=32 ad=17.63 as=18.73 pd=130.9 ps=139.1 ; thirty-two units
+xsg0 center gain0 tail_g0 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; leg switch, under 10 mV at 3.8 uA
+xsg1 center gain1 tail_g1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; leg switch, under 10 mV at 7.6 uA
+xsg2 center gain2 tail_g2 vss sky130_fd_pr__nfet_01v8 w=4.41 l=0.15 nf=1 ad=1.279 as=1.279 pd=9.4 ps=9.4 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg3 center gain3 tail_g3 vss sky130_fd_pr__nfet_01v8 w=8.82 l=0.15 nf=2 ad=1.279 as=2.558 pd=9.4 ps=18.8 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg4 center gain4 tail_g4 vss sky130_fd_pr__nfet_01v8 w=17.64 l=0.15 nf=4 ad=2.558 as=3.837 pd=18.8 ps=28.2 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+xsg5 center gain5 tail_g5 vss sky130_fd_pr__nfet_01v8 w=35.28 l=0.15 nf=4 ad=5.116 as=7.673 pd=36.44 ps=54.66 ; leg switch, scaled with the leg, under 10 mV at ss_cold
+
+* fine legs for the loop: stacks of whole units, so a quarter and a half of the unit stay in ratio
+xmf1a tail_f1 ib stack_f1 vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; upper unit of two in series, 1.9 uA
+xmf1b stack_f1 ib foot vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; lower unit
+xmf0a tail_f0 ib stack_f0a vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; top unit of four in series, 0.95 uA
+xmf0b stack_f0a ib stack_f0b vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; second unit
+xmf0c stack_f0b ib stack_f0c vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; third unit
+xmf0d stack_f0c ib foot vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; bottom unit
+xsf0 center fine0 tail_f0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, a few mV at 0.95 uA
+xsf1 center fine1 tail_f1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; leg switch, under 10 mV at 1.9 uA
 
 * extinction switch, at most 150 ohm at the window's common mode
 xmx_n lc_p extinct_slow lc_n vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; helps near vdd - 0.6 V at ff; lvt because nfet_01v8 is off at the window's common mode at ss_cold

@@ -12,7 +12,7 @@ SECTION = """intro
 | Corner | Code | Note |
 |---|---|---|
 | tt | 12 | `signoff run` |
-| ss_cold | 16 | 0.19 * (44 + c) |
+| ss_cold | 16 | 0.19 * (23 + c) |
 
 ```
 | not a table |
@@ -30,7 +30,7 @@ class Tables(unittest.TestCase):
         self.assertEqual(len(found), 2)
         self.assertEqual(found[0][0], ["Corner", "Code", "Note"])
         self.assertEqual(found[0][1], ["tt", "12", "``signoff run``"])
-        self.assertEqual(found[0][2][2], r"0.19 \* (44 + c)")
+        self.assertEqual(found[0][2][2], r"0.19 \* (23 + c)")
         self.assertEqual(found[1], [["A", "B"], ["1", "2"]])
 
     def test_row_of_wrong_width_fails(self):

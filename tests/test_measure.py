@@ -121,18 +121,18 @@ class Calibration(unittest.TestCase):
             self.search(1, 0, 7)
 
     def test_operating_offset_is_a_share_of_the_tail(self):
-        self.assertEqual(rxbench.gain_offset(14), 11)     # 0.19 * 58 = 11.02
-        self.assertEqual(rxbench.gain_offset(6), 10)      # 9.5 rounds up
-        self.assertEqual(rxbench.gain_offset(40), 16)     # 15.96
-        self.assertEqual(measure.operating_code(46, rxbench.gain_offset(46)), 63)
+        self.assertEqual(rxbench.gain_offset(14), 7)      # 0.19 * 37 = 7.03
+        self.assertEqual(rxbench.gain_offset(27), 10)     # 9.5 rounds up
+        self.assertEqual(rxbench.gain_offset(40), 12)     # 11.97
+        self.assertEqual(measure.operating_code(49, rxbench.gain_offset(49)), 63)   # 13.68
 
     def test_operating_code_past_the_top_fails(self):
-        trims = rxbench.Trims(7, 0.0, {}, {}, 43, calibrated=47)
+        trims = rxbench.Trims(7, 0.0, {}, {}, 46, calibrated=50)   # 50 + 14
         with self.assertRaises(measure.TrimRangeError):
             trims.operating()
         with self.assertRaises(measure.MeasurementError):
             rxbench.Trims(7, 0.0, {}, {}, 11).operating()
-        self.assertEqual(rxbench.Trims(7, 0.0, {}, {}, 11, calibrated=14).operating(), 25)
+        self.assertEqual(rxbench.Trims(7, 0.0, {}, {}, 11, calibrated=14).operating(), 21)
 
     def test_nearest_code_rounds_halves_up(self):
         self.assertEqual(measure.nearest_code(0.19 * 50), 10)   # 9.5

@@ -103,7 +103,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | Block | File | Function |
 |---|---|---|
 | rx_gm | spice/rx_gm.spice | cascode transconductor, 0.64 mA, 9.5 mS or more, with a matched pmos source |
-| rx_osc | spice/rx_osc.spice | cross-coupled pair on split, degenerated tails; gain[5:0] legs of 2 uA; quench switch; extinction switch; fixed MIM and tune[3:0] bank |
+| rx_osc | spice/rx_osc.spice | cross-coupled pair on split, degenerated tails; gain[5:0] legs of 3.8 uA, fine0 and fine1 legs of a quarter and a half of one; quench switch; extinction switch; fixed MIM and tune[3:0] bank |
 | rx_buf | spice/rx_buf.spice | AC-coupled pfet_01v8_lvt source followers |
 | rx_env | spice/rx_env.spice | source-coupled square-law detector, 20 ns filter, replica reference |
 | rx_slice | spice/rx_slice.spice | two resistor-loaded pairs, offset storage on capacitors in the settle phase with the designed offset after it, comparator, two inverters |
@@ -119,6 +119,6 @@ The ports, phases, decoder and calibration sequence of the logic are in rtl/READ
 
 ## Benches
 
-Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (44 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
+Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
 
 The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).

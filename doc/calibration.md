@@ -6,20 +6,20 @@ The regeneration gain over the 250 ns window is exponential in the net negative 
 
 The calibrated start-up code is the first regeneration code at which data is high in a receive window held open. The system raises en, gives 11 rising clk edges and stops clk low, which holds quench and extinct released (rtl/README.md). It then steps gain[5:0] up from code 0, holds each code for at least 20 us and takes the first code at which data is high. The tuning code is trimmed first.
 
-This code depends on the slicing level as well as on the pair. Near start-up the settled amplitude grows with the code, and data rises once that amplitude passes the slicing level (about 0.1 V differential peak at the tank), so the calibrated code lies 3 to 4 codes above the small-signal start-up code, the first code whose tank conductance at resonance is negative.
+This code depends on the slicing level as well as on the pair. Near start-up the settled amplitude grows with the code, and data rises once that amplitude passes the slicing level (about 0.1 V differential peak at the tank), so the calibrated code lies 1 to 2 codes above the small-signal start-up code, the first code whose tank conductance at resonance is negative.
 
 ## Operating code
 
-The operating code is the calibrated start-up code c plus an offset that is a fixed share of the tail current at c. The base tail of 88 uA is 44 legs of 2 uA, so code c carries 44 + c legs, and
+The operating code is the calibrated start-up code c plus an offset that is a fixed share of the tail current at c. The base tail is drawn as 20 legs of 3.8 uA, but the legs' narrow fingers carry less current a micron than the base's wide ones, so the rule counts the base as 23 legs, which keeps the share of the measured tail current that the rule had with the former trim of 2 uA legs (doc/failures/osc-trim-top.md). Code c then carries 23 + c legs, and
 
-    offset = round(0.19 * (44 + c))        operating code = c + offset
+    offset = round(0.19 * (23 + c))        operating code = c + offset
 
 where round() takes the nearest integer and rounds halves up. An operating code above 63 means the part is out of trim: the system must report it and not clip the code.
 
 | c | 5 | 10 | 14 | 20 | 28 | 32 | 40 |
 |---|---|---|---|---|---|---|---|
-| offset | 9 | 10 | 11 | 12 | 14 | 14 | 16 |
-| operating code | 14 | 20 | 25 | 32 | 42 | 46 | 56 |
+| offset | 5 | 6 | 7 | 8 | 10 | 10 | 12 |
+| operating code | 10 | 16 | 21 | 28 | 38 | 42 | 52 |
 
 A share of the current holds the gain where a fixed number of codes cannot. Near the operating point the log gain rises by about 16.4 nat per unit of ln tail current at each of the three corners, so the offset adds about 16.4 ln(1.19) = 2.85 nat to the 0.9 to 1.4 nat that the calibrated start-up code already gives, whatever the current at start-up is. A fixed offset of 18 codes added 4.87 nat at tt and 3.47 to 5.79 nat after calibration at 0 C and 70 C.
 

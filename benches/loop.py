@@ -166,7 +166,8 @@ def load_fit(path):
 def run_loop(binary, folder, tables, gain, windows, seed, traffic=None):
     folder.mkdir(parents=True, exist_ok=True)
     found = loop_sim.run(binary, folder, loop_sim.Plant(**tables), gain=gain, windows=windows, seed=seed, traffic=traffic)
-    return found, code_trace(found.start_code, found.updates, windows)
+    # an update on the last window's edge holds only after the run
+    return found, code_trace(found.start_code, [update for update in found.updates if update[0] < windows], windows)
 
 
 def traffic_windows(traffic, bits):
@@ -208,6 +209,8 @@ def main():
     rates = {name: [fit.plant.noise_rate(code) for code in range(plant.CODES)] for name, fit in fits.items()}
     packets = loop_sim.Traffic(coding=0)
     ber_windows = traffic_windows(packets, PAYLOAD_BITS)
+    # the same packet runs in the 20/80 coding, whose carrier fills 8 windows of a 1
+    codings = {"": packets, "_2080": loop_sim.Traffic(coding=1)}
 
     binary = loop_sim.build(bench.folder / "logic")
     runs = {}
@@ -224,9 +227,10 @@ def main():
         written = settled // plant.FINE_STEPS
         later = {name: pool.submit(run_loop, binary, bench.folder / f"run_{name}", idle[name], written, IDLE_WINDOWS, SEED + 2)
                  for name in ("cold", "hot")}
-        for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
-            later[name] = pool.submit(run_loop, binary, bench.folder / f"run_{name}", model.probabilities(dbm), written,
-                                      ber_windows, SEED + 3, packets)
+        for suffix, traffic in codings.items():
+            for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
+                later[name + suffix] = pool.submit(run_loop, binary, bench.folder / f"run_{name}{suffix}",
+                                                   model.probabilities(dbm), written, ber_windows, SEED + 3, traffic)
         runs |= {name: future.result() for name, future in (first | later).items() if name != "nominal"}
 
     figures = dict(tune_code=nominal.tune, calibrated_code=nominal.calibrated, gain_code=nominal.operating,
@@ -255,15 +259,16 @@ def main():
     for name, key in (("nominal", "settling_ms"), ("from_cold", "settling_from_cold_ms"), ("from_hot", "settling_from_hot_ms")):
         trace = runs[name][1]
         figures[key] = settling_window(trace, settled_median(trace)) * rxbench.QUENCH_S * 1e3
-    for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
-        found, trace = runs[name]
-        if found.bits < PAYLOAD_BITS:
-            raise measure.MeasurementError(f"the run at {dbm:g} dBm sent {found.bits} payload bits, not {PAYLOAD_BITS}")
-        label = f"{abs(dbm):g}dbm"
-        figures |= {f"bit_error_rate_{label}": found.bit_errors / found.bits, f"bits_{label}": found.bits,
-                    f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
-                    f"acquired_packets_{label}": found.acquired_packets,
-                    f"code_change_{label}": settled_median(trace) - medians["nominal"]}
+    for suffix in codings:
+        for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
+            found, trace = runs[name + suffix]
+            if found.bits < PAYLOAD_BITS:
+                raise measure.MeasurementError(f"the run at {dbm:g} dBm sent {found.bits} payload bits, not {PAYLOAD_BITS}")
+            label = f"{abs(dbm):g}dbm{suffix}"
+            figures |= {f"bit_error_rate_{label}": found.bit_errors / found.bits, f"bits_{label}": found.bits,
+                        f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
+                        f"acquired_packets_{label}": found.acquired_packets,
+                        f"code_change_{label}": settled_median(trace) - medians["nominal"]}
     print(f"loop runs: {cpu_seconds() - fit_cpu:.0f} CPU s, {cpu_seconds():.0f} CPU s in all", file=sys.stderr)
 
     if options.write:

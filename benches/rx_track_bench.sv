@@ -32,6 +32,8 @@ module rx_track_bench;
     int counted_total = 0;
     int bits_counted = 0;
     int fast_steps = 0;
+    int bits_dropped = 0;
+    int stage_changes = 0;
     string scenario = "start";
 
     function automatic void fail(string what);
@@ -64,8 +66,13 @@ module rx_track_bench;
     int model_code;
     logic model_clip;
     int idle_run;
+    int quiet_left;
+    int dense_run;
     int block_windows;
     int block_pulses;
+    int stage;
+    logic stage_held;
+    int stage_blocks;
     int fast_windows;
     int fast_pulses;
     int fast_grace;
@@ -76,8 +83,13 @@ module rx_track_bench;
         model_code = {gain, 2'b00};
         model_clip = 1'b0;
         idle_run = 0;
+        quiet_left = 0;
+        dense_run = 0;
         block_windows = 0;
         block_pulses = 0;
+        stage = 0;
+        stage_held = 1'b0;
+        stage_blocks = 0;
         fast_windows = 0;
         fast_pulses = 0;
         fast_grace = 0;
@@ -111,16 +123,31 @@ module rx_track_bench;
         int start;
         int first;
         int last;
+        int free_pulses;
+        int carrier_pulses;
+        int length;
+        int down_at;
+        int up_to;
+        logic cluster;
+        logic dense;
         logic fast;
+        logic held;
         windows = 0;
         pulses = 0;
 
-        // idle windows count once the eight after them were idle too
-        idle_run = was_active || is_active ? 0 : idle_run + 1;
-        if (idle_run > 8) begin
+        // Idle windows count once the sixteen after them were idle too. Two pulses within three windows
+        // drop the idle windows up to them, and nothing more is counted until 24 windows in a row were
+        // empty, unless that has not happened for 2047 windows.
+        cluster = flags[n] && ((n >= 1 && flags[n - 1]) || (n >= 2 && flags[n - 2]));
+        dense = dense_run >= 2047;
+        if (!was_active && !is_active && idle_run >= 16 && (quiet_left == 0 || dense)) begin
             windows = 1;
-            pulses = int'(flags[n - 8]);
+            pulses = int'(flags[n - 16]);
         end
+        idle_run = was_active || is_active || (cluster && !dense) ? 0 : idle_run + 1;
+        dense_run = !cluster && quiet_left == 0 ? 0 : (dense ? dense_run : dense_run + 1);
+        if (cluster || (flags[n] && quiet_left > 0)) quiet_left = 24;
+        else if (quiet_left > 0) quiet_left = quiet_left - 1;
 
         // inside a packet: the carrier-free half of each decided bit, away from its edges
         if (lock_rose) skip_bit = 1'b1;
@@ -132,11 +159,18 @@ module rx_track_bench;
                 if (b >= 0 && value !== bit_sent[b]) fail($sformatf("bit %0d decided %b, sent %b", b, value, bit_sent[b]));
                 first = coding ? 1 : (value ? 6 : 1);
                 last = coding ? 6 : (value ? 8 : 3);
-                for (int k = first; k <= last; k++) begin
-                    windows = windows + 1;
-                    pulses = pulses + int'(flags[start + k]);
-                end
-                bits_counted = bits_counted + 1;
+                free_pulses = 0;
+                for (int k = first; k <= last; k++) free_pulses = free_pulses + int'(flags[start + k]);
+                // the carrier half: 1 to 3 or 6 to 8 in Manchester, 8 and 9 and the next bit's 0 in 20/80
+                carrier_pulses = 0;
+                if (coding) for (int k = 8; k <= 10; k++) carrier_pulses = carrier_pulses + int'(flags[start + k]);
+                else for (int k = value ? 1 : 6; k <= (value ? 3 : 8); k++)
+                    carrier_pulses = carrier_pulses + int'(flags[start + k]);
+                if (free_pulses <= 1 && carrier_pulses >= (coding ? 2 : 3)) begin
+                    windows = last - first + 1;
+                    pulses = free_pulses;
+                    bits_counted = bits_counted + 1;
+                end else bits_dropped = bits_dropped + 1;
             end
             skip_bit = 1'b0;
         end
@@ -163,19 +197,41 @@ module rx_track_bench;
             end
         end
 
+        // Stages after en: blocks of 32 counted windows (up at none, down at 3 or more), then of 128 (up at
+        // one or none, down at 5 or more), each left on its second block that holds the code or after 128 and
+        // 16 blocks, then blocks of 256 (up at none, down above 8). A fast step starts the stages again.
         if (fast) begin
             fast_steps = fast_steps + 1;
             step_code(1'b1);
             block_windows = 0;
             block_pulses = 0;
+            stage = 0;
+            stage_held = 1'b0;
+            stage_blocks = 0;
         end else begin
+            length = stage == 0 ? 32 : (stage == 1 ? 128 : 256);
+            up_to = stage == 1 ? 1 : 0;
+            down_at = stage == 0 ? 3 : (stage == 1 ? 5 : 9);
             block_windows = block_windows + windows;
             block_pulses = block_pulses + pulses;
-            if (block_windows >= 256) begin
-                if (block_pulses > 8) step_code(1'b1);
-                else if (block_pulses == 0) step_code(1'b0);
-                block_windows = block_windows - 256;
+            if (block_windows >= length) begin
+                held = 1'b0;
+                if (block_pulses >= down_at) step_code(1'b1);
+                else if (block_pulses <= up_to) step_code(1'b0);
+                else held = 1'b1;
+                block_windows = block_windows - length;
                 block_pulses = 0;
+                if (stage < 2) begin
+                    if ((held && stage_held) || stage_blocks == (stage == 0 ? 127 : 15)) begin
+                        stage = stage + 1;
+                        stage_held = 1'b0;
+                        stage_blocks = 0;
+                        stage_changes = stage_changes + 1;
+                    end else begin
+                        stage_held = stage_held | held;
+                        stage_blocks = stage_blocks + 1;
+                    end
+                end
             end
         end
     endfunction
@@ -292,21 +348,50 @@ module rx_track_bench;
         for (int k = first; k < first + count; k++) flags[k] = pattern[(k - first) % pattern.len()] == "1";
     endtask
 
+    // two pulses `gap` windows apart, once every period
+    task automatic plan_pairs(int first, int count, int period, int gap);
+        for (int k = first; k < first + count; k++) flags[k] = (k - first) % period == 0 || (k - first) % period == gap;
+    endtask
+
+    // Quiet idle windows with isolated pulses that take the loop through both approach stages with the code
+    // held: two blocks of 32 with one pulse, then two blocks of 128 with three. Returns the first window of
+    // the tracking stage's blocks.
+    task automatic plan_approach(output int next);
+        plan_noise(0, 320, 0.0);
+        flags[10] = 1'b1;
+        flags[42] = 1'b1;
+        for (int k = 0; k < 3; k++) begin
+            flags[80 + 40 * k] = 1'b1;
+            flags[210 + 40 * k] = 1'b1;
+        end
+        next = 320;
+    endtask
+
     // A packet from window first on: preamble and random payload. Noise pulses are placed only in the middle
     // windows of each carrier-free half (2 and 7 in Manchester, 2 to 5 of a 20/80 0), where the decoder
     // neither moves its phase nor counts them toward the decision.
-    task automatic plan_packet(int first, logic use_coding, int preamble, int payload, real inner_rate);
+    // Payload bits may also lose the first carrier window of the Manchester decision (1 of a 1, 6 of a 0) at
+    // miss_rate, and 20/80 zeros may take a pair of isolated pulses in windows 2 and 4 at pair_rate; either
+    // keeps the decision and drops the bit from the loop's count.
+    task automatic plan_packet(int first, logic use_coding, int preamble, int payload, real inner_rate,
+                               real miss_rate = 0.0, real pair_rate = 0.0);
         logic value;
         logic on;
+        logic missed;
+        logic paired;
         for (int b = 0; b < preamble + payload; b++) begin
             value = b < preamble ? (use_coding ? 1'b1 : b % 2 == 0) : draw() % 2 == 1;
             bit_first[bit_total] = first + 10 * b;
             bit_sent[bit_total] = value;
             bit_total = bit_total + 1;
+            missed = b >= preamble && miss_rate > 0.0 && uniform() < miss_rate;
+            paired = b >= preamble && pair_rate > 0.0 && uniform() < pair_rate;
             for (int k = 0; k < 10; k++) begin
                 on = use_coding ? (value ? k < 8 : k >= 8) : (value ? k < 5 : k >= 5);
                 if (!on && inner_rate > 0.0 && (use_coding ? !value && k >= 2 && k <= 5 : k == 2 || k == 7))
                     on = uniform() < inner_rate;
+                if (!use_coding && missed && k == (value ? 1 : 6)) on = 1'b0;
+                if (use_coding && paired && !value && (k == 2 || k == 4)) on = 1'b1;
                 flags[first + 10 * b + k] = on;
             end
         end
@@ -315,12 +400,14 @@ module rx_track_bench;
     // threshold of one block: a pattern of `pulses` in every 256 windows
     task automatic threshold_case(int pulses, int direction);
         int start;
+        int first;
         scenario = $sformatf("%0d pulses in 256 idle windows", pulses);
         cases = cases + 1;
         wake(30, 1'b1, 1'b0);
         start = code;
-        plan_pattern(0, 8 + 256 * 6, 256, pulses, 28);
-        drive(8 + 256 * 6);
+        plan_approach(first);
+        plan_pattern(first, 16 + 256 * 6, 256, pulses, 28);
+        drive(first + 16 + 256 * 6);
         repeat (8) @(posedge clk);
         if (code != start + 6 * direction)
             fail($sformatf("code %0d after 6 blocks from %0d, expected %0d", code, start, start + 6 * direction));
@@ -382,7 +469,7 @@ module rx_track_bench;
         repeat (8) @(posedge clk);
         if (clip !== 1'b1 || code != 0) fail($sformatf("code %0d clip %b at the bottom", code, clip));
         drive(400);
-        if (code != 1 || clip !== 1'b0) fail($sformatf("code %0d clip %b after leaving the bottom", code, clip));
+        if (code == 0 || clip !== 1'b0) fail($sformatf("code %0d clip %b after leaving the bottom", code, clip));
         sleep();
 
         // counting stops while activity has started and has not locked
@@ -436,7 +523,8 @@ module rx_track_bench;
         wake(written >> 2, 1'b1, 1'b0);
         plan_noise(0, 300, 0.0);
         drive(300);
-        if (code != (written & 8'hfc) + 1) fail($sformatf("code %0d after the write-back of %0d", code, written));
+        // 283 counted windows, eight blocks of the coarse approach
+        if (code != (written & 8'hfc) + 8) fail($sformatf("code %0d after the write-back of %0d", code, written));
         sleep();
 
         // the calibrated mode holds the pins' code and clocks nothing in the loop
@@ -460,7 +548,105 @@ module rx_track_bench;
             wake(33, 1'b1, 1'b0);
             plan_noise(0, 8 + 256 + 10, 0.0);
             drive(8 + 256 + 10);
-            if (code != 133) fail($sformatf("code %0d one block after waking again, expected 133", code));
+            if (code != 140) fail($sformatf("code %0d eight coarse blocks after waking again, expected 140", code));
+            sleep();
+        end
+
+        // approach stages: raise, lower and hold in each, then the tracking blocks
+        scenario = "approach stages";
+        cases = cases + 1;
+        wake(20, 1'b1, 1'b0);
+        plan_noise(0, 1400, 0.0);
+        for (int k = 0; k < 3; k++) flags[164 + 8 * k] = 1'b1;
+        flags[200] = 1'b1;
+        for (int k = 0; k < 2; k++) flags[264 + 16 * k] = 1'b1;
+        flags[300] = 1'b1;
+        for (int k = 0; k < 5; k++) flags[420 + 20 * k] = 1'b1;
+        for (int k = 0; k < 3; k++) flags[560 + 30 * k] = 1'b1;
+        for (int k = 0; k < 4; k++) flags[680 + 30 * k] = 1'b1;
+        for (int k = 0; k < 8; k++) flags[1060 + 30 * k] = 1'b1;
+        drive(16 + 1312);
+        repeat (8) @(posedge clk);
+        if (code != 86 || dut.track.stage != 2'd2) fail($sformatf("code %0d stage %0d after the approach, expected 86 and 2",
+                                                                  code, dut.track.stage));
+        sleep();
+
+        // an approach stage that never holds ends by count
+        scenario = "approach by count";
+        cases = cases + 1;
+        wake(10, 1'b1, 1'b0);
+        plan_noise(0, 16 + 32 * 128 + 128 * 3, 0.0);
+        drive(16 + 32 * 128 + 128 * 3);
+        repeat (8) @(posedge clk);
+        if (code != 171) fail($sformatf("code %0d after 128 coarse and 3 fine blocks, expected 171", code));
+        sleep();
+
+        // a fast step starts the approach again
+        scenario = "fast step restarts the approach";
+        cases = cases + 1;
+        wake(30, 1'b1, 1'b1);
+        plan_approach(mark);
+        plan_repeat(mark, 160, HEAVY);
+        plan_noise(mark + 160, 400, 0.0);
+        drive(mark + 160);
+        repeat (8) @(posedge clk);
+        written = code;
+        if (written > 114) fail($sformatf("code %0d after the fast attack from 120", written));
+        drive(400);
+        if (code < written + 5) fail($sformatf("code %0d climbed from %0d in 400 quiet windows", code, written));
+        sleep();
+
+        // Pairs within three windows are not counted, so ten pulses in 256 windows as pairs raise the code,
+        // while the same pulses as pairs three windows apart lower it.
+        for (int gap = 2; gap <= 3; gap++) begin
+            scenario = $sformatf("pairs %0d windows apart", gap);
+            cases = cases + 1;
+            wake(30, 1'b1, 1'b0);
+            plan_approach(mark);
+            written = code;
+            plan_pairs(mark, 16 + 256 * 6, 51, gap);
+            drive(mark + 16 + 256 * 6);
+            repeat (8) @(posedge clk);
+            if (gap == 2 ? code <= written : code >= written)
+                fail($sformatf("code %0d from %0d with pairs %0d apart", code, written, gap));
+            sleep();
+        end
+
+        // a hold that outlasts two packets is released
+        scenario = "dense hold released";
+        cases = cases + 1;
+        wake(30, 1'b1, 1'b0);
+        plan_approach(mark);
+        written = code;
+        plan_pairs(mark, 2047 + 16 + 256 * 3, 20, 1);
+        drive(mark + 1900);
+        if (code != written) fail($sformatf("code %0d moved from %0d while the hold lasted", code, written));
+        drive(2047 + 16 + 256 * 3 - 1900);
+        repeat (8) @(posedge clk);
+        if (code >= written) fail($sformatf("code %0d not below %0d after the hold was released", code, written));
+        sleep();
+
+        // bits whose carrier half missed a pulse, or whose free half holds two, add nothing
+        for (int c = 0; c < 2; c++) begin
+            int dropped_mark;
+            scenario = $sformatf("coding %0d, bits with weak evidence", c);
+            cases = cases + 1;
+            wake(32, 1'b1, c[0]);
+            mark = bits_counted;
+            dropped_mark = bits_dropped;
+            begin
+                int cursor = 0;
+                for (int p = 0; p < 3; p++) begin
+                    plan_noise(cursor, 60, 0.0);
+                    cursor = cursor + 60;
+                    plan_packet(cursor, c[0], 4, 64, 0.0, c ? 0.0 : 0.25, c ? 0.4 : 0.0);
+                    cursor = cursor + 680;
+                end
+                plan_noise(cursor, 200, 0.0);
+                drive(cursor + 200);
+            end
+            if (bits_dropped - dropped_mark < 15 || bits_counted - mark < 30)
+                fail($sformatf("%0d bits dropped and %0d counted", bits_dropped - dropped_mark, bits_counted - mark));
             sleep();
         end
 
@@ -470,6 +656,8 @@ module rx_track_bench;
         $display("clips = %0d", clips_seen);
         $display("counted_windows = %0d", counted_total);
         $display("bits_counted = %0d", bits_counted);
+        $display("bits_dropped = %0d", bits_dropped);
+        $display("stage_changes = %0d", stage_changes);
         $display("failures = %0d", failures);
         $finish;
     end

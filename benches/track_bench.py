@@ -8,7 +8,7 @@ import sys
 import logic_sim
 
 # every case of the bench, and the least that a clean run must have exercised
-CASES = 17
+CASES = 25
 UPDATES = 60
 BITS = 400
 
@@ -20,7 +20,7 @@ if __name__ == "__main__":
     except logic_sim.LogError as error:
         sys.exit(f"unreadable log: {error}")
     for line in log.splitlines():
-        if re.fullmatch(r"(cases|updates|fast_steps|clips|counted_windows|bits_counted) = \d+", line.strip()):
+        if re.fullmatch(r"(cases|updates|fast_steps|clips|counted_windows|bits_counted|bits_dropped|stage_changes) = \d+", line.strip()):
             print(line.strip())
     failures = logic_sim.report(log, "failures", "FAIL ")
     if found["cases"] < CASES or (failures == 0 and (found["updates"] < UPDATES or found["bits_counted"] < BITS)):

@@ -21,15 +21,25 @@ module rx_track (
 );
 
     // windows an idle flag waits before it is counted, so that the pulses that start a packet are not
-    localparam logic [3:0] IDLE_DELAY = 4'd8;
+    localparam logic [4:0] IDLE_DELAY = 5'd16;
+    // idle counting stays off after a cluster until this many windows in a row were empty
+    localparam logic [4:0] QUIET_WINDOWS = 5'd24;
+    // index of the block that ends each approach stage at the latest
+    localparam logic [6:0] COARSE_BLOCKS = 7'd127;
+    localparam logic [6:0] FINE_BLOCKS = 7'd15;
+
+    // stages of the loop after en rises
+    localparam logic [1:0] COARSE = 2'd0;
+    localparam logic [1:0] FINE = 2'd1;
+    localparam logic [1:0] TRACK = 2'd2;
 
     logic gated_clk;
     logic started;
     logic [7:0] loop_code;
     logic clipped;
 
-    logic [7:0] pending;
-    logic [3:0] pending_fill;
+    logic [IDLE_DELAY - 1:0] pending;
+    logic [4:0] pending_fill;
 
     logic [2:0] first_windows;
     logic [2:0] first_pulses;
@@ -39,6 +49,11 @@ module rx_track (
 
     logic [7:0] block_windows;
     logic [3:0] block_pulses;
+    logic [1:0] stage;
+    logic held_once;
+    logic [6:0] stage_blocks;
+    logic [4:0] hold;
+    logic [10:0] dense_windows;
     logic [3:0] fast_windows;
     logic [3:0] fast_pulses;
     logic [1:0] fast_grace;
@@ -49,12 +64,20 @@ module rx_track (
     logic [2:0] second_windows_total;
     logic [2:0] second_pulses_total;
     logic bit_counted;
+    logic cluster;
+    logic dense;
+    logic bit_weak;
     logic [3:0] added_windows;
     logic [3:0] added_pulses;
     logic [8:0] windows_sum;
     logic [4:0] pulses_raw;
     logic [3:0] pulses_sum;
     logic block_end;
+    logic [7:0] block_rest;
+    logic block_raise;
+    logic block_lower;
+    logic block_held;
+    logic stage_done;
     logic [4:0] fast_raw;
     logic [3:0] fast_sum;
     logic fast_end;
@@ -71,8 +94,16 @@ module rx_track (
         .GCLK(gated_clk)
     );
 
+    // Two pulses within three windows are denser than the noise that the loop holds. Idle counting drops
+    // the windows before them and stays off until the channel has been empty for QUIET_WINDOWS, which keeps
+    // the scattered carrier pulses of a packet that never starts activity out of the count. A hold of 2047
+    // windows, longer than two packets, is taken for noise and released, so that a code far too high
+    // still comes down.
+    assign cluster = window_flag & (pending[0] | pending[1]);
+    assign dense = &dense_windows;
+
     // idle windows, counted IDLE_DELAY windows late and dropped when activity starts before then
-    assign idle_counted = idle && pending_fill == IDLE_DELAY;
+    assign idle_counted = idle && pending_fill == IDLE_DELAY && (hold == 5'd0 || dense);
 
     // carrier-free half of a decided bit, after the bit that a marker cut short
     assign first_windows_total  = first_windows + {2'b00, first_half};
@@ -81,12 +112,21 @@ module rx_track (
     assign second_pulses_total  = second_pulses + {2'b00, second_half & half_flag};
     assign bit_counted = phase_held & bit_done & !partial & !bit_erased & !(coding & bit_decision);
 
+    // A bit adds its carrier-free half only when the carrier half pulsed in full (all three windows in
+    // Manchester, two of the three at the 20/80 edge) and the free half holds at most one pulse, since a
+    // weak carrier lets the phase slip far enough to put carrier into the free half.
+    assign bit_weak = coding ? (second_pulses_total < 3'd2 || first_pulses_total > 3'd1)
+                          : bit_decision ? (first_pulses_total != 3'd3 || second_pulses_total > 3'd1)
+                                         : (second_pulses_total != 3'd3 || first_pulses_total > 3'd1);
+
     always_comb begin
         added_windows = 4'd0;
         added_pulses = 4'd0;
         if (idle_counted) begin
             added_windows = 4'd1;
             added_pulses = {3'b000, pending[IDLE_DELAY - 1]};
+        end else if (bit_counted && bit_weak) begin
+            added_windows = 4'd0;
         end else if (bit_counted && !coding && bit_decision) begin
             added_windows = {1'b0, second_windows_total};
             added_pulses = {1'b0, second_pulses_total};
@@ -96,11 +136,38 @@ module rx_track (
         end
     end
 
-    // blocks of 256 counted windows; windows past 256 carry into the next block
+    // Blocks of 32 counted windows in the coarse approach, 128 in the fine approach and 256 when tracking;
+    // windows past the block's end carry into the next block.
     assign windows_sum = {1'b0, block_windows} + {5'b00000, added_windows};
     assign pulses_raw = {1'b0, block_pulses} + {1'b0, added_pulses};
     assign pulses_sum = pulses_raw > 5'd9 ? 4'd9 : pulses_raw[3:0];
-    assign block_end = windows_sum[8];
+
+    always_comb
+        case (stage)
+            COARSE: begin
+                block_end = windows_sum[5];
+                block_rest = {3'b000, windows_sum[4:0]};
+                block_raise = pulses_sum == 4'd0;
+                block_lower = pulses_sum > 4'd2;
+            end
+            FINE: begin
+                block_end = windows_sum[7];
+                block_rest = {1'b0, windows_sum[6:0]};
+                block_raise = pulses_sum < 4'd2;
+                block_lower = pulses_sum > 4'd4;
+            end
+            default: begin
+                block_end = windows_sum[8];
+                block_rest = windows_sum[7:0];
+                block_raise = pulses_sum == 4'd0;
+                block_lower = pulses_sum > 4'd8;
+            end
+        endcase
+
+    // an approach stage ends on its second block that neither raises nor lowers the code, or by count
+    assign block_held = block_end & !block_lower & !block_raise;
+    assign stage_done = stage != TRACK && block_end
+                      && ((block_held && held_once) || stage_blocks == (stage == COARSE ? COARSE_BLOCKS : FINE_BLOCKS));
 
     // Fast attack on blocks of 16 windows outside a lock. The first three blocks after activity starts are
     // not judged, because a 20/80 preamble pulses in 8 windows of 10 and can lock as late as its fourth bit
@@ -110,8 +177,8 @@ module rx_track (
     assign fast_end = !phase_held && !activity_start && fast_windows == 4'd15;
     assign fast_step = fast_end && fast_grace == 2'd0 && fast_sum > 4'd8;
 
-    assign lower = fast_step | (block_end & pulses_sum > 4'd8);
-    assign raise = !fast_step & block_end & pulses_sum == 4'd0;
+    assign lower = fast_step | (block_end & block_lower);
+    assign raise = !fast_step & block_end & block_raise;
     assign at_bottom = loop_code == 8'd0;
     assign at_top = loop_code == 8'd255;
 
@@ -123,8 +190,8 @@ module rx_track (
         if (!en) begin
             loop_code      <= 8'd0;
             clipped        <= 1'b0;
-            pending        <= 8'd0;
-            pending_fill   <= 4'd0;
+            pending        <= '0;
+            pending_fill   <= 5'd0;
             first_windows  <= 3'd0;
             first_pulses   <= 3'd0;
             second_windows <= 3'd0;
@@ -132,15 +199,25 @@ module rx_track (
             partial        <= 1'b0;
             block_windows  <= 8'd0;
             block_pulses   <= 4'd0;
+            stage          <= COARSE;
+            held_once      <= 1'b0;
+            stage_blocks   <= 7'd0;
+            hold           <= 5'd0;
+            dense_windows  <= 11'd0;
             fast_windows   <= 4'd0;
             fast_pulses    <= 4'd0;
             fast_grace     <= 2'd0;
         end else if (!started) begin
             loop_code <= {gain, 2'b00};
         end else if (window_done) begin
-            pending <= {pending[6:0], window_flag};
-            if (!idle) pending_fill <= 4'd0;
-            else if (pending_fill != IDLE_DELAY) pending_fill <= pending_fill + 4'd1;
+            pending <= {pending[IDLE_DELAY - 2:0], window_flag};
+            if (!idle || (cluster && !dense)) pending_fill <= 5'd0;
+            else if (pending_fill != IDLE_DELAY) pending_fill <= pending_fill + 5'd1;
+
+            if (cluster || (window_flag && hold != 5'd0)) hold <= QUIET_WINDOWS;
+            else if (hold != 5'd0) hold <= hold - 5'd1;
+            if (!cluster && hold == 5'd0) dense_windows <= 11'd0;
+            else if (!dense) dense_windows <= dense_windows + 11'd1;
 
             if (!phase_held || marker_taken || bit_done) begin
                 first_windows  <= 3'd0;
@@ -156,12 +233,24 @@ module rx_track (
             if (marker_taken) partial <= 1'b1;
             else if (!phase_held || bit_done) partial <= 1'b0;
 
+            // a fast step restarts the approach, since the code was far from its settled value
             if (fast_step) begin
                 block_windows <= 8'd0;
                 block_pulses  <= 4'd0;
+                stage         <= COARSE;
+                held_once     <= 1'b0;
+                stage_blocks  <= 7'd0;
             end else begin
-                block_windows <= windows_sum[7:0];
+                block_windows <= block_end ? block_rest : windows_sum[7:0];
                 block_pulses  <= block_end ? 4'd0 : pulses_sum;
+                if (stage_done) begin
+                    stage         <= stage + 2'd1;
+                    held_once     <= 1'b0;
+                    stage_blocks  <= 7'd0;
+                end else if (block_end && stage != TRACK) begin
+                    held_once     <= held_once | block_held;
+                    stage_blocks  <= stage_blocks + 7'd1;
+                end
             end
 
             if (phase_held || activity_start || fast_end) begin

@@ -91,12 +91,12 @@ class Harness(unittest.TestCase):
     def run_plant(self, name, plant, **options):
         return loop_sim.run(self.binary, Path(self.folder.name) / name, plant, **options)
 
-    def test_quiet_plant_raises_a_step_every_256_windows_to_the_top(self):
-        run = self.run_plant("quiet", loop_sim.Plant.constant(0.0), gain=32, windows=33000, seed=1)
-        # idle windows wait 8 windows, so the first block of 256 ends after window 263
-        self.assertEqual(run.updates, [(264 + 256 * step, 129 + step) for step in range(127)])
+    def test_quiet_plant_raises_a_step_every_32_windows_to_the_top(self):
+        run = self.run_plant("quiet", loop_sim.Plant.constant(0.0), gain=32, windows=6000, seed=1)
+        # idle windows wait 16 windows, so the first coarse block of 32 ends after window 47
+        self.assertEqual(run.updates, [(48 + 32 * step, 129 + step) for step in range(127)])
         self.assertEqual((run.start_code, run.final_code), (128, 255))
-        self.assertEqual(run.clipped_windows, 33000 - (264 + 256 * 127))
+        self.assertEqual(run.clipped_windows, 6000 - (48 + 32 * 127))
         self.assertEqual(run.counted_pulses, 0)
 
     def test_pulsing_plant_attacks_one_step_every_16_windows_to_the_bottom(self):
@@ -107,10 +107,13 @@ class Harness(unittest.TestCase):
         self.assertEqual(run.clipped_windows, 2200 - (68 + 16 * 128))
 
     def test_band_holds_the_code(self):
-        # 2% gives 5 of 256 on average; more than 8 comes in about one block in 14 and none in one in 190
-        run = self.run_plant("band", loop_sim.Plant.constant(0.02), gain=20, windows=2568, seed=3)
+        # The approach walks a few steps, since a block of 32 at 2% is empty about half the time. Once
+        # tracking, 2% gives 5 of 256 on average; more than 8 comes in about one block in 14 and none in one in 190.
+        run = self.run_plant("band", loop_sim.Plant.constant(0.02), gain=20, windows=8000, seed=3)
         self.assertEqual(run.start_code, 80)
-        self.assertTrue(all(abs(code - 80) <= 1 for _, code in run.updates), run.updates)
+        self.assertTrue(all(abs(code - 80) <= 4 for _, code in run.updates), run.updates)
+        held = ([run.start_code] + [code for window, code in run.updates if window <= 1500])[-1]
+        self.assertTrue(all(abs(code - held) <= 1 for window, code in run.updates if window > 1500), run.updates)
         self.assertEqual(run.clipped_windows, 0)
         self.assertAlmostEqual(run.idle_pulses / run.idle_windows, 0.02, delta=0.008)
 

@@ -124,16 +124,16 @@ The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late der
 
 | Figure | Value |
 |---|---|
-| cells (fill and taps aside) | 723 |
-| registers | 99 |
+| cells (fill and taps aside) | 850 |
+| registers | 134 |
 | die | 140 x 140 um |
 | route violations | 0 |
-| setup slack, slow (ns) | 0.95 |
-| hold slack, slow (ns) | 0.60 |
-| setup slack, fast (ns) | 3.85 |
-| hold slack, fast (ns) | 0.11 |
+| setup slack, slow (ns) | 0.89 |
+| hold slack, slow (ns) | 0.63 |
+| setup slack, fast (ns) | 3.81 |
+| hold slack, fast (ns) | 0.14 |
 
-The setup slack at the slow corner is that of the 5 ns bound from en through the window strobe of rx_decode (quench carries en) to the enables of rx_track's registers; the register paths have about 230 ns. The least hold slack is the direct path from enable_seen to bias_on. rx_wake and rx_decode alone had 309 cells and 42 registers on a 100 x 100 um die, with 1.64 ns of setup slack at the slow corner, and rx_wake alone 29 cells besides its 16 taps on a 50 x 50 um die.
+The setup slack at the slow corner is that of the 5 ns bound from en through the window strobe of rx_decode (quench carries en) to the enables of rx_track's registers; the register paths have about 230 ns. The least hold slack, at both corners, is the removal check of rx_decode's capture flop against capture_open, which reaches its asynchronous set through the capture gate. rx_wake and rx_decode alone had 309 cells and 42 registers on a 100 x 100 um die, with 1.64 ns of setup slack at the slow corner, and rx_wake alone 29 cells besides its 16 taps on a 50 x 50 um die.
 
 | Command | Wall time | CPU time |
 |---|---|---|
@@ -252,7 +252,7 @@ Over 301 other seeds of the same bench (1806 noisy packets), 5 packets had a bit
 
 # rx_track regeneration loop
 
-In the tracking mode (track_en high) rx_track drives the 8-bit regeneration code code[7:0], whose two low bits switch the fine legs of rx_osc (a quarter and a half of the coarse unit) and whose six high bits switch the coarse legs. The loop counts pulses in windows known to be free of carrier and holds the noise pulse rate in a band of about 0.4% to 3%. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 2'b00}, clip is 0, and rx_track's own clock gate, a third sky130_fd_sc_hd__dlclkp_1 enabled by en and track_en, stays closed. rx_wake and rx_decode behave the same in both modes.
+In the tracking mode (track_en high) rx_track drives the 8-bit regeneration code code[7:0], whose two low bits switch the fine legs of rx_osc (a quarter and a half of the coarse unit) and whose six high bits switch the coarse legs. The loop counts pulses in windows known to be free of carrier and holds the noise pulse rate in a band of about 0.4% to 3%. After each wake-up it approaches that band in short blocks and then tracks it in long ones. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 2'b00}, clip is 0, and rx_track's own clock gate, a third sky130_fd_sc_hd__dlclkp_1 enabled by en and track_en, stays closed. rx_wake and rx_decode behave the same in both modes.
 
 ## Start and write-back
 
@@ -260,26 +260,40 @@ While en is low the loop's registers are cleared and code[7:0] shows {gain[5:0],
 
 ## Counted windows
 
-The loop counts a window only where it is known to carry no carrier. Nothing is counted while activity has started and the decoder holds no lock, so the isolated pulses of a weak packet do not lower the gain.
+The loop counts a window only where it is known to carry no carrier. Nothing is counted while activity has started and the decoder holds no lock, and idle windows near a cluster of pulses are not counted either, so the scattered pulses of a weak packet do not lower the gain.
 
 | State of rx_decode | Windows counted |
 |---|---|
-| idle (no activity) | every window that was idle at its own update and at the eight updates after it, counted eight windows late |
+| idle (no activity) | every window that was idle at its own update and at the 16 updates after it, with no cluster in those updates and no hold, counted 16 windows late |
 | active, no lock | none |
-| locked, Manchester, bit decided 1 | windows 6 to 8 of the bit |
-| locked, Manchester, bit decided 0 | windows 1 to 3 of the bit |
-| locked, 20/80, bit decided 0 | windows 1 to 6 of the bit |
+| locked, Manchester, bit decided 1 | windows 6 to 8 of the bit, when windows 1 to 3 all pulsed and 6 to 8 hold at most one pulse |
+| locked, Manchester, bit decided 0 | windows 1 to 3 of the bit, when windows 6 to 8 all pulsed and 1 to 3 hold at most one pulse |
+| locked, 20/80, bit decided 0 | windows 1 to 6 of the bit, when at least two of windows 8, 9 and the next bit's 0 pulsed and 1 to 6 hold at most one pulse |
 | locked, 20/80, bit decided 1 | none |
 
-The delay of eight windows drops the pulses that start a packet, since activity starts on 4 of 5 pulsed windows and a weak packet can show a few scattered pulses before that. Inside a lock the counted windows are those that the decision itself uses for the carrier-free half, one window from each edge of that half, with the window numbers of the decoder's phase. rx_track counts the flags of both halves while the bit runs, because the 20/80 decision ignores isolated pulses and the noise count must not, and adds the count of the carrier-free half when the bit is decided. The bit is decided a window after its end in Manchester and two in 20/80. An erasure, the bit in which a marker set the phase, and a bit that ends in the loss of the lock add nothing.
+A cluster is a pulse in a window with another in one of the two windows before it. Its idle windows are dropped together with the 16 before it, and a hold then keeps idle counting off until 24 windows in a row have been empty, so a pulse during the hold extends it. A hold that lasts 2047 windows without a break, longer than two packets, is released: idle windows are then counted as if no cluster had been seen, until the hold ends. This keeps a code far too high from being held there by the rule that protects weak packets.
+
+The delay of 16 windows drops the pulses that start a packet, since activity starts on 4 of 5 pulsed windows and a weak packet can show a few scattered pulses before that. Inside a lock the counted windows are those that the decision itself uses for the carrier-free half, one window from each edge of that half, with the window numbers of the decoder's phase. rx_track counts the flags of both halves while the bit runs, because the 20/80 decision ignores isolated pulses and the noise count must not, and adds the count of the carrier-free half when the bit is decided. A weak carrier lets the decoder's phase slip by two windows, which puts a carrier window into the counted half, so a bit adds its half only when its carrier half pulsed in full and the counted half holds at most one pulse. The bit is decided a window after its end in Manchester and two in 20/80. An erasure, the bit in which a marker set the phase, and a bit that ends in the loss of the lock add nothing.
+
+Both rules lower the count of idle noise slightly. At a noise rate p a pulse falls in a cluster with probability of about 4p (6% at 1.5%), and a dropped bit half with two pulses removes about 2p of its pulses, so the loop settles at a noise rate 8 to 14% higher than it would without them (1.64 to 1.70% against 1.49 to 1.51% in the loop bench), a quarter of a fine step or less, which moved the settled median up one code at tt and ff_hot. For a weak packet the same rules remove most of the carrier: at a carrier pulse probability of 0.36 a Manchester half-bit holds a cluster with probability 0.5, and the hold then lasts to the packet's end.
 
 ## Update
 
-The counted windows form blocks of 256. At the end of a block the code is lowered by one step when more than 8 of its windows pulsed, raised by one step when none did, and held otherwise. A decided bit adds its 3 (Manchester) or 6 (20/80) windows at once, one more or one fewer when the phase moved inside the bit, so a block ends on the first update that brings it to 256 or more, its pulses include those of that bit, and the windows beyond 256 start the next block.
+The counted windows form blocks, whose length and thresholds depend on the stage of the loop. Every wake-up starts in the coarse approach.
+
+| Stage | Block (counted windows) | Raised one step at | Lowered one step at | Left on |
+|---|---|---|---|---|
+| coarse approach | 32 | no pulse | 3 pulses or more | the second block that holds the code, or the 128th block |
+| fine approach | 128 | at most one pulse | 5 pulses or more | the second block that holds the code, or the 16th block |
+| tracking | 256 | no pulse | more than 8 pulses | never, until en falls or a fast step |
+
+A decided bit adds its 3 (Manchester) or 6 (20/80) windows at once, one more or one fewer when the phase moved inside the bit, so a block ends on the first update that brings it to its length or more, its pulses include those of that bit, and the windows beyond the length start the next block.
+
+The coarse stage climbs one step every 32 windows while the code is far below the band, 51 steps in 1.7 ms, against 13 ms at one step a block of 256. Its thresholds follow from the count of a block at the settled rate of about 1.5%: a block of 32 is empty with probability 0.62, holds 1 or 2 pulses with 0.37 and 3 or more with 0.013, so it seldom stops below the band (at 0.1% the block is empty with 0.97) and seldom lowers a code that is right. One block cannot resolve a fine step, whose rate ratio is 1.4 to 1.7, so the coarse stage ends within about three steps of the band. The fine stage's block of 128 holds 1.9 pulses on average at 1.5%, is raised with probability 0.43 and lowered with 0.04 there, and balances at about 2.5%, slightly above the tracking stage's median. Starting the tracking stage above its median is deliberate, since a block of 256 lowers a code at 2.5% with probability 0.2 per block but raises one at 0.6% with only 0.2 and one at 0.9% with 0.1.
 
 ## Fast attack
 
-Outside a lock the loop also counts every window in blocks of 16, active or idle. A block with more than 8 pulsed windows lowers the code by one step at once and starts the block of 256 afresh, so the code falls by one step every 16 us (0.06 to 0.12 nat) for as long as pulses fill more than half of the windows. The block of 16 restarts when a lock is taken and when activity starts, and the first three blocks after activity starts are not judged. A 20/80 preamble pulses in 8 windows of 10 and is locked only by its first marker, a bit or two later when a carrier pulse is missed, so without this grace 14 of 248 packets lowered the code by a step against a plant of 2% noise and 98% carrier (loop_sim, seed 7).
+Outside a lock the loop also counts every window in blocks of 16, active or idle. A block with more than 8 pulsed windows lowers the code by one step at once and starts the coarse approach afresh, so the code falls by one step every 16 us (0.06 to 0.12 nat) for as long as pulses fill more than half of the windows, and then approaches the band in blocks of 32. The block of 16 restarts when a lock is taken and when activity starts, and the first three blocks after activity starts are not judged. A 20/80 preamble pulses in 8 windows of 10 and is locked only by its first marker, a bit or two later when a carrier pulse is missed, so without this grace 14 of 248 packets lowered the code by a step against a plant of 2% noise and 98% carrier (loop_sim, seed 7).
 
 ## Clip and saturation
 
@@ -291,8 +305,9 @@ Every change of code and clip is made on the rising clk edge that ends the first
 
 | Event | Windows |
 |---|---|
-| first update from a quiet channel, from en | 264 (256 windows counted eight late) |
-| each further update in a quiet channel | 256 |
+| first update from a quiet channel, from en | 48 (32 windows counted 16 late) |
+| each further update in a quiet channel, coarse approach | 32 |
+| each update in a quiet channel, tracking | 256 |
 | first fast step on a channel that pulses in every window | 68 (activity starts on window 3, then 48 windows not judged) |
 | each further fast step | 16 |
 
@@ -322,29 +337,37 @@ rx_decode exports the strobes that the loop needs. They are read on the edge tha
 
 ## Loop testbench
 
-benches/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased) and takes the counted windows of a decided bit from the bit grid of the packet that the bench sent. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
+benches/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased), finds clusters and holds from the flags, and takes the counted and carrier windows of a decided bit from the bit grid of the packet that the bench sent. It keeps its own stage, block length and thresholds. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
 
 | Case | Stimulus |
 |---|---|
-| thresholds | idle windows with 0, 1, 8 and 9 pulses in every 256, six blocks each: up six steps, held, held, down six steps |
+| thresholds | both approach stages held by isolated pulses, then idle windows with 0, 1, 8 and 9 pulses in every 256, six blocks each: up six steps, held, held, down six steps |
 | fast attack | 20/80, 16-window patterns of 9, 11 and 16 pulses whose runs make no marker, 160 windows: six steps each; 8 pulses of 16, alternating: none |
 | clip | from gain 63 up to 255 and clip, then a pulsing pattern moves it down and clears clip; from gain 1 down to 0 and clip, then quiet windows move it up |
 | active, not locked | 20/80, 4 pulses in 5 windows start activity, then one pulse in 5 windows for 600 windows: no window counted |
 | packets | both codings, six packets of a 4-bit preamble and 64 payload bits at the nominal rate with 60 to 200 idle windows of 2% noise between them, and noise in 8% of the middle windows of each carrier-free half |
-| write-back | gain set to code[7:2] while en is high (the code holds), then a wake-up from it |
+| write-back | gain set to code[7:2] while en is high (the code holds), then a wake-up from it, eight coarse steps in 300 quiet windows |
 | calibrated | track_en low with a pulsing pattern: the loop's registers stay cleared |
-| en falling | en falling inside a block and inside a fast attack, then a new wake-up counts from a fresh block |
+| en falling | en falling inside a block and inside a fast attack, then a new wake-up counts from a fresh coarse block |
+| approach stages | raised, lowered and held blocks in the coarse and the fine stage, each left on its second held block, then a tracking block |
+| approach by count | 128 empty coarse blocks, then fine blocks of 128 |
+| fast step | a fast attack from the tracking stage, then the coarse approach climbs again |
+| pairs | ten pulses in 256 idle windows as pairs two windows apart (not counted, the code rises) and three apart (counted, it falls) |
+| dense hold | a pair every 20 windows holds counting off for 2047 windows, then the hold is released and the code falls |
+| weak evidence | Manchester bits that miss their first decision window of carrier, and 20/80 zeros with isolated pulses in windows 2 and 4: decided, not counted |
 
-benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `clips`, `counted_windows`, `bits_counted` and then `failures = N`. It fails when fewer than 17 cases ran, or, in a run without failures, fewer than 60 updates were made or 400 bits counted.
+benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `clips`, `counted_windows`, `bits_counted`, `bits_dropped`, `stage_changes` and then `failures = N`. It fails when fewer than 25 cases ran, or, in a run without failures, fewer than 60 updates were made or 400 bits counted.
 
 | Figure | Value |
 |---|---|
-| cases | 17 |
-| updates | 85 |
-| fast steps | 27 |
-| clipping updates | 4 |
-| counted windows | 20928 |
-| bits counted | 593 |
+| cases | 25 |
+| updates | 635 |
+| fast steps | 33 |
+| clipping updates | 45 |
+| counted windows | 35681 |
+| bits counted | 804 |
+| bits dropped | 84 |
+| stage changes | 22 |
 | failures | 0 |
 
 ## Plant harness

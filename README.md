@@ -1,17 +1,17 @@
 # caesura-regen-rx
 
-caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 for an implantable nerve stimulator. From a 1.8 V supply it turns a Manchester-coded carrier at -70 dBm from a 50 ohm antenna into one data pulse per 1 us quench period, decides the bits on chip with clock recovery locked to the quench, and draws under 1 uA in power-down. A quenched, complementary cross-coupled LC oscillator regenerates on an off-chip tank once every quench period, and the time its envelope takes to reach the slicing level reveals the carrier.
+caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 for an implantable nerve stimulator. From a 1.8 V supply it turns a Manchester-coded carrier at -70 dBm from a 50 ohm antenna into one data pulse per 1 us quench period, decides the bits on chip with clock recovery locked to the quench, and draws under 1 uA in power-down. Its regeneration gain is either calibrated once and held (the calibrated mode, in which the specification is signed off) or held by a loop in the logic at a noise pulse rate of about 1.5% (the tracking mode, for -85 dBm). A quenched, complementary cross-coupled LC oscillator regenerates on an off-chip tank once every quench period, and the time its envelope takes to reach the slicing level reveals the carrier.
 
 ```
                  lc_p  lc_n  (off-chip 56 nH, Q 12)
                    |     |
  rf_in --[rx_gm]-->+-----+--[rx_buf]--buf--[rx_env]--env/env_ref--[rx_slice]--+--> data
         cascode   |rx_osc|  source      square-law      CS pair, comparator,   |
-        gm        |pair, tail, 6-bit gain trim,          two inverters         |
+        gm        |pair, tail, 6 coarse and 2 fine legs, two inverters         |
                   |4-bit tune bank, extinction switch                          |
-                   ^  quench_b, extinct            ^ bias_en                   v
- clk, en --[rx_logic: rx_wake sequencer, clock gates | rx_decode: capture, phase, decision]--> bit, bit_valid, locked
- coding ---------------------------------------------^
+                   ^  quench_b, extinct, code[7:0]  ^ bias_en                  v
+ clk, en --[rx_logic: rx_wake sequencer | rx_decode: capture, phase, decision | rx_track: loop]--> bit, bit_valid, locked
+ coding, track_en, gain[5:0] ------------------------------------------------^                 --> code[7:0], clip
  ibias ---[rx_bias: 10 uA copies to every block]
 ```
 
@@ -79,9 +79,10 @@ make typ                           # the whole receiver at tt, preamble 10 and p
 make typ PATTERN=10 PIN_DBM=-65    # another pattern (at most 3 bits) and level
 make test                          # unit tests, then signoff run on every configuration in signoff/
 make layout                        # draws rx_core, extracts it, signoff run signoff/core.toml
-make corners                       # the receiver over corners and crossings, mismatch at tt, packets decoded on chip, into doc/corners.md
+make corners                       # the receiver over corners and crossings, mismatch at tt, packets decoded on chip, the noise margin over five noise records, into doc/corners.md
 make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
 make model                         # the model of errors and noise fitted at tt, its MDS, doc/model_ber.png and doc/model_pulse_probability.png
+make loop_ber                      # the loop bench at tt, ss_cold and ff_hot, then doc/loop_ber.png, bit error rate in both modes
 make op                            # operating point of every device, into doc/operating_point.md
 make gm                            # the rx_gm decks on its schematic at tt, ss_cold and ff_hot, into build/blocks/
 make plots                         # the datasheet's curves on the extracted core at tt, ss_cold and ff_hot, into doc/
@@ -112,7 +113,8 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | rx | spice/rx.spice | the top, with rx_analog, its analog part, and rx_logic |
 | rx_wake | rtl/rx_wake.sv | wake-up sequencer and quench |
 | rx_decode | rtl/rx_decode.sv | window capture, marker and phase, clock recovery, Manchester and 20/80 decisions |
-| rx_logic | rtl/rx_logic.sv, spice/rx_logic_cosim.spice | rx_wake and rx_decode, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench and the OpenROAD flow |
+| rx_track | rtl/rx_track.sv | the tracking mode's loop: noise pulses counted in carrier-free windows, the 8-bit code, clip |
+| rx_logic | rtl/rx_logic.sv, spice/rx_logic_cosim.spice | rx_wake, rx_decode and rx_track, co-simulated by d_cosim (Verilator), synthesized by Yosys for the sleep bench and the OpenROAD flow |
 | tank | spice/tank_inductor.spice | 56 nH differential with 12.7 ohm and 0.2 pF of pad on each side |
 
 The ports, phases, decoder and calibration sequence of the logic are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, the model of errors and noise with its fit at tt and the decoder against it in doc/model.md, the design review's findings with the runs that cover them in doc/design_review.rst, and the runs behind the figures, with the CPU time of each bench, in doc/runs.md. Each design failure met on the way has a note in doc/failures/.
@@ -120,5 +122,7 @@ The ports, phases, decoder and calibration sequence of the logic are in rtl/READ
 ## Benches
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
+
+The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (benches/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code and from that of a part calibrated 10 K away, the bit error rate of the decoder's own decisions at -85 dBm over 1e5 payload bits, and the code's change under packets at -88 dBm that never lock. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
 
 The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).

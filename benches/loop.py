@@ -39,6 +39,8 @@ SETTLED_HOLD = 10_000
 TEMPERATURES = {"nominal": 0.0, "cold": -STEP_C, "hot": STEP_C}
 # the packet on transistors: preamble 10 and two payload bits, Manchester
 CHIP_PACKET = [1, 0, 0, 1]
+# the noise-only check on transistors, run by make corners
+NOISE_CHECK_WINDOWS = 20
 
 
 # code traces
@@ -192,6 +194,38 @@ def on_transistors(corner, folder, trimmed, gain):
     return packet.on_chip(bench, trims.tune, gain, CHIP_PACKET, "manchester", LEVEL_DBM, density, track_en=1)
 
 
+def noise_check(bench):
+    """The nominal fit and the idle loop run only, then the receiver on transistors in the tracking mode with
+    noise alone at the coarse code nearest the settled one, its pulses beside the plant's expected count."""
+    corner = bench.corner
+    own = own_trims(corner, bench.folder / "nominal", corner.temp)
+    found = held_fit(own, _done(own))
+    binary = loop_sim.build(bench.folder / "logic")
+    _, trace = run_loop(binary, bench.folder / "run_nominal", found.plant.probabilities(), found.operating, IDLE_WINDOWS, SEED)
+    settled = settled_median(trace)
+    gain = min(round(settled / plant.FINE_STEPS), 63)
+    code = plant.FINE_STEPS * gain
+    expected = NOISE_CHECK_WINDOWS * found.plant.noise_rate(code)
+    owner, trims, _ = own
+    density, _ = owner.input_noise(trims.tune, trims.noise_code)
+    chip = rxbench.Bench("loop", corner)
+    chip.folder = bench.folder / "noise_check"
+    chip.folder.mkdir(parents=True, exist_ok=True)
+    result = rxbench.run_transient(chip, trims.tune, gain, NOISE_CHECK_WINDOWS, None, LEVEL_DBM, density, track_en=1)
+    pulses = sum(result.pulses())
+    print(f"noise alone at code {code} (settled {settled}): {pulses} pulses in {NOISE_CHECK_WINDOWS} windows, "
+          f"the plant expects {expected:.3g}", file=sys.stderr)
+    rxbench.report(settled_code=settled, noise_check_code=code, noise_check_pulses=pulses,
+                   noise_check_expected=expected, noise_check_rate=found.plant.noise_rate(code))
+    return 0
+
+
+def _done(value):
+    future = concurrent.futures.Future()
+    future.set_result(value)
+    return future
+
+
 def cpu_seconds():
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
@@ -202,9 +236,13 @@ def main():
     parser.add_argument("--write", type=Path, help="a folder for CORNER.json, the plant and settled code for model/plot.py")
     parser.add_argument("--fits", type=Path, help="a folder of nominal/, cold/ and hot/fit.json of an earlier run, "
                         "in place of fitting again (runs by hand)")
+    parser.add_argument("--noise-check", action="store_true", help="only the noise-only run on transistors at the "
+                        "settled code, beside the plant's expected count (make corners)")
     options = parser.parse_args()
 
     bench = rxbench.Bench("loop")
+    if options.noise_check:
+        return noise_check(bench)
     corner = bench.corner
     started = time.monotonic()
     if options.fits:

@@ -244,6 +244,33 @@ The input-referred noise at the 50 ohm source is a .noise estimate, taken one co
    :file: ../build/datasheet/tables/noise_codes.csv
    :header-rows: 1
 
+Tracking mode
+=============
+
+In the tracking mode (track_en high, static while en is high) the logic's loop rx_track holds the regeneration gain at a noise pulse rate of about 1.5% of the carrier-free windows, about 1.3 nat above the calibrated operating point, where the receiver reaches a bit error rate of 1e-3 some 6 to 8 dB lower (model, plot below). The 8-bit code code[7:0] drives the six coarse legs (code[7:2]) and two fine legs of a quarter and a half of the unit (code[1:0]), a fine step of 0.08 to 0.12 nat at the start-up code. The loop starts from {gain[5:0], 00} when en rises and spans the whole range, with clip high while it asks to go past 0 or 255. The system reads code[7:0] and writes code[7:2] back into gain[5:0] before en falls, so that the next wake-up starts within three fine steps below the code at which the loop stopped. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 00}, the fine legs are off, and rx_track's clock is stopped. rtl/README.md gives the loop's timing and its strobes from rx_decode.
+
+The loop counts pulses only in windows that carry no carrier:
+
+.. csv-table:: Counted windows
+   :file: ../build/datasheet/tables/loop_counted.csv
+   :header-rows: 1
+   :widths: 40 60
+
+.. csv-table:: Update of the code
+   :file: ../build/datasheet/tables/loop_update.csv
+   :header-rows: 1
+
+Outside a lock, a block of 16 windows with more than 8 pulses lowers the code by a step at once and starts the approach again, so that no state of high gain holds. The figures below come from the loop bench, rx_logic on Verilator against the plant of the model fitted at each corner (model), and the packet decoded on chip in the tracking mode at -85 dBm runs on transistors (row loop_chip_payload_errors).
+
+.. csv-table:: The loop at three corners (model plant)
+   :file: ../build/datasheet/tables/loop_results.csv
+   :header-rows: 1
+
+.. figure:: loop_ber.png
+   :width: 75%
+
+   Bit error rate against input power in the calibrated mode and in the tracking mode, from the model fitted at tt, ss_cold and ff_hot (model).
+
 Electrical characteristics
 ==========================
 

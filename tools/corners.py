@@ -6,6 +6,9 @@ mismatch run, through `signoff sim` on a configuration made from signoff/rx.toml
     python3 tools/corners.py decoder        # packets in the 20/80 coding and at -10 dBm, decoded on chip
     python3 tools/corners.py seeds          # the noise-only margin over five noise records at every corner
     python3 tools/corners.py mismatch       # margins and calibrated start-up code over samples at tt
+    python3 tools/corners.py loop_crossings # the tracking mode's loop bench at the crossings
+    python3 tools/corners.py loop_mismatch  # the loop bench over mismatch samples at tt, with the settled code
+    python3 tools/corners.py loop_noise     # noise alone on transistors at the settled code, beside the plant's count
     python3 tools/corners.py doc            # doc/corners.md from the last runs
 
 Each run keeps its table and values under build/corners/NAME/spec. A run that crashes or misses a row is
@@ -64,6 +67,9 @@ SEED_COMMANDS = {f"mds_noise_seed{seed}": f"python3 benches/mds.py noise --noise
 SEED_ROWS = [(f"corners_noise_margin_seed{seed}", f"mds_noise_seed{seed}.margin_nat", "min = 0.3", "nat",
               f"noise-only margin at the operating code, noise record {seed}") for seed in NOISE_SEEDS]
 
+# the noise-only check of the loop's plant on transistors
+LOOP_COMMANDS = {"loop_noise": "python3 benches/loop.py --noise-check"}
+
 MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
 MISMATCH_SAMPLES = 5
 
@@ -72,6 +78,8 @@ MISMATCH_ROWS = [
     ("corners_carrier_margin", "mds_carrier.margin_nat", "min = 0.3", "nat", "carrier margin at -70 dBm, mismatch samples"),
     ("corners_noise_margin", "mds_noise.margin_nat", "min = 0.3", "nat", "noise-only margin, mismatch samples"),
     ("corners_calibrated_code", "startup.calibrated_code", "min = 1", "code", "calibrated start-up code, mismatch samples"),
+    ("corners_loop_noise_rate", "loop.settled_noise_rate", "min = 0.002\nmax = 0.05", "",
+     "tracking mode: settled noise pulse rate, mismatch samples (model plant)"),
 ]
 
 RUNS = {
@@ -80,10 +88,14 @@ RUNS = {
     "mismatch": (MISMATCH_BENCHES, ["tt"], MISMATCH_SAMPLES),
     "decoder": (list(DECODER_COMMANDS), CORNERS, None),
     "seeds": (["mds_noise"] + list(SEED_COMMANDS), CORNERS, None),
+    "loop_crossings": (["loop"], [name for name, *_ in CROSSINGS], None),
+    "loop_mismatch": (["loop"], ["tt"], MISMATCH_SAMPLES),
+    "loop_noise": (list(LOOP_COMMANDS), CORNERS, None),
 }
 
 # each run's folder under build/corners
-FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder", "seeds": "seeds"}
+FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder", "seeds": "seeds",
+           "loop_crossings": "loop_crossings", "loop_mismatch": "loop_samples", "loop_noise": "loop_noise"}
 
 
 def make_config(samples_only=False):
@@ -112,7 +124,7 @@ def make_config(samples_only=False):
         parts.append("\n")
     for bench in EXTRA_BENCHES:
         parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
-    for bench, command in (DECODER_COMMANDS | SEED_COMMANDS).items():
+    for bench, command in (DECODER_COMMANDS | SEED_COMMANDS | LOOP_COMMANDS).items():
         parts.append(f'[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
                      'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 40\n\n')
     if not samples_only:
@@ -256,6 +268,16 @@ def document():
                     "The noise-only margin of the calibrated mode at the operating code, 20 quench periods, on the "
                     "benches' own noise record (mds_noise, seed 1000) and on four others (seeds " +
                     ", ".join(str(seed) for seed in NOISE_SEEDS) + "), at tt, ss_cold and ff_hot.", committed),
+            section("loop_crossings", "Tracking mode at the crossings",
+                    "The loop bench (benches/loop.py) at the crossings: the plant fitted at each, rx_logic on Verilator "
+                    "against it, and the packet at -85 dBm on transistors in the tracking mode.", committed),
+            section("loop_mismatch", "Tracking mode over mismatch at tt",
+                    f"The loop bench over {MISMATCH_SAMPLES} mismatch samples at tt, with the code at which the loop "
+                    "settles on each.", committed),
+            section("loop_noise", "Noise alone in the tracking mode",
+                    "The receiver on transistors in the tracking mode with noise alone for 20 windows at the coarse "
+                    "code nearest the code at which the loop settles on the plant, beside the plant's expected count "
+                    "of pulses, at tt, ss_cold and ff_hot.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code.", committed)]

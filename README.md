@@ -79,7 +79,7 @@ make typ                           # the whole receiver at tt, preamble 10 and p
 make typ PATTERN=10 PIN_DBM=-65    # another pattern (at most 3 bits) and level
 make test                          # unit tests, then signoff run on every configuration in signoff/
 make layout                        # draws rx_core, extracts it, signoff run signoff/core.toml
-make corners                       # the receiver over corners and crossings, mismatch at tt, packets decoded on chip, the noise margin over five noise records, into doc/corners.md
+make corners                       # the receiver over corners and crossings, mismatch at tt, packets decoded on chip, the noise margin over five noise records, the tracking mode at the crossings, over mismatch and with noise alone, into doc/corners.md
 make crossings                     # each block's shortest bench at the crossings, into doc/corners.md
 make model                         # the model of errors and noise fitted at tt, its MDS, doc/model_ber.png and doc/model_pulse_probability.png
 make loop_ber                      # the loop bench at tt, ss_cold and ff_hot, then doc/loop_ber.png, bit error rate in both modes

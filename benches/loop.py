@@ -29,7 +29,8 @@ LEVEL_DBM = -85.0
 WEAK_DBM = -88.0
 PAYLOAD_BITS = 100_000
 SEED = 4340
-WORKERS = 2
+# the fits at the three temperatures run side by side, the longest bench of CI
+WORKERS = 3
 # the code is judged settled over the last half of each run
 SETTLED_SHARE = 0.5
 # one step either side of the settled median, held for 10 ms. A step two codes away is part of the settled

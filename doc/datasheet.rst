@@ -228,12 +228,12 @@ The calibrated start-up code lies 1 to 2 codes above the small-signal start-up c
    :file: ../build/datasheet/tables/recalibrated.csv
    :header-rows: 1
 
-The band of 3.5 to 4.3 nat is missed at ss, 1.62 V and 70 C (3.46 nat) and at ff, 1.98 V and 0 C (4.35 nat). The margins were not measured there.
+The band of 3.5 to 4.3 nat is missed at ff, 1.98 V and 0 C (4.36 nat). The margins were not measured there.
 
 Recalibration after a temperature step
 --------------------------------------
 
-The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. With the codes held, a rise of 10 K moves it by -0.71 nat at tt, -0.61 nat at ss_cold and -1.03 nat at ff_hot, and a fall of 10 K by +0.73, +0.62 and +1.01 nat (extracted, drift bench). A drift of 0.3 nat is reached after 2.9 K at ff_hot, 4.1 K at tt and 4.8 K at ss_cold. The system must therefore recalibrate after a temperature change of 2.5 K.
+The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. With the codes held, a rise of 10 K moves it by -0.69 nat at tt, -0.59 nat at ss_cold and -1.01 nat at ff_hot, and a fall of 10 K by +0.71, +0.61 and +0.99 nat (extracted, drift bench). A drift of 0.3 nat is reached after 2.97 K at ff_hot, 4.24 K at tt and 4.91 K at ss_cold. The system must therefore recalibrate after a temperature change of 2.5 K.
 
 Noise estimate
 --------------
@@ -247,7 +247,7 @@ The input-referred noise at the 50 ohm source is a .noise estimate, taken one co
 Tracking mode
 =============
 
-In the tracking mode (track_en high, static while en is high) the logic's loop rx_track holds the regeneration gain at a noise pulse rate of about 1.5% of the carrier-free windows, about 1.3 nat above the calibrated operating point, where the receiver reaches a bit error rate of 1e-3 some 6 to 8 dB lower (model, plot below). The 8-bit code code[7:0] drives the six coarse legs (code[7:2]) and two fine legs of a quarter and a half of the unit (code[1:0]), a fine step of 0.08 to 0.12 nat at the start-up code. The loop starts from {gain[5:0], 00} when en rises and spans the whole range, with clip high while it asks to go past 0 or 255. The system reads code[7:0] and writes code[7:2] back into gain[5:0] before en falls, so that the next wake-up starts within three fine steps below the code at which the loop stopped. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 00}, the fine legs are off, and rx_track's clock is stopped. rtl/README.md gives the loop's timing and its strobes from rx_decode.
+In the tracking mode (track_en high, static while en is high) the logic's loop rx_track holds the regeneration gain at a noise pulse rate of about 1.5% of the carrier-free windows, about 1.3 nat above the calibrated operating point, where the receiver reaches a bit error rate of 1e-3 some 6 to 8 dB lower (model, plot below). The 8-bit code code[7:0] drives the six coarse legs (code[7:2]) and two fine legs of a quarter and a half of the unit (code[1:0]), a fine step of 0.09 to 0.11 nat at the start-up code and 0.08 to 0.09 nat where the loop settles (extracted). The loop starts from {gain[5:0], 00} when en rises and spans the whole range, with clip high while it asks to go past 0 or 255. The system reads code[7:0] and writes code[7:2] back into gain[5:0] before en falls, so that the next wake-up starts within three fine steps below the code at which the loop stopped. In the calibrated mode (track_en low) code[7:0] is {gain[5:0], 00}, the fine legs are off, and rx_track's clock is stopped. rtl/README.md gives the loop's timing and its strobes from rx_decode.
 
 The loop counts pulses only in windows that carry no carrier:
 
@@ -269,7 +269,7 @@ Outside a lock, a block of 16 windows with more than 8 pulses lowers the code by
 .. figure:: loop_ber.png
    :width: 75%
 
-   Bit error rate against input power in the calibrated mode and in the tracking mode, from the model fitted at tt, ss_cold and ff_hot (model).
+   Bit error rate against input power in the calibrated mode and in the tracking mode, from the model fitted at tt, ss_cold and ff_hot (model, on the former trim of 2 uA legs; doc/model.md names the run).
 
 Electrical characteristics
 ==========================

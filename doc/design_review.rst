@@ -210,7 +210,7 @@ Cases of the review of the first cut
 Cases of the review of the plan beyond the specification
 --------------------------------------------------------
 
-The receiver as signed off was read on a clean clone (N1 to N4), and the plan for the decoder, the regeneration loop and the drawn macro was read by a reviewer who had no part in it, working cases by hand (V1 to V9). The cases of the decoder are below; N2, N3, V2, V4 and V6 to V9 belong to the regeneration loop and are not built yet. The decoder departs from the plan in its Manchester decision (windows 1 to 3 against 6 to 8 instead of 1 to 4 against 6 to 9) and in moving the phase only after two bits in a row put the edge on the same side, each for a case that its bench failed (doc/failures/decode-drift-windows.md, doc/failures/decode-median-decision.md).
+The receiver as signed off was read on a clean clone (N1 to N4), and the plan for the decoder, the regeneration loop and the drawn macro was read by a reviewer who had no part in it, working cases by hand (V1 to V9). The cases of the decoder are below; those of the regeneration loop (N2, N3, V2, V4 and V6 to V9) follow in the next table. The decoder departs from the plan in its Manchester decision (windows 1 to 3 against 6 to 8 instead of 1 to 4 against 6 to 9) and in moving the phase only after two bits in a row put the edge on the same side, each for a case that its bench failed (doc/failures/decode-drift-windows.md, doc/failures/decode-median-decision.md).
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,70 @@ The receiver as signed off was read on a clean clone (N1 to N4), and the plan fo
      - The wake-up counts as idle and the packet begins in the first window, with one quench period after it for the last decision: 43.75 us.
      - the CPU table of doc/runs.md
      - 607 CPU s at tt for the packet bench, trims included (doc/runs.md)
+
+Cases of the regeneration loop
+------------------------------
+
+The tracking mode adds the fine legs of rx_osc, a raised top of the trim and the loop rx_track. The loop departs from the plan in three places, each for a case that its bench failed: an approach of blocks of 32 and 128 counted windows runs before the blocks of 256 after every wake-up and fast step (doc/failures/loop-settling.md), idle counting is held off around clusters of pulses as well as while activity is unlocked (doc/failures/loop-weak-packets.md), and the fast attack judges blocks of 16 windows with a grace of 48 windows after activity starts (rtl/README.md). The trim's unit became 3.8 uA on a base of 20 units instead of 2 uA on 44, which moved the calibrated rule to c + round(0.19 (23 + c)) (doc/failures/osc-trim-top.md). The loop's figures come from the loop bench on the model's plant; the packet in the tracking mode runs on transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - N2
+     - The noise margin at ff_hot is 0.52 nat on the benches' own noise record but 0.35 nat on another, against the row's 0.3, so a row judged on one record holds by the record.
+     - minor
+     - make corners runs mds_noise on four more noise records (seeds 1001 to 1004) at tt, ss_cold and ff_hot and commits the spread.
+     - make corners, section "Noise margin over noise records" of doc/corners.md
+     - not run yet: the seeds part of make corners was added but not run at this stop. In CI the benches' own record gives 0.65, 0.68 and 0.54 nat at tt, ss_cold and ff_hot; a trial of record 1001 at tt on the former trim gave 0.86 nat
+   * - N3
+     - At ff, 1.62 V and 70 C the calibrated code was 44 and the operating code 61 of 63, two codes of trim left before mismatch.
+     - serious
+     - The unit of the trim is 3.8 uA on a base of 20 units (about 3.2 times the current of code 0 at code 57), with the calibrated rule kept at the same share of the tail current (doc/failures/osc-trim-top.md).
+     - startup at the five crossings and the three corners with 10 mismatch samples each (signoff sim, outside CI)
+     - fixed: at least 13 codes above the operating code over the samples, at ff_hot_low (sample 9, operating code 50); nominal ff_hot_low 24 codes; the lowest start-up code over every sample 2 (ff_cold)
+   * - V2
+     - In the tracking mode idle windows pulse at 1 to 3%, so acquisition on a run of empty windows fails often, and a step of up to 0.49 nat leaves the loop a quarter of its time at a code giving 12.6%.
+     - serious
+     - Activity starts on 4 of 5 pulsed windows (rx_decode); rx_osc has fine legs of a quarter and a half of the unit, a step of 0.08 to 0.12 nat at the start-up code.
+     - decoder_bench with noise at 3%; the loop bench's settled noise rate and bit error rate
+     - met at every corner in the clean-clone CI of commit 6083f1a: settled noise rate 1.58%, 1.72% and 1.65% at tt, ss_cold and ff_hot (``loop_noise_rate``), a fine step of 0.09, 0.09 and 0.08 nat at the settled code; decoder_bench met with noise at 3%; ``loop_ber`` met at tt (8.1e-5) and ss_cold (9.0e-6) and missed at ff_hot (1.23e-2, signoff/pending)
+   * - V4
+     - A gain far too high is absorbing when only isolated pulses are counted while unlocked, and a range held near the pin code cannot follow 70 K.
+     - serious
+     - Fast attack in blocks of 16 windows outside a lock; the whole 8-bit range with clip; the system writes code[7:2] back into gain[5:0].
+     - the loop bench from the operating code of a part calibrated 10 K colder and 10 K warmer; track_bench's fast-attack and clip cases
+     - met: settling from the operating code of a part calibrated 10 K colder 1.62, 0.62 and 1.84 ms, 10 K warmer 0.59, 0.59 and 0.50 ms (rows ``loop_settling_from_cold`` and ``loop_settling_from_hot``, limit 5 ms); no run clipped; track_bench met over 25 cases
+   * - V6
+     - The model's growth was fitted after a full regeneration, while noise windows mostly follow empty ones, where the rate was expected 9% higher.
+     - minor
+     - The plant fits the growth after an empty and after a pulsed window and draws each window conditioned on the one before (model/plant.py).
+     - the loop bench's growth figures; the packet in the tracking mode on transistors
+     - measured: the two growth rates agree within 0.4% at every corner and temperature (14.135 and 14.139 /us at tt on the former trim), both 7 to 11% below the .ac rate, so the slower growth follows every quench; the plant keeps both conditions (doc/model.md)
+   * - V7
+     - 1e5 windows resolve a bit error rate only down to about 3e-4.
+     - minor
+     - The loop bench counts at least 1e5 payload bits at the level judged.
+     - loop bench, ``loop_ber``
+     - 110848 payload bits at -85 dBm at each corner and coding
+   * - V8
+     - A weak packet that never locks gives isolated carrier pulses that the loop counts as noise, so it lowers the gain under the signal.
+     - minor
+     - Counting stops while activity is unlocked, and idle counting is held off around clusters of two pulses within three windows until 24 empty windows (doc/failures/loop-weak-packets.md).
+     - loop bench with packets at -88 dBm in both codings, code change printed
+     - fixed: the code moved 0, 0 and -1 fine steps at tt, ss_cold and ff_hot under Manchester packets at -88 dBm and +1, 0 and 0 in the 20/80 coding, against -14 to -15 steps with the plan's counting on the former trim
+   * - V9
+     - Each wake-up needs several updates before the gain settles, longer than a short command.
+     - minor
+     - The system writes code[7:2] back into gain[5:0] before en falls; the approach after wake-up settles within about 2 ms.
+     - loop bench: the runs at -85 and -88 dBm and the packet on transistors start from the written-back code; datasheet, Tracking mode
+     - met: the packet of the preamble 10 and the payload 01 at -85 dBm, woken at the written-back codes 22, 24 and 33, decoded on chip without error at tt, ss_cold and ff_hot (``loop_chip_payload_errors``); settling from the calibrated operating code 0.87, 0.90 and 0.59 ms
 
 Cases found by the benches
 --------------------------

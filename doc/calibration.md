@@ -34,28 +34,28 @@ Both are referred to the window's end. The 20 ns detector filter delays data by 
 
 ## Figures
 
-From the clean-clone CI run of `signoff run signoff/rx.toml` on 2026-12-23, with rx_core simulated as its extraction (fingers merged) and the other blocks as schematics. Each bench found its own codes; the margins are those of the 20 windows of mds_carrier (-70 dBm) and mds_noise.
+From the clean-clone CI run of `signoff run signoff/rx.toml` of commit 6083f1a on 2026-12-24 (doc/runs.md), with rx_core simulated as its extraction (fingers merged) and the other blocks as schematics. Each bench found its own codes; the margins are those of the 20 windows of mds_carrier (-70 dBm) and mds_noise.
 
 | Corner | Small-signal start-up code | Calibrated start-up code | Offset | Operating code | Log gain (nat) | Carrier margin (nat) | Noise margin (nat) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 15 | 11 | 26 | 3.86 | 1.05 | 0.67 |
-| ss_cold | 12 | 16 | 11 | 27 | 3.74 | 0.49 | 0.73 |
-| ff_hot | 26 | 30 | 14 | 44 | 4.08 | 0.58 | 0.51 |
+| tt | 11 | 12 | 7 | 19 | 3.90 | 1.47 | 0.65 |
+| ss_cold | 11 | 13 | 7 | 20 | 3.85 | 1.35 | 0.68 |
+| ff_hot | 19 | 21 | 8 | 29 | 4.07 | 1.33 | 0.54 |
 
 After a new calibration at another temperature, at the corner's process and supply (drift bench, same run):
 
 | Process and supply | Temperature | Calibrated start-up code | Operating code | Log gain (nat) |
 |---|---|---|---|---|
-| tt, 1.8 V | 0 C | 9 | 19 | 4.03 |
-| tt, 1.8 V | 70 C | 26 | 39 | 3.55 |
-| ss, 1.62 V | 70 C | 28 | 42 | 3.46 |
-| ff, 1.98 V | 0 C | 6 | 16 | 4.35 |
+| tt, 1.8 V | 0 C | 9 | 15 | 4.14 |
+| tt, 1.8 V | 70 C | 19 | 27 | 3.80 |
+| ss, 1.62 V | 70 C | 22 | 31 | 3.53 |
+| ff, 1.98 V | 0 C | 7 | 13 | 4.36 |
 
-The gain per unit of tail current is lower at ss, 1.62 V and 70 C and higher at ff, 1.98 V and 0 C, so those two fall outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md). The margins were not measured there. With the carrier at -80 dBm the carrier margin at tt is -0.13 nat (3 pulses in 20 windows), so the stretch row of -80 dBm is missed at this offset.
+The gain per unit of tail current is higher at ff, 1.98 V and 0 C, so that point falls outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md); ss, 1.62 V and 70 C lies inside it with the trim of 3.8 uA legs (3.46 nat with the former trim of 2 uA legs). The margins were not measured at those two points. With the carrier at -80 dBm the carrier margin at tt is 0.24 nat with a pulse in each of the 20 windows, so the stretch row of -80 dBm is met at tt.
 
 ## Temperature
 
-The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. In the same run, a rise of 10 K moves it by -0.71 nat at tt, -0.61 nat at ss_cold and -1.03 nat at ff_hot, and a fall of 10 K by +0.73, +0.62 and +1.01 nat. The system must recalibrate after a temperature change of 2.5 K: at ff_hot the log gain has then moved by less than 0.3 nat (the bench gives 2.9 K for 0.3 nat there, 4.1 K at tt and 4.8 K at ss_cold). The compensation of the tail that was tried, and why it was not kept, is in doc/failures/bias-tail-temperature.md.
+The tail is a fixed copy of the 10 uA reference, so the log gain at a held code falls as the part warms. In the same run, a rise of 10 K moves it by -0.69 nat at tt, -0.59 nat at ss_cold and -1.01 nat at ff_hot, and a fall of 10 K by +0.71, +0.61 and +0.99 nat. The system must recalibrate after a temperature change of 2.5 K: at ff_hot the log gain has then moved by less than 0.3 nat (the bench gives 2.97 K for 0.3 nat there, 4.24 K at tt and 4.91 K at ss_cold). The compensation of the tail that was tried, and why it was not kept, is in doc/failures/bias-tail-temperature.md. The tracking mode holds the gain by a loop instead (datasheet, Tracking mode).
 
 ## Noise estimate
 
@@ -63,9 +63,9 @@ The transient benches add the front end's input-referred noise at the 50 ohm sou
 
 | Corner | Small-signal start-up code | .noise at code | Calibrated start-up code | Input noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|
-| tt | 12 | 11 | 15 | 2.29 |
-| ss_cold | 12 | 11 | 16 | 2.16 |
-| ff_hot | 26 | 25 | 30 | 2.59 |
+| tt | 11 | 10 | 12 | 2.29 |
+| ss_cold | 11 | 10 | 13 | 2.16 |
+| ff_hot | 19 | 18 | 21 | 2.59 |
 
 ## Calibration in the benches
 

@@ -183,32 +183,32 @@ The first k_f of the rows at T - 10 K and T + 10 K is that of T, held, and their
 
 ### Loop results
 
-The loop bench at each corner, with rx_logic and its harness as they stand in this tree:
+The loop bench at each corner in the clean-clone CI of commit 6083f1a (doc/runs.md), on the drawn trim of 3.8 uA legs, with the loop's approach and cluster hold (rtl/README.md):
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| settled code at T (calibrated operating code x 4) | 127 (104) | 133 (108) | 207 (176) | |
-| settled noise rate at T, over the last 5e5 windows | 1.51% | 1.49% | 1.49% | 0.2 to 5% |
-| noise rate counted by the harness, whole run | 1.49% | 1.48% | 1.48% | |
-| settled log gain at T | 5.204 nat | 5.196 nat | 5.512 nat | |
-| settled code at T - 10 K and T + 10 K | 114, 142 | 122, 145 | 185, 232 | |
-| change of the settled log gain at T - 10 K | +0.005 nat | -0.005 nat | -0.016 nat | within 0.3 nat |
-| change of the settled log gain at T + 10 K | +0.053 nat | +0.024 nat | +0.042 nat | within 0.3 nat |
-| settling from the calibrated operating code | 6.66 ms | 8.71 ms | 9.48 ms | 5 ms |
-| settling of a part calibrated 10 K colder | 9.99 ms | 10.76 ms | 21.51 ms | 5 ms |
-| settling of a part calibrated 10 K warmer | 3.08 ms | 5.38 ms | 5.38 ms | 5 ms |
-| bit errors at -85 dBm | 16 in 110848 (1.4e-4) | 5 in 110848 (4.5e-5) | 1623 in 110848 (1.5e-2) | 1e-3 |
-| packets acquired at -85 dBm | 1732 of 1732 | 1732 of 1732 | 1732 of 1732 | |
-| code change at -85 dBm (settled median less that of the idle run) | 0 | 0 | 0 | |
-| packets acquired at -88 dBm | 3 of 1732 | 37 of 1732 | 1 of 1732 | |
-| code change at -88 dBm | -14 | -15 | -14 | |
-| CPU time of the fits, of the loop runs | 546 s, 53 s | 476 s, 49 s | 542 s, 54 s | |
+| calibrated operating code, as a code of the loop (gain x 4) | 76 | 80 | 116 | |
+| settled code at T | 90 | 96 | 135 | |
+| settled noise rate at T, over the last 5e5 windows | 1.58% | 1.72% | 1.65% | 0.2 to 5% |
+| settled log gain at T | 5.25 nat | 5.32 nat | 5.58 nat | |
+| log gain of a fine step at the settled code | 0.093 nat | 0.086 nat | 0.077 nat | |
+| settled code at T - 10 K and T + 10 K | 82, 99 | 89, 103 | 121, 148 | |
+| change of the settled log gain at T - 10 K | -0.040 nat | -0.020 nat | -0.114 nat | within 0.3 nat |
+| change of the settled log gain at T + 10 K | +0.104 nat | -0.018 nat | -0.029 nat | within 0.3 nat |
+| settling from the calibrated operating code | 0.87 ms | 0.90 ms | 0.59 ms | 5 ms |
+| settling of a part calibrated 10 K colder | 1.62 ms | 0.62 ms | 1.84 ms | 5 ms |
+| settling of a part calibrated 10 K warmer | 0.59 ms | 0.59 ms | 0.50 ms | 5 ms |
+| bit error rate at -85 dBm, Manchester, 110848 bits | 8.1e-5 | 9.0e-6 | 1.2e-2 | 1e-3 |
+| bit error rate at -85 dBm, 20/80 | 6.3e-5 | 4.5e-5 | 1.7e-2 | |
+| code change at -85 dBm, Manchester and 20/80 | 0, 0 | 0, 0 | -1, 0 | |
+| packets acquired at -88 dBm of 1732, Manchester and 20/80 | 1732, 1690 | 1732, 1721 | 1726, 1117 | |
+| code change at -88 dBm, Manchester and 20/80 | 0, +1 | 0, 0 | -1, 0 | |
+| packet on transistors at -85 dBm from the written-back gain code: payload errors | 0 (gain 22) | 0 (gain 24) | 0 (gain 33) | 0 |
+| CPU time of the fits, of the loop runs and the transistor packet | 659 s, 1014 s | 675 s, 946 s | 645 s, 998 s | |
 
-No run clipped. The loop settles at the same noise rate and log gain at every corner and temperature, as it should, but it settles slowly. From the calibrated operating code the settled code lies 23 to 31 steps up, and with one step for every 256 counted windows the climb alone takes 5.9 to 7.9 ms, so the settling rows cannot be met from that code with this update rule. A part calibrated 10 K warmer starts higher and settles in 3.1 to 5.4 ms. At ff_hot the bit error rate at -85 dBm is 1.5e-2, because the model's decision there reaches 1e-3 only at -85.8 dBm and the decoder needs about 0.8 dB more.
+No run clipped. The loop settles at the same noise rate and nearly the same log gain at every corner and temperature, within 1 ms from the calibrated code and within 2 ms from a part calibrated 10 K away. At ff_hot the bit error rate at -85 dBm is 1.2e-2, because the model's own decision at the settled noise rate reaches 1e-3 only near -85.8 dBm there and the decoder needs about 0.8 dB more; the row stays in signoff/pending. Packets at -88 dBm are acquired but decoded with many errors, and they no longer move the code. With the plan's update rule (one step per 256 counted windows) and without the cluster hold, the same bench on the former trim settled in 6.7 to 21.5 ms and lowered the code by 14 to 15 steps under packets at -88 dBm (doc/failures/loop-settling.md, doc/failures/loop-weak-packets.md).
 
-At -88 dBm, with packets on the channel about 85% of the time, almost no packet is acquired and the code falls 14 to 15 steps (0.64 to 0.84 nat) below its idle median. In the run at tt the loop counted 1386303 of the 1386956 windows, those of the packets included, because the packets' carrier pulses rarely started activity. It held the counted pulse rate at 1.56% by lowering the gain until a window with carrier pulsed with a probability of only 0.037, which is the hazard V8 names: the loop lowers the gain under a signal that it does not acquire. At -85 dBm every packet is acquired and the code does not move.
-
-The plot shows the model's Manchester decision at the calibrated operating code and at the code whose noise rate lies nearest the loop's settled one. At that code the bit error rate of 1e-3 moves from -80.7 to -87.8 dBm at tt, from -80.3 to -88.1 dBm at ss_cold and from -78.0 to -85.8 dBm at ff_hot.
+The tables of the plant above and the plot below come from a run of the bench on the former trim of 2 uA legs, before the approach and the cluster hold, in the working tree of commit f79c6e2; `make loop_ber` draws the plot again. On that run the bit error rate of 1e-3 moved from -80.7 to -87.8 dBm at tt, from -80.3 to -88.1 dBm at ss_cold and from -78.0 to -85.8 dBm at ff_hot between the calibrated operating code and the code whose noise rate lies nearest the loop's settled one.
 
 ![Bit error rate in both modes](loop_ber.png)
 

@@ -17,34 +17,34 @@ caesura-regen-rx is a 433 MHz super-regenerative OOK receiver macro in SKY130 fo
 
 ## Results
 
-These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic rows name the wake-up logic, as the specification's rows do; the flow's rows and the reset test judge rx_logic (rx_wake and rx_decode), and logic_bench_failures judges rx_wake alone. The run that made the table (commit, machine, CPU time) is named in doc/runs.md.
+These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low). In every row rx_core (rx_gm and rx_osc) is its extracted layout, Magic's extraction with the fingers of each transistor merged, and rx_buf, rx_env, rx_slice, rx_bias and the logic's drive cells are schematics. signoff labels a row "on the schematic" whenever a bench holds any schematic block. Worst is the worst value over the corners (or samples) of the row. The noise figure, and the noise that every transient bench adds at the 50 ohm source, are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The logic rows name the wake-up logic, as the specification's rows do; the flow's rows and the reset test judge rx_logic (rx_wake, rx_decode and rx_track), and logic_bench_failures judges rx_wake alone. The rows of the tracking mode marked model plant run rx_logic on Verilator against the plant of the model fitted at the corner from block runs on the extracted core; its packet at -85 dBm runs on transistors. Every other row runs in the calibrated mode. The run that made the table (commit, machine, CPU time) is named in doc/runs.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | MDS: pulses in 20 quench periods, carrier at -70 dBm from 50 ohm with the input-referred noise | at least 20 | 20 | pulses | tt pin_dbm=-70 | 20 | 20 | met on the schematic |
 | MDS: pulses in 20 quench periods with the noise seed alone | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 9.1301 | dB | ff_hot | 7.6858 | 9.1301 | met on the schematic |
+| front-end noise figure at 433 MHz, tank and pair included (estimate from .noise) | at most 12 | 9.1308 | dB | ff_hot | 7.6835 | 9.1308 | met on the schematic |
 | pattern 10 at -60 dBm from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.782 | us | ff_hot | 2.7643 | 2.782 | met on the schematic |
+| pattern 10 at -60 dBm: first correct pulse after enable | at most 10 | 2.7832 | us | ff_hot | 2.7647 | 2.7832 | met on the schematic |
 | pattern 01 at -70 dBm at typical, from enable: bit errors (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.44642 | % | ff_hot | -0.44642 | 0.11571 | met on the schematic |
-| tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.11571 | % | tt | -4.1075 | 4.5427 | measured on the schematic (stretch) |
-| average active supply current | at most 2.2 | 1.0903 | mA | tt | 1.0903 | 1.0903 | met on the schematic |
-| power-down supply current | at most 1 | 0.13293 | uA | ff_hot | 0.13293 | 0.13293 | met on the schematic |
-| lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 12 | code | tt | 12 | 26 | met on the schematic |
-| regeneration codes left above the calibrated operating code | at least 0 | 19 | codes | ff_hot | 19 | 37 | met on the schematic |
-| lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 1 | 5 | 26 | met on the schematic |
-| regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 14 | codes | tt sample 7 | 14 | 39 | met on the schematic |
-| model MDS less the extracted core's MDS at typical | at least -3, at most 3 | -2.0497 | dB | tt | -2.0497 | -2.0497 | met on the schematic |
+| tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.38293 | % | ff_hot | -0.38293 | 0.15996 | met on the schematic |
+| tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.15996 | % | tt | -4.0706 | 4.6148 | measured on the schematic (stretch) |
+| average active supply current | at most 2.2 | 1.0869 | mA | tt | 1.0869 | 1.0869 | met on the schematic |
+| power-down supply current | at most 1 | 0.19875 | uA | ff_hot | 0.19875 | 0.19875 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 11 | code | tt | 11 | 19 | met on the schematic |
+| regeneration codes left above the calibrated operating code | at least 0 | 34 | codes | ff_hot | 34 | 44 | met on the schematic |
+| lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 4 | 5 | 19 | met on the schematic |
+| regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 26 | codes | tt sample 9 | 26 | 43 | met on the schematic |
+| model MDS less the extracted core's MDS at typical | at least -3, at most 3 | -2.0107 | dB | tt | -2.0107 | -2.0107 | met on the schematic |
 | MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 20 | pulses | tt pin_dbm=-80 | 20 | 20 | met on the schematic (stretch) |
-| reverse isolation from tank to antenna (stretch) | at least 40 | 73.064 | dB | ss_cold | 73.064 | 74.293 | met on the schematic (stretch) |
+| reverse isolation from tank to antenna (stretch) | at least 40 | 73.112 | dB | ss_cold | 73.112 | 74.329 | met on the schematic (stretch) |
 | self-checking bench of the wake-up logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow corner with a 5% derate | at least 0 | 1.6395 | ns | tt | 1.6395 | 1.6395 | met |
-| hold slack at the slow corner with a 5% derate | at least 0 | 0.61 | ns | tt | 0.61 | 0.61 | met |
-| setup slack at the fast corner with a 5% derate | at least 0 | 4.0092 | ns | tt | 4.0092 | 4.0092 | met |
-| hold slack at the fast corner with a 5% derate | at least 0 | 0.1119 | ns | tt | 0.1119 | 0.1119 | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | 0.8931 | ns | tt | 0.8931 | 0.8931 | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.6266 | ns | tt | 0.6266 | 0.6266 | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | 3.8062 | ns | tt | 3.8062 | 3.8062 | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1409 | ns | tt | 0.1409 | 0.1409 | met |
 | data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | data pulses when the tank's common-mode step falls on the window edge, where the offset storage is released (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.1177 | V | ff_hot | 0.089519 | 0.1177 | met on the schematic |
@@ -55,18 +55,27 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | quench and extinct stay released while clk is stopped low in the window, 21 us (calibration) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | rising clk edges from en to the first settle phase | at least 10, at most 10 | 10 | edges | tt | 10 | 10 | met on the schematic |
-| small-signal log gain over the window at the start-up code plus the datasheet offset | at least 3.5, at most 4.3 | 4.0768 | nat | ff_hot | 3.7399 | 4.0768 | met on the schematic |
-| settled differential amplitude at the operating code, window held open: at least twice the slicing level | at least 0.2 | 0.21151 | V | ss_cold | 0.21151 | 0.24224 | met on the schematic |
-| change of the log gain at the operating code when the temperature rises 10 K with the codes held | at least -0.3, at most 0.3 | -1.0339 | nat | ff_hot | -1.0339 | -0.60702 | missed on the schematic |
-| change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 1.0109 | nat | ff_hot | 0.62481 | 1.0109 | missed on the schematic |
-| log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3537 | nat | ff_hot | 3.7399 | 4.3537 | missed on the schematic |
-| log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.4617 | nat | ss_cold | 3.4617 | 4.0768 | missed on the schematic |
-| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3005 | nat | ss_cold pin_dbm=-70 | 1.3005 | 1.4688 | met on the schematic |
-| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.52251 | nat | ff_hot | 0.52251 | 0.72372 | met on the schematic |
+| small-signal log gain over the window at the start-up code plus the datasheet offset | at least 3.5, at most 4.3 | 4.0686 | nat | ff_hot | 3.8452 | 4.0686 | met on the schematic |
+| settled differential amplitude at the operating code, window held open: at least twice the slicing level | at least 0.2 | 0.22023 | V | ss_cold | 0.22023 | 0.2469 | met on the schematic |
+| change of the log gain at the operating code when the temperature rises 10 K with the codes held | at least -0.3, at most 0.3 | -1.0097 | nat | ff_hot | -1.0097 | -0.58598 | missed on the schematic |
+| change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 0.98672 | nat | ff_hot | 0.61101 | 0.98672 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3619 | nat | ff_hot | 3.8452 | 4.3619 | missed on the schematic |
+| log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.5256 | nat | ss_cold | 3.5256 | 4.0686 | met on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3256 | nat | ff_hot pin_dbm=-70 | 1.3256 | 1.4747 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.54396 | nat | ff_hot | 0.54396 | 0.68158 | met on the schematic |
 | payload bit errors decoded on chip by rx_decode, preamble 10 and payload 01 at -70 dBm from enable (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| time from the packet's first window to locked, in bits: within the two bits of the preamble | at most 2 | 1.6501 | bits | ss_cold | 1.6501 | 1.6501 | met on the schematic |
+| time from the packet's first window to locked, in bits: within the two bits of the preamble | at most 2 | 1.6501 | bits | tt | 1.6501 | 1.6501 | met on the schematic |
 | self-checking bench of the decoder and clock recovery against its packet model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
-| in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.79444 | dB | tt | 0.79444 | 0.79444 | met on the schematic |
+| self-checking bench of the regeneration loop against its reference model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
+| tracking mode, idle channel: noise pulse rate at the settled code, last 5e5 of 1e6 windows from the calibrated operating code (model plant, rx_logic on Verilator) | at least 0.002, at most 0.05 | 0.015784 |  | tt | 0.015784 | 0.01715 | met on the schematic |
+| tracking mode: change of the small-signal log gain at the settled code when the temperature rises 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | 0.10369 | nat | tt | -0.029087 | 0.10369 | met on the schematic |
+| tracking mode: change of the small-signal log gain at the settled code when the temperature falls 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | -0.11391 | nat | ff_hot | -0.11391 | -0.019834 | met on the schematic |
+| tracking mode: time from the first window at the calibrated operating code until the code stays within one step of its settled median for 10 ms (model plant) | at most 5 | 0.904 | ms | ss_cold | 0.592 | 0.904 | met on the schematic |
+| tracking mode: the same settling time for a part calibrated 10 K colder, from its own operating code (model plant) | at most 5 | 1.84 | ms | ff_hot | 0.624 | 1.84 | met on the schematic |
+| tracking mode: the same settling time for a part calibrated 10 K warmer, from its own operating code (model plant) | at most 5 | 0.592 | ms | tt | 0.497 | 0.592 | met on the schematic |
+| tracking mode: bit error rate of the decoder's own decisions at -85 dBm over at least 1e5 payload bits, Manchester packets of a 4-bit preamble and 64 bits, every bit of a packet not acquired an error (model plant) | at most 0.001 | 0.012269 |  | ff_hot | 9.0214e-06 | 0.012269 | missed on the schematic |
+| tracking mode on transistors: payload bit errors of the packet of the preamble 10 and the payload 01 at -85 dBm from enable, the loop starting from the written-back code of its settled code, decoded on chip | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.80507 | dB | tt | 0.80507 | 0.80507 | met on the schematic |
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 

@@ -69,10 +69,11 @@ let rises = (high[1,length(high)-1]-high[0,length(high)-2]) gt 0.5
 let growth_pulses = mean(rises)*length(rises)
 print amp_at_edge_v delay_ns growth_pulses release_ns
 
-* three periods with no carrier
+* three periods with no carrier, at the receiver's largest step: with no carrier the step only resolves the
+* 0.2 ns window edges (at tt quiet_pulses 0 and the currents within 0.2 nA of those at 40 ps, the deck in 78 CPU s against 92)
 alterparam shape=0
 reset
-tran 0.1n 3u 0 40p
+tran 0.1n 3u 0 0.1n
 meas tran quiet_data_max max v(data)
 meas tran i_buf avg vbuf#branch from=1u to=3u
 meas tran i_env avg venv#branch from=1u to=3u

@@ -55,6 +55,11 @@ NOISE_SEED = 1000
 # the system's register on the code and clip pins, as on bit and locked
 CODE_LOADS = "".join(f"ccode{bit} code{bit} 0 20f\n" for bit in range(8)) + "cclip clip 0 20f\n"
 TRAN_STEP_S = 0.1e-9
+# KLU in place of ngspice's default sparse solver for the receiver's transients with its logic: on 4 us of the
+# typ bench at tt the same 40417 time points, data within 2 nV and the supply current within 1.5 uA, in 64 CPU s
+# against 78. The smaller decks keep the default, which was faster on them: a held window of rx_analog at tt in
+# 14.1 CPU s against 14.9, chain_level at tt in 90 against 98. ngspice refuses .noise with KLU.
+TRAN_SOLVER = ".options klu\n"
 
 # Every transient runs the trapezoidal rule at TRAN_STEP_S, whose tank rings 0.6% below its .ac
 # resonance (430.46 against 433.05 MHz at tt, doc/failures/bench-trapezoidal-detuning.md). The carrier
@@ -414,7 +419,7 @@ cdata data 0 20f
 cbit bit 0 20f
 cbit_valid bit_valid 0 20f
 clocked locked 0 20f
-{CODE_LOADS}.tran {TRAN_STEP_S} {stop:.6g} 0 {max_step_s:.6g}
+{CODE_LOADS}{TRAN_SOLVER}.tran {TRAN_STEP_S} {stop:.6g} 0 {max_step_s:.6g}
 .control
 save v(data) v(xrx.extinct) i(vdd) v(bit) v(bit_valid) v(locked) {" ".join(probes)}
 run

@@ -83,13 +83,16 @@ def convert(netlist, library, drive, output):
                 raise SystemExit(f"pin {pin} of {name} ({kind}) is not connected")
         short = kind.removeprefix("sky130_fd_sc_hd__")
         lines.append(f"x{index}_{short} {' '.join(nodes)} {kind}")
-    code_logic = " ".join(f"code{index}_logic" for index in range(8))
+    # the drive takes the complement of the decoder's and the code's outputs (spice/rx_logic_drive.spice)
+    static = ["bit", "bit_valid", "locked", *(f"code{index}" for index in range(8)), "clip"]
+    lines += [f"xinvert_{name} {name}_logic vss vss vdd vdd {name}_logic_b sky130_fd_sc_hd__inv_1" for name in static]
+    code_logic = " ".join(f"code{index}_logic_b" for index in range(8))
     lines += ["cw_clk clk vss 2f ; estimated wire", "cw_en en vss 2f ; estimated wire",
               "cw_data data vss 2f ; estimated wire from rx_slice", "cw_coding coding vss 2f ; estimated wire",
               "cw_track_en track_en vss 2f ; estimated wire",
               *(f"cw_gain{index} gain{index} vss 2f ; estimated wire" for index in range(6)),
-              "xdrive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic",
-              f"+ {code_logic} clip_logic",
+              "xdrive bias_en_logic quench_logic extinct_logic bit_logic_b bit_valid_logic_b locked_logic_b",
+              f"+ {code_logic} clip_logic_b",
               "+ bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked",
               f"+ {CODE} clip vdd vss rx_logic_drive",
               ".ends", ""]

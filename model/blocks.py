@@ -203,7 +203,9 @@ def front_end(bench, trims):
 
 def chain(bench):
     """Static slicing level of rx_buf, rx_env and rx_slice on the slow ramp of benches/chain_level.sp, and
-    the step response of env - env_ref at two tank amplitudes."""
+    the step response of env - env_ref at two tank amplitudes. The runs take the largest step of the receiver's
+    transients (rxbench.TRAN_STEP_S), which the model describes, in place of the deck's 40 ps: the whole deck at
+    tt at that step gave a slicing level of 100.15 mV against 99.92 mV, in 36 CPU s against 91."""
     text = CHAIN_DECK.read_text()
     if ".control" not in text:
         raise BlockError(f"{CHAIN_DECK} holds no .control section")
@@ -211,10 +213,10 @@ def chain(bench):
     control = ["save data half env env_ref",
                "alterparam shape=2", "alterparam held=1", f"alterparam ramp_from={RAMP_FROM_V}",
                f"alterparam ramp_to={RAMP_TO_V}", f"alterparam ramp_time={RAMP_TIME_S}", "reset",
-               "tran 0.1n 4.4u 0 40p", "meas tran t_ramp when v(data)=v(half) rise=1", "set wr_vecnames=0"]
+               f"tran 0.1n 4.4u 0 {rxbench.TRAN_STEP_S}", "meas tran t_ramp when v(data)=v(half) rise=1", "set wr_vecnames=0"]
     for name, amplitude in (("step_low", STEP_LOW_V), ("step_high", STEP_HIGH_V)):
         control += [f"alterparam ramp_from={amplitude}", f"alterparam ramp_to={amplitude}", "reset",
-                    f"tran 0.1n {STEP_STOP_S} 0 40p", "let detected = v(env)-v(env_ref)", f"wrdata {name}.dat detected"]
+                    f"tran 0.1n {STEP_STOP_S} 0 {rxbench.TRAN_STEP_S}", "let detected = v(env)-v(env_ref)", f"wrdata {name}.dat detected"]
     body = "\n".join(circuit) + "\n.control\n" + "\n".join(control) + "\n.endc\n"
     log = bench.run(body, label="chain")
     level = ramp_level(log)

@@ -30,14 +30,29 @@ alogic [gain5_digital gain4_digital gain3_digital gain2_digital gain1_digital ga
 + [clip_digital code7_digital code6_digital code5_digital code4_digital code3_digital code2_digital code1_digital code0_digital
 + locked_digital bit_valid_digital bit_digital bias_en_digital quench_digital extinct_digital] rx_logic_logic
 
-* outputs
-aoutput [bias_en_digital quench_digital extinct_digital bit_digital bit_valid_digital locked_digital
-+ code0_digital code1_digital code2_digital code3_digital code4_digital code5_digital code6_digital code7_digital clip_digital]
-+ [bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic
-+ code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic code6_logic code7_logic clip_logic] rx_logic_output
+* outputs; the drive takes the complement of the decoder's and the code's outputs
+ainvert_bit bit_digital bit_b_digital rx_logic_invert
+ainvert_bit_valid bit_valid_digital bit_valid_b_digital rx_logic_invert
+ainvert_locked locked_digital locked_b_digital rx_logic_invert
+ainvert_code0 code0_digital code0_b_digital rx_logic_invert
+ainvert_code1 code1_digital code1_b_digital rx_logic_invert
+ainvert_code2 code2_digital code2_b_digital rx_logic_invert
+ainvert_code3 code3_digital code3_b_digital rx_logic_invert
+ainvert_code4 code4_digital code4_b_digital rx_logic_invert
+ainvert_code5 code5_digital code5_b_digital rx_logic_invert
+ainvert_code6 code6_digital code6_b_digital rx_logic_invert
+ainvert_code7 code7_digital code7_b_digital rx_logic_invert
+ainvert_clip clip_digital clip_b_digital rx_logic_invert
+.model rx_logic_invert d_inverter rise_delay=1e-12 fall_delay=1e-12
+aoutput [bias_en_digital quench_digital extinct_digital bit_b_digital bit_valid_b_digital locked_b_digital
++ code0_b_digital code1_b_digital code2_b_digital code3_b_digital code4_b_digital code5_b_digital code6_b_digital
++ code7_b_digital clip_b_digital]
++ [bias_en_logic quench_logic extinct_logic bit_logic_b bit_valid_logic_b locked_logic_b
++ code0_logic_b code1_logic_b code2_logic_b code3_logic_b code4_logic_b code5_logic_b code6_logic_b code7_logic_b clip_logic_b]
++ rx_logic_output
 .model rx_logic_output dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-xdrive bias_en_logic quench_logic extinct_logic bit_logic bit_valid_logic locked_logic
-+ code0_logic code1_logic code2_logic code3_logic code4_logic code5_logic code6_logic code7_logic clip_logic
+xdrive bias_en_logic quench_logic extinct_logic bit_logic_b bit_valid_logic_b locked_logic_b
++ code0_logic_b code1_logic_b code2_logic_b code3_logic_b code4_logic_b code5_logic_b code6_logic_b code7_logic_b clip_logic_b
 + bias_en bias_enb quench quench_b extinct extinct_b bit bit_valid locked
 + code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss rx_logic_drive
 

@@ -59,7 +59,7 @@ All outputs lie under `$(RX_LOGIC_BUILD)` (default build/rx_logic). The d_cosim 
     .subckt rx_logic clk en data coding track_en gain0 gain1 gain2 gain3 gain4 gain5 bias_en bias_enb quench quench_b
     + extinct extinct_b bit bit_valid locked code0 code1 code2 code3 code4 code5 code6 code7 clip vdd vss
 
-Both views drive bias_en, quench and extinct and their complements through spice/rx_logic_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. bit, bit_valid, locked, clip and code0 to code7 each leave through a buf_2. The code lines drive the leg switch gates of rx_osc (code0 and code1 the fine legs, code2 to code7 gain0 to gain5 of rx_analog), up to about 20 fF each, and the macro pins. The data input carries 4 fF in the d_cosim view (the capture gate's pin and about 20 um of wire from rx_slice) and 2 fF of wire in the gate-level view, whose cells have their own pins. The cells come from build/rx_logic/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluated 30 devices a step for the six drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Those runs were made with rx_wake alone, before rx_decode joined it. Decks include either spice/rx_logic_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
+Both views drive bias_en, quench and extinct and their complements through spice/rx_logic_drive.spice. Each signal passes through a clkbuf_4, which puts 2 fF on the logic, and then a clkinv_16 for the complement and a clkinv_4 and clkinv_16 for the true output. The true output lags its complement by 60 to 150 ps. bit, bit_valid, locked, clip and code0 to code7 change a few times a packet at most, and each leaves through one inv_2 driven by its complement (a digital inverter before the bridge in the d_cosim view, an inv_1 of the kit in the gate-level view); a buf_2 in their place cost the transients 24 devices more a step, 12 % of the CPU of typ at tt. The code lines drive the leg switch gates of rx_osc (code0 and code1 the fine legs, code2 to code7 gain0 to gain5 of rx_analog), up to about 20 fF each, and the macro pins. The data input carries 4 fF in the d_cosim view (the capture gate's pin and about 20 um of wire from rx_slice) and 2 fF of wire in the gate-level view, whose cells have their own pins. The cells come from build/rx_logic/sky130_fd_sc_hd_merged.spice, which make writes from the kit's sky130_fd_sc_hd.spice with layout/merge_fingers.py --cells: the parallel fingers of each cell, identical devices with no junction areas in the kit's netlist, become one device with the multiplier m. It is the same circuit (a clkbuf_4 into a clkinv_16 and a clkinv_4 with 0.3 pF gave the same edges to 1 fs and the same charge, once with the kit's file and once with the merged one), and the transients evaluated 30 devices a step for the six drivers instead of 298. At tt on the extracted core, a 1.5 us segment of the receiver from enable took 16.5 CPU s against 42 s, with the same supply current to 6 nA, and three quench periods with the carrier at -70 dBm and the noise (4.75 us) took 65 CPU s against 182 s, with the data edges within 70 ps of each other (the slicing instant of a regenerative envelope moves with the solver's rounding; at a growth of about 0.016 nat/ns that is under 0.002 nat). Those runs were made with rx_wake alone, before rx_decode joined it. Decks include either spice/rx_logic_cosim.spice or the gate-level file, never both, and set `ROOT` to the project's folder in the environment.
 
 A packet of eight bits driven at tt through a plain deck decoded to the same bits, lock time and bit_valid times on both views, which checks the vector order of the d_cosim view and the gate-level conversion. benches/wake_phases.sp holds gain at 101101 in the calibrated mode and reads code[7:0] as 10110100 and clip as 0 (check_code), which checks the order of gain, code and clip in the vectors.
 

@@ -285,7 +285,7 @@ The tracking mode adds the fine legs of rx_osc, a raised top of the trim and the
      - serious
      - Activity starts on 4 of 5 pulsed windows (rx_decode); rx_osc has fine legs of a quarter and a half of the unit, a step of 0.08 to 0.12 nat at the start-up code.
      - decoder_bench with noise at 3%; the loop bench's settled noise rate and bit error rate
-     - met at every corner in the clean-clone CI of commit 6083f1a: settled noise rate 1.58%, 1.72% and 1.65% at tt, ss_cold and ff_hot (``loop_noise_rate``), a fine step of 0.09, 0.09 and 0.08 nat at the settled code; decoder_bench met with noise at 3%; ``loop_ber`` met at tt (8.1e-5) and ss_cold (9.0e-6) and missed at ff_hot (1.23e-2, signoff/pending)
+     - met at every corner in the clean-clone CI of commit 6083f1a: settled noise rate 1.58%, 1.72% and 1.65% at tt, ss_cold and ff_hot (``loop_noise_rate``), a fine step of 0.09, 0.09 and 0.08 nat at the settled code; decoder_bench met with noise at 3%; ``loop_ber`` met at tt (8.1e-5) and ss_cold (9.0e-6) and missed at ff_hot (1.23e-2, signoff/pending after three recorded attempts, doc/failures/loop-ber-ff-hot.md)
    * - V4
      - A gain far too high is absorbing when only isolated pulses are counted while unlocked, and a range held near the pin code cannot follow 70 K.
      - serious

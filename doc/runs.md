@@ -4,7 +4,7 @@ Every figure of the README and the datasheet comes from a run named here. All ru
 
 ## Results
 
-The README's results table is now spec/table.md of the clean-clone CI of commit 6083f1a on 2026-12-24 (empty HOME, ../shared beside the clone, 8 cores): exit 0, SIGNOFF PASS for core, SIGNOFF OPEN for rx with every open row on signoff/pending, in 2916 s of wall time and 18950 CPU s, over the aims of 40 minutes and 15000 CPU s. The tracking mode's loop bench added about 1650 CPU s a corner; the first clean-clone CI of the tracking mode (commit 427de9d) took 3273 s and 20489 CPU s, over the 15000 CPU s of the budget, and the cause of the rise in the other benches was not yet found. The CPU table below was not measured again. Earlier runs follow.
+The README's results table is now spec/table.md of the clean-clone CI of commit 6083f1a on 2026-12-24 (empty HOME, ../shared beside the clone, 8 cores): exit 0, SIGNOFF PASS for core, SIGNOFF OPEN for rx with every open row on signoff/pending, in 2916 s of wall time and 18950 CPU s, over the aims of 40 minutes and 15000 CPU s. The tracking mode's loop bench added about 1650 CPU s a corner; the first clean-clone CI of the tracking mode (commit 427de9d) took 3273 s and 20489 CPU s, over the 15000 CPU s of the budget, and the cause of the rise in the other benches was not yet found. The CPU table below was not measured again. Commit a2124a5 then cut the CPU of the transients by about a quarter (KLU for the receiver's runs, one inverter for each static logic output, the chain's fit at the receiver's step) and moved the loop's and the packet's rows ahead of the other project rows (doc/failures/ci-cpu-tracking-mode.md); single benches timed on this machine are in that note, and no clean-clone CI of it had finished when this was written. Earlier runs follow.
 
 The README's results table is spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 3cea547 on 2026-12-24, with an empty HOME, on a machine of 8 cores (Debian 13) with nothing else running. signoff/rx.toml gave SIGNOFF OPEN, 39 of 43 spec items met and the four open ones on signoff/pending; signoff/core.toml gave SIGNOFF PASS; the five planted faults were caught (four in rx, one in core). make typ, run by .ci/run beside `make test`, exited 0 and printed the bits below. The whole run took 1713 s of wall time and 10159 CPU s (GNU time, user and system), against the aims of 30 minutes (40 at most) and 12000 CPU s.
 

@@ -288,7 +288,7 @@ def document():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("what", nargs="+", choices=list(RUNS) + ["doc"])
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args()
     failed = 0
     for what in options.what:

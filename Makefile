@@ -109,7 +109,7 @@ define block_bench
 	rm -rf build/blocks/$(1)/$(word 1,$(subst :, ,$(2))) && mkdir -p build/blocks/$(1)/$(word 1,$(subst :, ,$(2)))
 	cd build/blocks/$(1)/$(word 1,$(subst :, ,$(2))) && printf 'set num_threads=1\n' > .spiceinit && \
 	{ head -n 1 $(CURDIR)/benches/$(1).sp; \
-	  python3 -c 'import sys; sys.path.insert(0, "$(CURDIR)/benches"); import ngspice; \
+	  python3 -c 'import sys; sys.path.insert(0, "$(CURDIR)"); from harness import ngspice; \
 	    corner = sys.argv[1:]; print(ngspice.corner_header(corner[0], float(corner[1]), float(corner[2]), *corner[3:]))' \
 	    $(wordlist 2,6,$(subst :, ,$(2))); \
 	  tail -n +2 $(CURDIR)/benches/$(1).sp | sed 's#^\.include spice/#.include $(CURDIR)/spice/#'; } > run.sp && \

@@ -3,12 +3,12 @@ pulse counts of each half-bit."""
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import rxbench
-import wake_edges
-from rxbench import measure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, rxbench, wake_edges  # noqa: E402
 
 
 def main():

@@ -13,10 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-import bitstream  # noqa: E402
-import logic_sim  # noqa: E402
-import rxbench  # noqa: E402
-from rxbench import measure  # noqa: E402
+from harness import bitstream, logic_sim, measure, rxbench  # noqa: E402
 
 from model import blocks, regen  # noqa: E402
 
@@ -33,7 +30,7 @@ LABELS = {"manchester": "manchester", "20/80": "twenty_eighty"}
 # rx_decode decides a bit on its median-filtered flags, which run one window behind, so bit_valid
 # comes in the period of the window after the bit's last
 DECISION_DELAY = 1
-HARNESS = ROOT / "benches" / "rx_logic_stream.sv"
+HARNESS = ROOT / "testbench" / "rx_logic_stream.sv"
 TOP = "rx_logic_stream"
 WORKERS = 2
 

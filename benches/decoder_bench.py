@@ -3,8 +3,10 @@
 
 import re
 import sys
+from pathlib import Path
 
-import logic_sim
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import logic_sim  # noqa: E402
 
 # every case of the bench and the payload bits that they carry
 CASES = 62
@@ -12,7 +14,7 @@ BITS = 1602
 
 
 if __name__ == "__main__":
-    log = logic_sim.verilator("decoder_bench", logic_sim.ROOT / "benches" / "rx_decode_bench.sv", "rx_decode_bench",
+    log = logic_sim.verilator("decoder_bench", logic_sim.ROOT / "testbench" / "rx_decode_bench.sv", "rx_decode_bench",
                               logic_sim.LOGIC_RTL)
     try:
         found = logic_sim.counts(log, ("cases", "bits"))

@@ -2,8 +2,10 @@
 calibration at 0 C and 70 C at the same process and supply."""
 
 import sys
+from pathlib import Path
 
-import rxbench
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import rxbench  # noqa: E402
 
 STEP_C = 10.0
 RECALIBRATION_NAT = 0.3

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngspice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import ngspice  # noqa: E402
 
 LENGTHS = {"nfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0), "pfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0),
            "nfet_01v8_lvt": (0.15, 0.25, 0.5, 1.0), "pfet_01v8_lvt": (0.35, 0.5, 1.0)}

@@ -2,9 +2,10 @@
 
 import math
 import sys
+from pathlib import Path
 
-import rxbench
-from rxbench import ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import ngspice, rxbench  # noqa: E402
 
 
 def main():

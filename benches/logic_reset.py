@@ -2,15 +2,17 @@
 """rx_logic from time zero and through wake-up on Icarus: prints each unknown output and 'unknown_outputs = N'."""
 
 import sys
+from pathlib import Path
 
-import logic_sim
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import logic_sim  # noqa: E402
 
 # the packet of the first wake-up must lock and decide its bits, and the loop must move the code, or those
 # outputs were never exercised
 MIN_BITS = 7
 
 if __name__ == "__main__":
-    log = logic_sim.icarus("logic_reset", logic_sim.ROOT / "benches" / "rx_wake_reset.sv", logic_sim.LOGIC_RTL)
+    log = logic_sim.icarus("logic_reset", logic_sim.ROOT / "testbench" / "rx_wake_reset.sv", logic_sim.LOGIC_RTL)
     try:
         found = logic_sim.counts(log, ("decided_bits", "locks", "code_changes"))
     except logic_sim.LogError as error:

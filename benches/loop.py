@@ -16,10 +16,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-import loop_sim  # noqa: E402
+from harness import loop_sim, measure, rxbench  # noqa: E402
 import packet  # noqa: E402
-import rxbench  # noqa: E402
-from rxbench import measure  # noqa: E402
 
 from model import plant  # noqa: E402
 

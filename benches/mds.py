@@ -3,9 +3,10 @@ noise, or with the noise alone, and the margin of the tank's envelope against th
 
 import argparse
 import sys
+from pathlib import Path
 
-import rxbench
-from rxbench import measure, ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, ngspice, rxbench  # noqa: E402
 
 PERIODS = 20
 

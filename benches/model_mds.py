@@ -13,8 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-import rxbench  # noqa: E402
-from rxbench import measure, ngspice  # noqa: E402
+from harness import measure, ngspice, rxbench  # noqa: E402
 
 from model import blocks, regen  # noqa: E402
 

@@ -1,8 +1,10 @@
 """noise: the front end's noise figure at 433 MHz from .noise, the pair one code below start-up (an estimate)."""
 
 import sys
+from pathlib import Path
 
-import rxbench
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import rxbench  # noqa: E402
 
 
 def main():

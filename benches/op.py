@@ -9,8 +9,8 @@ import re
 import sys
 from pathlib import Path
 
-import rxbench
-from rxbench import ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import ngspice, rxbench  # noqa: E402
 
 FILES = [*(f"spice/{leaf}.spice" for leaf in rxbench.LEAVES), "spice/rx_core.spice", "spice/rx.spice"]
 FIELDS = ("id", "vgs", "vds", "vdsat", "gm")

@@ -3,11 +3,12 @@ from the data pulses by the decision rule alone."""
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import rxbench
-from rxbench import measure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, rxbench  # noqa: E402
 
 PREAMBLE = {"manchester": [1, 0], "20/80": [1, 1]}
 CODING_PIN = {"manchester": 0, "20/80": 1}

@@ -2,8 +2,10 @@
 netlist on the kit's transistors."""
 
 import sys
+from pathlib import Path
 
-import rxbench
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import rxbench  # noqa: E402
 
 STOP_S = 2e-6
 # Nothing oscillates in power-down and the clk edges are breakpoints, so the step may reach 1 ns: the

@@ -4,9 +4,10 @@ critical tail current, and the settled amplitude at the operating code with the 
 import os
 import re
 import sys
+from pathlib import Path
 
-import rxbench
-from rxbench import measure, ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, ngspice, rxbench  # noqa: E402
 
 
 def tail_currents(bench, tune, codes):

@@ -1,8 +1,10 @@
 """supply: average supply current over six quench periods after wake-up, with the carrier at -70 dBm."""
 
 import sys
+from pathlib import Path
 
-import rxbench
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import rxbench  # noqa: E402
 
 PERIODS = 6
 

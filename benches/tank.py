@@ -1,9 +1,10 @@
 """tank: resonance over the 16 tuning codes at the mid regeneration code, trimmed and untrimmed error."""
 
 import sys
+from pathlib import Path
 
-import rxbench
-from rxbench import measure
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, rxbench  # noqa: E402
 
 UNTRIMMED_CODE = 7
 

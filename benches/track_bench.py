@@ -4,8 +4,10 @@ the counts and 'failures = N'."""
 
 import re
 import sys
+from pathlib import Path
 
-import logic_sim
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import logic_sim  # noqa: E402
 
 # every case of the bench, and the least that a clean run must have exercised
 CASES = 25
@@ -13,7 +15,7 @@ UPDATES = 60
 BITS = 400
 
 if __name__ == "__main__":
-    log = logic_sim.verilator("track_bench", logic_sim.ROOT / "benches" / "rx_track_bench.sv", "rx_track_bench",
+    log = logic_sim.verilator("track_bench", logic_sim.ROOT / "testbench" / "rx_track_bench.sv", "rx_track_bench",
                               logic_sim.LOGIC_RTL)
     try:
         found = logic_sim.counts(log, ("cases", "updates", "bits_counted"))

@@ -318,7 +318,7 @@ Regeneration trim
 .. figure:: log_gain_per_code.png
    :width: 11.5cm
 
-   Extracted. Small-signal log gain over the 250 ns window per regeneration code, -G/(2C) times the window from the tank's admittance at resonance (.ac of rx_analog, Bench.trims in benches/rxbench.py), at the tuning code of each corner. The dots are the operating codes after calibration at the corner. Made by |plots run| at |plots corners|.
+   Extracted. Small-signal log gain over the 250 ns window per regeneration code, -G/(2C) times the window from the tank's admittance at resonance (.ac of rx_analog, Bench.trims in harness/rxbench.py), at the tuning code of each corner. The dots are the operating codes after calibration at the corner. Made by |plots run| at |plots corners|.
 
 .. csv-table:: Codes found by the same run (extracted)
    :file: trim_codes.csv
@@ -334,7 +334,7 @@ Tank frequency
 .. figure:: tank_frequency_per_tune.png
    :width: 11.5cm
 
-   Extracted. Resonance of the tank per tuning code at regeneration code 32, from the .ac of rx_analog (Bench.admittances in benches/rxbench.py, as benches/tank.py runs it). The squares are the trimmed codes. Made by |plots run| at |plots corners|.
+   Extracted. Resonance of the tank per tuning code at regeneration code 32, from the .ac of rx_analog (Bench.admittances in harness/rxbench.py, as benches/tank.py runs it). The squares are the trimmed codes. Made by |plots run| at |plots corners|.
 
 Supply current
 --------------
@@ -342,7 +342,7 @@ Supply current
 .. figure:: supply_current_by_phase.png
    :width: 11.5cm
 
-   Extracted. Supply current from vdd of the receiver from enable, with the carrier at -70 dBm at the operating code, over wake-up and three quench periods at tt (benches/rxbench.py run_transient, the supply bench's transient). The logic is the d_cosim model, which draws no current, and before bias_en rises the analog blocks are still powered down. Made by |plots run|.
+   Extracted. Supply current from vdd of the receiver from enable, with the carrier at -70 dBm at the operating code, over wake-up and three quench periods at tt (harness/rxbench.py run_transient, the supply bench's transient). The logic is the d_cosim model, which draws no current, and before bias_en rises the analog blocks are still powered down. Made by |plots run|.
 
 .. csv-table:: Average supply current by phase at |supply corners| (extracted, same run)
    :file: supply_current_by_phase.csv

@@ -111,7 +111,7 @@ Cases of the second review
    * - D1
      - The product calibrates to the first code at which data rises in a held window, the benches to the first code with negative small-signal conductance. Near start-up the settled amplitude is small, so the two differ by a few codes, and the same offset adds a nat of gain in the product.
      - serious
-     - The start-up code is defined once, as the product's calibration finds it: the first code at which data is high in a window held open. Every bench that needs an operating code finds it itself by short held-window transients of rx_analog, bracketed one to eight codes above its own small-signal code (benches/rxbench.py, Bench.calibrate). It lies 3 to 4 codes above the small-signal code. The datasheet offset is stated from it (doc/calibration.md).
+     - The start-up code is defined once, as the product's calibration finds it: the first code at which data is high in a window held open. Every bench that needs an operating code finds it itself by short held-window transients of rx_analog, bracketed one to eight codes above its own small-signal code (harness/rxbench.py, Bench.calibrate). It lies 3 to 4 codes above the small-signal code. The datasheet offset is stated from it (doc/calibration.md).
      - startup bench (calibrated_code, calibrated_above_first); ``operating_log_gain``, ``carrier_margin`` and ``noise_margin`` at every corner
      - fixed; see the README's table
    * - D2
@@ -203,7 +203,7 @@ Cases of the review of the first cut
    * - S5
      - Once the start-up code is the held-window code, one code below it is above small-signal start-up, so the .noise estimate would not be taken just below start-up.
      - minor
-     - The .noise estimate is taken one code below the small-signal code from .ac (Trims.noise_code in benches/rxbench.py).
+     - The .noise estimate is taken one code below the small-signal code from .ac (Trims.noise_code in harness/rxbench.py).
      - noise bench; doc/calibration.md lists both codes
      - fixed
 

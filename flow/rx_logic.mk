@@ -57,7 +57,7 @@ define rx_logic_bench
 	rm -rf $(RX_LOGIC_BUILD)/$(1) && mkdir -p $(RX_LOGIC_BUILD)/$(1)
 	printf 'set num_threads=1\n' > $(RX_LOGIC_BUILD)/$(1)/.spiceinit
 	{ head -n 1 benches/wake_$(1).sp; \
-	  python3 -c 'import sys; sys.path.insert(0, "benches"); import ngspice; \
+	  python3 -c 'import sys; sys.path.insert(0, "."); from harness import ngspice; \
 	    corner = sys.argv[1:]; print(ngspice.corner_header(corner[0], float(corner[1]), float(corner[2]), *corner[3:]))' $(2); \
 	  tail -n +2 benches/wake_$(1).sp; } > $(RX_LOGIC_BUILD)/$(1)/run.sp
 	cd $(RX_LOGIC_BUILD)/$(1) && ROOT=$(CURDIR) SPICE_USERINIT_DIR=. OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1

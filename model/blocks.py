@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import ngspice  # noqa: E402
-import rxbench  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from harness import ngspice, rxbench  # noqa: E402
 
 from . import regen  # noqa: E402
 

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bitstream  # noqa: E402
-from measure import MeasurementError  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import bitstream  # noqa: E402
+from harness.measure import MeasurementError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 DELAY = 2

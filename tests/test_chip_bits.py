@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure  # noqa: E402
 
 FIRST_S = 2.75e-6
 BIT_S = 10e-6

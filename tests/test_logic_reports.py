@@ -5,8 +5,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
-sys.path.insert(0, str(ROOT / "benches"))
-import logic_sim  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from harness import logic_sim  # noqa: E402
 import rx_logic_reports as reports  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"

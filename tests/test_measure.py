@@ -5,10 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import measure  # noqa: E402
-import ngspice  # noqa: E402
-import rxbench  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, ngspice, rxbench  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
+from harness import measure  # noqa: E402
 import model_mds  # noqa: E402
 from model import blocks, regen  # noqa: E402
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
-import measure  # noqa: E402
+from harness import measure  # noqa: E402
 from model import plant, regen  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"

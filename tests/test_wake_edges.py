@@ -4,9 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import measure  # noqa: E402
-import wake_edges  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from harness import measure, wake_edges  # noqa: E402
 
 
 def pulses(time, spans, high=1.8):

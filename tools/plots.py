@@ -19,9 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import rxbench  # noqa: E402
-from rxbench import measure, ngspice  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from harness import measure, ngspice, rxbench  # noqa: E402
 
 DOC = ROOT / "doc"
 EXTRACTED = ROOT / "build/extracted/rx_core_merged.spice"
@@ -30,7 +29,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # the files whose last commit names the design that a run simulated
-SIMULATED = ["spice", "layout", "benches", "flow", "rtl", "tools/plots.py"]
+SIMULATED = ["spice", "layout", "benches", "harness", "testbench", "flow", "rtl", "tools/plots.py"]
 
 SUPPLY_PERIODS = 3
 SUPPLY_DBM = -70.0

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasurementError, crossings
+from .measure import MeasurementError, crossings
 
 
 def edges_between(time, data, threshold, start, stop):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasurementError
+from .measure import MeasurementError
 
 PERIODS_PER_BIT = 10
 PAYLOAD_BITS = 64

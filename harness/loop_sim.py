@@ -8,11 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-import bitstream
-import logic_sim
+from . import bitstream, logic_sim
 
 CODES = 256
-HARNESS = logic_sim.ROOT / "benches" / "rx_logic_loop.sv"
+HARNESS = logic_sim.ROOT / "testbench" / "rx_logic_loop.sv"
 TOP = "rx_logic_loop"
 # rx_decode decides a bit in the window after the bit's last (decode_model.DECISION_DELAY)
 DECISION_DELAY = 1

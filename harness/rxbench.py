@@ -14,9 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import ngspice  # noqa: E402
+from . import measure, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("rx_gm", "rx_osc", "rx_buf", "rx_env", "rx_slice", "rx_bias")

@@ -102,7 +102,7 @@ make typ simulates the netlist that CI signs off: it writes build/typ/rx_typ.tom
 
 The targets build what they need from source: the d_cosim library of rx_logic (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings are not part of CI. `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
 
-make datasheet simulates nothing. It copies the tables that it shares with other documents (the results above, the blocks, the calibration figures, the phases of rx_wake, the decoder's tables, the layout's figures and signoff/pending) out of those files, so that each table is kept in one place, and it fails when an image or table that doc/datasheet.rst names is missing, among them doc/model_ber.png and doc/model_pulse_probability.png of make model. make plots (tools/plots.py) runs the trim search, calibration and a transient from enable through the receiver benches' decks (benches/rxbench.py) on the extracted core, at most two ngspice processes at once, and writes doc/log_gain_per_code.png, doc/tank_frequency_per_tune.png and doc/supply_current_by_phase.png with their tables; it is not part of CI.
+make datasheet simulates nothing. It copies the tables that it shares with other documents (the results above, the blocks, the calibration figures, the phases of rx_wake, the decoder's tables, the layout's figures and signoff/pending) out of those files, so that each table is kept in one place, and it fails when an image or table that doc/datasheet.rst names is missing, among them doc/model_ber.png and doc/model_pulse_probability.png of make model. make plots (tools/plots.py) runs the trim search, calibration and a transient from enable through the receiver benches' decks (harness/rxbench.py) on the extracted core, at most two ngspice processes at once, and writes doc/log_gain_per_code.png, doc/tank_frequency_per_tune.png and doc/supply_current_by_phase.png with their tables; it is not part of CI.
 
 ## Tools
 
@@ -130,8 +130,8 @@ The ports, phases, decoder and calibration sequence of the logic are in rtl/READ
 
 ## Benches
 
-Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in benches/measure.py, with unit tests in tests/.
+Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in harness/measure.py, with unit tests in tests/.
 
-The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (benches/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code and from that of a part calibrated 10 K away, the bit error rate of the decoder's own decisions at -85 dBm over 1e5 payload bits, and the code's change under packets at -88 dBm that never lock. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
+The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (harness/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code and from that of a part calibrated 10 K away, the bit error rate of the decoder's own decisions at -85 dBm over 1e5 payload bits, and the code's change under packets at -88 dBm that never lock. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
 
 The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).

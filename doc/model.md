@@ -88,7 +88,7 @@ make model runs the fit through a copy of signoff/rx.toml with one more bench (b
 
 ## Decoder against the model
 
-benches/decode_model.py (the bench decode_model of signoff/rx.toml, at tt) fits the model as above, finds the level at which the model's own Manchester decision (five windows against five, a tie an error) gives a bit error rate of 1e-3, and runs rx_logic on Verilator (benches/rx_logic_stream.sv) on pulse streams drawn from the model's pulse probabilities at that level and above it. Each stream holds 100032 payload bits in packets of a four-bit preamble (1010, or 1111 in the 20/80 variant) and 64 random payload bits, parted by 50 to 150 idle windows, with the transmitter 1% slow or fast by turns and each packet at a random phase. The windows are drawn independently, and every level of one coding uses the same seed. Each decided bit is placed by the window at which bit_valid came, so that a missing, doubled or slipped bit counts as an error, as does every payload bit of a packet that is not acquired. The model's 20/80 decision is the plan's rule (at least 3 of windows 1 to 6 pulse for a 1) on independent windows, without the decoder's further condition that each counted pulse have a pulsed neighbour.
+benches/decode_model.py (the bench decode_model of signoff/rx.toml, at tt) fits the model as above, finds the level at which the model's own Manchester decision (five windows against five, a tie an error) gives a bit error rate of 1e-3, and runs rx_logic on Verilator (testbench/rx_logic_stream.sv) on pulse streams drawn from the model's pulse probabilities at that level and above it. Each stream holds 100032 payload bits in packets of a four-bit preamble (1010, or 1111 in the 20/80 variant) and 64 random payload bits, parted by 50 to 150 idle windows, with the transmitter 1% slow or fast by turns and each packet at a random phase. The windows are drawn independently, and every level of one coding uses the same seed. Each decided bit is placed by the window at which bit_valid came, so that a missing, doubled or slipped bit counts as an error, as does every payload bit of a packet that is not acquired. The model's 20/80 decision is the plan's rule (at least 3 of windows 1 to 6 pulse for a 1) on independent windows, without the decoder's further condition that each counted pulse have a pulsed neighbour.
 
 The decoder reaches 1e-3 in Manchester at -79.88 dBm, 0.79 dB above the model's own decision at -80.68 dBm, within the 1 dB of the row decoder_ber_level. The decoder leaves out the windows next to each edge and follows a rate offset, so it needs a higher pulse probability than the model's decision at its known phase. The noise pulse probability at tt is 8e-17, so every error comes from missed carrier pulses. No packet was lost outright at any level.
 
@@ -139,7 +139,7 @@ Both growths come from the run of blocks.second_window at each k_f, two windows 
 
 ### Loop bench
 
-benches/loop.py finds the trims and the calibrated operating code at the corner's temperature T, at T - 10 K and at T + 10 K (Bench.at_temperature), and fits the plant at each temperature with the tune code and the first k_f of T held. The second k_f is each temperature's own. It then runs the loop harness (benches/loop_sim.py) in the tracking mode, at most two runs at once, with fixed seeds:
+benches/loop.py finds the trims and the calibrated operating code at the corner's temperature T, at T - 10 K and at T + 10 K (Bench.at_temperature), and fits the plant at each temperature with the tune code and the first k_f of T held. The second k_f is each temperature's own. It then runs the loop harness (harness/loop_sim.py) in the tracking mode, at most two runs at once, with fixed seeds:
 
 | Run | Plant | Start (gain) | Windows | Traffic |
 |---|---|---|---|---|

@@ -88,7 +88,7 @@ The phase bench measures edges on the d_cosim model, whose bridge breakpoints ke
 
 ### Logic testbench
 
-benches/rx_wake_bench.sv checks the RTL on Verilator against a reference model of the phase table. The model counts the rising clk edges since en rose and derives the three outputs from that count alone, so it shares no code with the sequencer. The clock gate is the kit's Verilog model of sky130_fd_sc_hd__dlclkp_1, compiled with FUNCTIONAL. The outputs are compared 50 ps after every edge of clk or en and every 10 ns in between, the output toggles are counted against the model's to expose glitches, and gated_clk must rise exactly once for every clk edge that the model counts and never while en is low.
+testbench/rx_wake_bench.sv checks the RTL on Verilator against a reference model of the phase table. The model counts the rising clk edges since en rose and derives the three outputs from that count alone, so it shares no code with the sequencer. The clock gate is the kit's Verilog model of sky130_fd_sc_hd__dlclkp_1, compiled with FUNCTIONAL. The outputs are compared 50 ps after every edge of clk or en and every 10 ns in between, the output toggles are counted against the model's to expose glitches, and gated_clk must rise exactly once for every clk edge that the model counts and never while en is low.
 
 | Case | Stimulus |
 |---|---|
@@ -105,7 +105,7 @@ bias_en must rise on the 2nd edge, the first settle on the 10th and the first wi
 
 ### Reset test
 
-benches/rx_wake_reset.sv runs rx_logic, that is rx_wake, rx_decode and rx_track, on Icarus with the kit's cell models as shipped, in the tracking mode from gain 40. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. The first wake-up lasts 360 us and receives a Manchester packet of 8 bits from its first window, which it must lock to and decode, then data pulses every 933 ns, which drift through every phase of the quench and of the capture gate, and then a pulse in each of 120 windows, on which the fast attack lowers the code. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. All eight outputs of both (bias_en, quench, extinct, bit, bit_valid, locked, code and clip) are checked from 1 ps onward, and each one that turns X or Z is counted, code once for any of its bits. benches/logic_reset.py prints `decided_bits`, `locks`, `code_changes`, each unknown output and then `unknown_outputs = N`. It fails when fewer than 7 bits were decided, the decoder never locked or the code never changed, because those outputs would then not have been exercised.
+testbench/rx_wake_reset.sv runs rx_logic, that is rx_wake, rx_decode and rx_track, on Icarus with the kit's cell models as shipped, in the tracking mode from gain 40. One instance has en driven low at time zero and wakes twice, the second time after en fell in the window. The first wake-up lasts 360 us and receives a Manchester packet of 8 bits from its first window, which it must lock to and decode, then data pulses every 933 ns, which drift through every phase of the quench and of the capture gate, and then a pulse in each of 120 windows, on which the fast attack lowers the code. A second instance has en held low by a variable initialiser, which gives no falling edge, so its registers stay unknown and only the output gates keep it at the power-down levels. All eight outputs of both (bias_en, quench, extinct, bit, bit_valid, locked, code and clip) are checked from 1 ps onward, and each one that turns X or Z is counted, code once for any of its bits. benches/logic_reset.py prints `decided_bits`, `locks`, `code_changes`, each unknown output and then `unknown_outputs = N`. It fails when fewer than 7 bits were decided, the decoder never locked or the code never changed, because those outputs would then not have been exercised.
 
 The registers clear on the falling edge of en in an event-driven simulator (doc/failures/wake-reset-at-start.md). A testbench that only declares en as 0 therefore sees known outputs in power-down, but unknown ones from the first gated clk edge after en rises. en must be driven, for example by an assignment at time zero.
 
@@ -224,7 +224,7 @@ While en is low, every register of rx_decode is cleared asynchronously, the cloc
 
 ## Decoder testbench
 
-benches/rx_decode_bench.sv checks rx_logic on Verilator against a model of the packet and of the decision rules, which shares no code with the RTL. clk runs at 4 MHz, and the first window of each wake-up is the 11th rising clk edge after en. The model places the transmitter's carrier in time at its own bit rate. A window pulses when the carrier covers more than half of it (or more than 100 or 150 ns in the cases of carrier edges inside windows). data then rises at 2 to 245 ns into the window and falls 10 to 40 ns after its end, both drawn from a fixed seed. Noise pulses take the same shape in windows without carrier.
+testbench/rx_decode_bench.sv checks rx_logic on Verilator against a model of the packet and of the decision rules, which shares no code with the RTL. clk runs at 4 MHz, and the first window of each wake-up is the 11th rising clk edge after en. The model places the transmitter's carrier in time at its own bit rate. A window pulses when the carrier covers more than half of it (or more than 100 or 150 ns in the cases of carrier edges inside windows). data then rises at 2 to 245 ns into the window and falls 10 to 40 ns after its end, both drawn from a fixed seed. Noise pulses take the same shape in windows without carrier.
 
 | Case | Stimulus |
 |---|---|
@@ -337,7 +337,7 @@ rx_decode exports the strobes that the loop needs. They are read on the edge tha
 
 ## Loop testbench
 
-benches/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased), finds clusters and holds from the flags, and takes the counted and carrier windows of a decided bit from the bit grid of the packet that the bench sent. It keeps its own stage, block length and thresholds. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
+testbench/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased), finds clusters and holds from the flags, and takes the counted and carrier windows of a decided bit from the bit grid of the packet that the bench sent. It keeps its own stage, block length and thresholds. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
 
 | Case | Stimulus |
 |---|---|
@@ -372,7 +372,7 @@ benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `c
 
 ## Plant harness
 
-benches/loop_sim.py runs rx_logic on Verilator in benches/rx_logic_loop.sv against a plant given as a table of pulse probabilities by code: for a window without carrier and for one with carrier, each after an empty and after a pulsed window. Each window draws its pulse from the table at the code in use when it opens, with the previous window's outcome as the condition, from a fixed seed. Packets follow the conventions of benches/bitstream.py: each window samples the transmitter at its middle, every packet starts at a random phase after a gap drawn uniformly, and the bit rate is off by rate_offset with the sign alternating. data rises 2 to 245 ns into a pulsed window and falls 10 to 40 ns after it. Payload bits are aligned with the decisions by bitstream.align, one window after each bit's end, and every bit of a packet that is not acquired is an error.
+harness/loop_sim.py runs rx_logic on Verilator in testbench/rx_logic_loop.sv against a plant given as a table of pulse probabilities by code: for a window without carrier and for one with carrier, each after an empty and after a pulsed window. Each window draws its pulse from the table at the code in use when it opens, with the previous window's outcome as the condition, from a fixed seed. Packets follow the conventions of harness/bitstream.py: each window samples the transmitter at its middle, every packet starts at a random phase after a gap drawn uniformly, and the bit rate is off by rate_offset with the sign alternating. data rises 2 to 245 ns into a pulsed window and falls 10 to 40 ns after it. Payload bits are aligned with the decisions by bitstream.align, one window after each bit's end, and every bit of a packet that is not acquired is an error.
 
 | Call | Result |
 |---|---|

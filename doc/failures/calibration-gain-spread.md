@@ -24,4 +24,4 @@ None yet. The share of 0.19 is kept because it centres the margins, which are wh
 
 ## Run
 
-benches/drift.py by signoff sim at tt, ss_cold and ff_hot; attempt 3 with OFFSET_SHARE = 0.21 in a copy of benches/rxbench.py, by `signoff sim signoff/rx.toml drift --corner ss_cold,ff_hot`.
+benches/drift.py by signoff sim at tt, ss_cold and ff_hot; attempt 3 with OFFSET_SHARE = 0.21 in a copy of harness/rxbench.py, by `signoff sim signoff/rx.toml drift --corner ss_cold,ff_hot`.

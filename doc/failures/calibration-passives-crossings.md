@@ -10,7 +10,7 @@ The log gain that one regeneration code adds differs by a factor of 2.2 between 
 
 ## Attempts
 
-All three on the extracted core with the startup bench at the two crossings (`signoff sim build/corners/rx_corners.toml startup --corner ss_passives_low,ff_passives_high`, in a copy of the project with benches/rxbench.py changed as stated).
+All three on the extracted core with the startup bench at the two crossings (`signoff sim build/corners/rx_corners.toml startup --corner ss_passives_low,ff_passives_high`, in a copy of the project with harness/rxbench.py changed as stated).
 
 | Attempt | Offset | ss_passives_low log gain (nat) | ss_passives_low settled amplitude (V) | ff_passives_high log gain (nat) |
 |---|---|---|---|---|

@@ -18,7 +18,7 @@ The three runs took the same 230600 time points, so the cost was per step. The t
 
 ## Fix
 
-- ngspice's KLU solver in place of its default for the receiver's transients with the logic (benches/rxbench.py, TRAN_SOLVER). On 4 us of typ at tt the same 40417 time points, the data within 2 nV, the supply within 1.5 uA, in 64 CPU s against 78; the gate-level sleep at ff_hot in 233 s against 484. The smaller decks were slower with KLU (a held window of rx_analog in 14.9 against 14.1 CPU s, chain_level 98 against 90) and keep the default; ngspice refuses .noise with KLU.
+- ngspice's KLU solver in place of its default for the receiver's transients with the logic (harness/rxbench.py, TRAN_SOLVER). On 4 us of typ at tt the same 40417 time points, the data within 2 nV, the supply within 1.5 uA, in 64 CPU s against 78; the gate-level sleep at ff_hot in 233 s against 484. The smaller decks were slower with KLU (a held window of rx_analog in 14.9 against 14.1 CPU s, chain_level 98 against 90) and keep the default; ngspice refuses .noise with KLU.
 - One inv_2 on the complement of each static output of rx_logic in place of a buf_2 (spice/rx_logic_drive.spice; a digital inverter before the bridge in the d_cosim view, a kit inv_1 in the gate-level view): 58 against 66 CPU s on the same 4 us.
 - The model's chain fit (model/blocks.py chain) at the receiver's largest step of 0.1 ns in place of the deck's 40 ps (slicing level 100.15 against 99.92 mV at tt; the whole deck in 36 against 91 CPU s), and the carrier-free part of benches/chain_level.sp at 0.1 ns (the deck in 78 against 92 CPU s, the same pulses and currents).
 - The loop's and the packet's rows first among the project rows of signoff/rx.toml, so that signoff starts those benches right after the locked rows' benches.

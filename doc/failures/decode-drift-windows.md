@@ -10,4 +10,4 @@ A 2% offset moves the bit edge by one window every five bits, and the clock reco
 
 ## Fix
 
-rx_decode compares windows 1 to 3 with 6 to 8, which stay inside their halves while the phase is a window off. The same seeds then failed 2 packets in 101, and over 301 other seeds (1806 noisy packets) 5 packets had a bit error or erasure. The committed seed of benches/rx_decode_bench.sv passes. The decoder against the model's streams (1% offset, no noise pulses at tt) stays within 0.79 dB of the model's own five-against-five decision. The plan's windows 1 to 4 against 6 to 9 remain the reference of the model's decision in benches/decode_model.py.
+rx_decode compares windows 1 to 3 with 6 to 8, which stay inside their halves while the phase is a window off. The same seeds then failed 2 packets in 101, and over 301 other seeds (1806 noisy packets) 5 packets had a bit error or erasure. The committed seed of testbench/rx_decode_bench.sv passes. The decoder against the model's streams (1% offset, no noise pulses at tt) stays within 0.79 dB of the model's own five-against-five decision. The plan's windows 1 to 4 against 6 to 9 remain the reference of the model's decision in benches/decode_model.py.

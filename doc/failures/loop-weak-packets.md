@@ -23,4 +23,4 @@ At a noise rate p a pulse falls in a cluster with probability of about 4p, so th
 | 20/80, -88 dBm, before | -14 (0) | -15 (5) | -14 (0) |
 | 20/80, -88 dBm, after | +1 (1702) | +1 (1728) | 0 (1200) |
 
-The 20/80 rows of the earlier rules were run with benches/loop_sim.py on the same plants, seeds and start codes as the bench, which now runs both codings. A weaker carrier still reaches the count: 2.4% at a pulse probability of 0.3 and 3.6% at 0.2, with 1.5% noise. Packets at a few dB below -88 dBm can therefore still lower the gain while they last. That lies below the levels at which the decoder acquires packets, and no loop run was made there.
+The 20/80 rows of the earlier rules were run with harness/loop_sim.py on the same plants, seeds and start codes as the bench, which now runs both codings. A weaker carrier still reaches the count: 2.4% at a pulse probability of 0.3 and 3.6% at 0.2, with 1.5% noise. Packets at a few dB below -88 dBm can therefore still lower the gain while they last. That lies below the levels at which the decoder acquires packets, and no loop run was made there.

@@ -6,7 +6,7 @@ From a clean clone of commit 7a60e7b, `make typ` stopped in its trim search with
 
 ## Cause
 
-make typ ran benches/decode.py by hand. Outside signoff, benches/rxbench.py builds its decks from the schematics of spice/, so the core was spice/rx_core.spice and not the extraction. The core's fixed MIM had been sized for the extracted layout, whose wiring adds capacitance that the schematic does not carry, and without it the schematic tank's resonance at some tune codes lay outside the 350 to 520 MHz sweep of the .ac run. The run was repeated on a worktree of 7a60e7b with the first step of that target (rxbench.Bench.trims at tt), which raised the same error.
+make typ ran benches/decode.py by hand. Outside signoff, harness/rxbench.py builds its decks from the schematics of spice/, so the core was spice/rx_core.spice and not the extraction. The core's fixed MIM had been sized for the extracted layout, whose wiring adds capacitance that the schematic does not carry, and without it the schematic tank's resonance at some tune codes lay outside the 350 to 520 MHz sweep of the .ac run. The run was repeated on a worktree of 7a60e7b with the first step of that target (rxbench.Bench.trims at tt), which raised the same error.
 
 ## Fix
 

@@ -79,8 +79,6 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
-Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. Stretch rows gate nothing.
-
 ## Use
 
 ```
@@ -129,6 +127,20 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 The ports, phases, decoder and calibration sequence of the logic are in rtl/README.md, the calibration of the regeneration trim with its offset formula and the temperature step after which it must be repeated in doc/calibration.md, the layout of rx_core in doc/layout.md, the operating point of every device at three corners and two crossings in doc/operating_point.md (make op), the receiver over corners, crossings and mismatch in doc/corners.md, the model of errors and noise with its fit at tt and the decoder against it in doc/model.md, the design review's findings with the runs that cover them in doc/design_review.rst, and the runs behind the figures, with the CPU time of each bench, in doc/runs.md. Each design failure met on the way has a note in doc/failures/.
 
 ## Benches
+
+The decks (.sp) and the command benches that signoff/rx.toml, signoff/core.toml and the make targets run are in benches/. The SystemVerilog testbenches of the logic are in testbench/, and the modules that the benches share are the package harness/:
+
+| Module | Contents |
+|---|---|
+| harness/rxbench.py | the receiver's decks: corner, netlist, trim search, calibration, noise estimate and transient runs |
+| harness/ngspice.py | ngspice runs, the kit's corner header, tables and measures read back |
+| harness/measure.py | resonance, trim codes, noise figure, envelope margins, pulse counting and bit decoding |
+| harness/wake_edges.py | edges of data between enable and the first window |
+| harness/logic_sim.py | builds and runs of the logic testbenches on Verilator and Icarus, and the counts in their logs |
+| harness/bitstream.py | pulse streams of packets drawn from the model, decided bits aligned with the bits sent |
+| harness/loop_sim.py | the regeneration loop of rx_logic on Verilator against a plant of pulse probabilities |
+
+Each bench puts the project's root on its module path itself, so that it finds harness/ under signoff and by hand (`python3 benches/tank.py`) without an installed package.
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in harness/measure.py, with unit tests in tests/.
 

@@ -37,7 +37,7 @@ typ: check-pattern $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 		"$(TYP_ARGUMENTS)" '$(CELLS_OF_RX)' >> $(TYP_CONFIG)
 	signoff sim $(TYP_CONFIG) typ_packet --corner tt
 	@log=$$(ls build/signoff/rx_typ.sim.typ_packet/spec/typ_packet/*/command.log) && \
-	  grep -E '^(coding|sent|pulses|on chip|windows) ' $$log && grep -Eq '^payload_errors = ' $$log
+	  grep -E '^(coding|sent|pulses|on chip|payload|windows) ' $$log && grep -Eq '^payload_errors = ' $$log
 
 unit: $(INSTALLED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

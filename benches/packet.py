@@ -25,6 +25,9 @@ TRAILING_PERIODS = {"manchester": 1, "20/80": 2}
 # typ refuses a longer packet before simulating.
 MAX_BITS = 5
 
+# labels of the printed packet, in one column
+LABEL_WIDTH = 17
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -60,6 +63,30 @@ def main():
         return 1
 
 
+def bit_lines(sent, preamble, from_pulses, on_chip):
+    """The bits sent, decided from the pulses and decided on chip, each with its preamble apart, then the
+    payload as sent and as decided on chip on lines of their own. A bit not decided is a ?."""
+    if not 0 <= preamble <= len(sent):
+        raise measure.MeasurementError(f"a preamble of {preamble} bits does not fit {len(sent)} bits sent")
+    for name, bits, undecided in (("sent", sent, False), ("pulses", from_pulses, True), ("on chip", on_chip, True)):
+        if len(bits) != len(sent):
+            raise measure.MeasurementError(f"{len(bits)} bits {name} for {len(sent)} sent")
+        if any(not (bit is None and undecided) and bit not in (0, 1) for bit in bits):
+            raise measure.MeasurementError(f"the bits {name} hold a value other than 0 and 1: {list(bits)}")
+
+    def text(bits):
+        return "".join("?" if bit is None else str(int(bit)) for bit in bits)
+
+    def parts(bits):
+        return f"{text(bits[:preamble])}|{text(bits[preamble:])}"
+
+    return [f"{'sent':<{LABEL_WIDTH}}{parts(sent)}  (preamble|payload)",
+            f"{'pulses':<{LABEL_WIDTH}}{parts(from_pulses)}  (the decision rule on the data pulses)",
+            f"{'on chip':<{LABEL_WIDTH}}{parts(on_chip)}  (rx_decode; ? for no bit)",
+            f"{'payload sent':<{LABEL_WIDTH}}{text(sent[preamble:])}",
+            f"{'payload on chip':<{LABEL_WIDTH}}{text(on_chip[preamble:])}"]
+
+
 def on_chip(bench, tune, gain, sent, coding, dbm, density, track_en=0):
     """The packet sent from enable at dbm, the bits decided on chip and from the data pulses, printed, and
     the figures of the run; also whether locked rose."""
@@ -77,17 +104,16 @@ def on_chip(bench, tune, gain, sent, coding, dbm, density, track_en=0):
                                 bit_s, READY_S)
     locks = measure.crossings(result.time, result.locked, threshold)
 
-    def text(bits):
-        return "".join("?" if bit is None else str(bit) for bit in bits)
-
-    mode = "tracking" if track_en else "calibrated"
-    print(f"coding    {coding}, {dbm:g} dBm at {bench.corner.name}, {mode} mode from gain code {gain}", file=sys.stderr)
-    print(f"sent      {text(sent)} (preamble {text(PREAMBLE[coding])})", file=sys.stderr)
-    print(f"pulses    {text(from_pulses)} (the decision rule on the data pulses)", file=sys.stderr)
-    print(f"on chip   {text(decided.get(index) for index in range(len(sent)))} (rx_decode; ? for no bit)", file=sys.stderr)
-    print("windows   " + "".join("|" if flag else "." for flag in pulses), file=sys.stderr)
-
     preamble = len(PREAMBLE[coding])
+    on_chip_bits = [decided.get(index) for index in range(len(sent))]
+    mode = "tracking" if track_en else "calibrated"
+    flags = "".join("|" if flag else "." for flag in pulses)
+    split = preamble * rxbench.PERIODS_PER_BIT
+    lines = [f"{'coding':<{LABEL_WIDTH}}{coding}, {dbm:g} dBm at {bench.corner.name}, {mode} mode from gain code {gain}",
+             *bit_lines(sent, preamble, from_pulses, on_chip_bits),
+             f"{'windows':<{LABEL_WIDTH}}{flags[:split]} {flags[split:]}"]
+    print("\n".join(lines), file=sys.stderr)
+
     figures = dict(payload_errors=measure.payload_errors(sent, decided, preamble),
                    pulse_bit_errors=measure.bit_errors(sent, from_pulses),
                    wrong_pulses=sum(1 for flag, on in zip(pulses, carrier) if flag and not on),

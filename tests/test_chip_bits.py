@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import packet  # noqa: E402
 from harness import measure  # noqa: E402
 
 FIRST_S = 2.75e-6
@@ -95,3 +97,29 @@ class Codings(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PacketLines(unittest.TestCase):
+    def test_preamble_apart_and_payload_on_its_own(self):
+        lines = packet.bit_lines([1, 0, 1, 1], 2, [1, 0, 1, None], [None, 0, 1, 0])
+        self.assertEqual(lines, ["sent             10|11  (preamble|payload)",
+                                 "pulses           10|1?  (the decision rule on the data pulses)",
+                                 "on chip          ?0|10  (rx_decode; ? for no bit)",
+                                 "payload sent     11",
+                                 "payload on chip  10"])
+
+    def test_preamble_of_another_length(self):
+        lines = packet.bit_lines([1, 1, 0], 1, [1, 1, 0], [None, 1, 0])
+        self.assertEqual(lines[0], "sent             1|10  (preamble|payload)")
+        self.assertEqual(lines[4], "payload on chip  10")
+
+    def test_garbled_bits_raise(self):
+        for sent, preamble, pulses, on_chip in (([1, 0, 0, 1], 2, [1, 0, 0, 1], [None, 0, 0]),
+                                                ([1, 0, 0, 1], 2, [1, 0, 2, 1], [None, 0, 0, 1]),
+                                                ([1, 0, 0, 1], 2, [1, 0, 0, 1], [None, 0, "1", 1]),
+                                                ([1, None, 0, 1], 2, [1, 0, 0, 1], [None, 0, 0, 1]),
+                                                ([1, 0, 0, 1], 5, [1, 0, 0, 1], [None, 0, 0, 1])):
+            with self.subTest(sent=sent, preamble=preamble, pulses=pulses, on_chip=on_chip):
+                with self.assertRaises(measure.MeasurementError):
+                    packet.bit_lines(sent, preamble, pulses, on_chip)
+

@@ -96,7 +96,7 @@ make plots                         # the datasheet's curves on the extracted cor
 make datasheet                     # the datasheet from doc/datasheet.rst, build/datasheet/caesura-regen-rx.pdf
 ```
 
-make typ simulates the netlist that CI signs off: it writes build/typ/rx_typ.toml, a copy of signoff/rx.toml with one bench (benches/packet.py), and runs it with `signoff sim` at tt, so that rx_core is its extraction. It prints the bits sent with the preamble in front, the bits that the decision rule gives from the data pulses, the bits that rx_decode decided on chip (a ? where it decided none, as for the first preamble bit, which gives the phase) and the pulse of each window. PATTERN must be of 0 and 1 and PIN_DBM a number, and the packet must fit one transient run of 15 CPU minutes (five bits with the preamble), or nothing is simulated. A five-bit packet (PATTERN=110 at -65 dBm) stopped at tt with ngspice's "timestep too small" 1.4 us before its end, on a clean clone of commit c10cdc1 (doc/failures/typ-five-bit-timestep.md); the four-bit packet of the default ran without error.
+make typ simulates the netlist that CI signs off: it writes build/typ/rx_typ.toml, a copy of signoff/rx.toml with one bench (benches/packet.py), and runs it with `signoff sim` at tt, so that rx_core is its extraction. It prints the bits sent, the bits that the decision rule gives from the data pulses and the bits that rx_decode decided on chip (a ? where it decided none, as for the first preamble bit, which gives the phase), each with the preamble apart from the payload (10|01), then the payload as sent and as decided on chip on lines of their own, and the pulse of each window, with a space after the preamble's windows. PATTERN must be of 0 and 1 and PIN_DBM a number, and the packet must fit one transient run of 15 CPU minutes (five bits with the preamble), or nothing is simulated. A five-bit packet (PATTERN=110 at -65 dBm) stopped at tt with ngspice's "timestep too small" 1.4 us before its end, on a clean clone of commit c10cdc1 (doc/failures/typ-five-bit-timestep.md); the four-bit packet of the default ran without error.
 
 The targets build what they need from source: the d_cosim library of rx_logic (ngspice vlnggen), its gate-level netlist (Yosys), the kit's standard cells with the parallel fingers of each cell as one device with the multiplier m (layout/merge_fingers.py --cells, the same circuit; rtl/README.md), and the layout of rx_core with its extraction (gdstk, Magic through `signoff extract`, then layout/merge_fingers.py, which joins the fingers of each extracted transistor so that the transients run at the schematic's speed). make corners and make crossings are not part of CI. `make op` writes the operating-point table, `make gmid` the gm/ID tables of doc/gmid/ and doc/gmid.png, from which the blocks are sized. The tables cover nfet_01v8 and pfet_01v8 and also their low-Vt variants, which the oscillator pair, the extinction switch, the followers, the slicer pair and the bias reference use, because with nfet_01v8 and pfet_01v8 alone those stacks do not fit in 1.62 V at 0 C (doc/failures/osc-stack.md, doc/failures/chain-levels.md). `signoff sim signoff/rx.toml BENCH --corner tt` runs one bench at one corner.
 

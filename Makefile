@@ -19,7 +19,8 @@ $(INSTALLED): tools/install.sh
 	mkdir -p build && touch $@
 
 # make typ runs the netlist that CI signs off, the extracted core through signoff sim, from a copy of
-# signoff/rx.toml with one bench more; the arguments are checked before anything is built or simulated
+# signoff/rx.toml with one bench more; the arguments are checked before anything is built or simulated. Its
+# time-out of 45 minutes, wall clock, is three times the CPU of the longest packet that packet.py accepts.
 TYP_CONFIG := build/typ/rx_typ.toml
 TYP_ARGUMENTS = --name typ_packet --pattern '$(PATTERN)' --dbm '$(PIN_DBM)'
 CELLS_OF_RX := ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]
@@ -33,7 +34,7 @@ typ: check-pattern $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/typ
 	sed 's/^name = "rx"$$/name = "rx_typ"/' signoff/rx.toml > $(TYP_CONFIG)
 	grep -q '^name = "rx_typ"$$' $(TYP_CONFIG)
-	printf '\n[[bench]]\nname = "typ_packet"\ncommand = "$(PYTHON) benches/packet.py %s"\ncell = %s\nminutes = 20\n' \
+	printf '\n[[bench]]\nname = "typ_packet"\ncommand = "$(PYTHON) benches/packet.py %s"\ncell = %s\nminutes = 45\n' \
 		"$(TYP_ARGUMENTS)" '$(CELLS_OF_RX)' >> $(TYP_CONFIG)
 	signoff sim $(TYP_CONFIG) typ_packet --corner tt
 	@log=$$(ls build/signoff/rx_typ.sim.typ_packet/spec/typ_packet/*/command.log) && \

@@ -120,9 +120,10 @@ def nearest_code(value):
     return int(math.floor(value + 0.5))
 
 
-def first_high_code(is_high, low, high):
-    """The first code in low..high at which is_high(code) holds, by bisection, for a test that is false
-    below some code and true from it on.
+def first_high_code(is_high, low, high, first=()):
+    """The first code in low..high at which is_high(code) holds, for a test that is false below some code
+    and true from it on. The codes of `first` are tried in their order while they lie inside what is left
+    of the bracket, then the rest is bisected.
 
     The ends are only tried when the search ends on them: a search that ends on low must see low - 1
     false, and one that ends on high must see high true, or the code lies outside the bracket and it
@@ -138,6 +139,12 @@ def first_high_code(is_high, low, high):
         return tried[code]
 
     below, above = low - 1, high
+    for code in first:
+        if below < code < above:
+            if test(code):
+                above = code
+            else:
+                below = code
     while above - below > 1:
         middle = (below + above) // 2
         if test(middle):

@@ -40,8 +40,11 @@ def gain_offset(calibrated):
 
 
 # calibration: the first code at which data is high in a window held open, searched from one to
-# CALIBRATION_SPAN codes above the small-signal start-up code
+# CALIBRATION_SPAN codes above the small-signal start-up code. The code has come out one or two above at
+# every corner and temperature run so far, so those two are tried first: two held windows find either,
+# where bisection of the bracket took three or four.
 CALIBRATION_SPAN = 8
+CALIBRATION_FIRST = (1, 2)
 HELD_RELEASE_S = 100e-9
 HELD_STOP_S = 0.9e-6
 SLICING_LEVEL_V = 0.1
@@ -261,7 +264,8 @@ meas tran held_data avg v(data) from={stop - data_span} to={stop}
             found, amplitudes[code] = self.held_window(trims.tune, code, kick)
             return found
 
-        code, tried = measure.first_high_code(high, trims.startup + 1, trims.startup + CALIBRATION_SPAN)
+        code, tried = measure.first_high_code(high, trims.startup + 1, trims.startup + CALIBRATION_SPAN,
+                                              [trims.startup + above for above in CALIBRATION_FIRST])
         runs = ", ".join(f"{gain} {'high' if data else 'low'} at {amplitudes[gain]:.3f} V" for gain, data in tried)
         where = " ".join([self.name, self.corner.name] + self.extra_cards.split()[1:])
         print(f"{where}: calibrated start-up code {code}, "

@@ -106,6 +106,28 @@ class Calibration(unittest.TestCase):
         self.assertEqual([code for code, _ in tried], [15, 13, 14])
         self.assertEqual([high for _, high in tried], [True, False, True])
 
+    def test_codes_tried_first(self):
+        runs = {}
+        for first in range(12, 20):
+            code, tried = measure.first_high_code(lambda code: code >= first, 12, 19, [12, 13])
+            self.assertEqual(code, first)
+            runs[first] = [code for code, _ in tried]
+        self.assertEqual(runs[12], [12, 11])
+        self.assertEqual(runs[13], [12, 13])
+        self.assertEqual(runs[14], [12, 13, 16, 14])
+        self.assertEqual(runs[19], [12, 13, 16, 17, 18, 19])
+
+    def test_codes_tried_first_outside_what_is_left_are_skipped(self):
+        code, tried = measure.first_high_code(lambda code: code >= 15, 12, 19, [16, 13, 17, 25])
+        self.assertEqual(code, 15)
+        self.assertEqual([code for code, _ in tried], [16, 13, 14, 15])
+
+    def test_codes_tried_first_still_fail_outside_the_bracket(self):
+        with self.assertRaises(measure.TrimRangeError):
+            measure.first_high_code(lambda code: code >= 11, 12, 19, [12, 13])
+        with self.assertRaises(measure.TrimRangeError):
+            measure.first_high_code(lambda code: code >= 20, 12, 19, [12, 13])
+
     def test_outside_the_bracket_fails(self):
         with self.assertRaises(measure.TrimRangeError):
             self.search(20, 12, 19)

@@ -69,4 +69,4 @@ The transient benches add the front end's input-referred noise at the 50 ohm sou
 
 ## Calibration in the benches
 
-Every bench that needs an operating code finds it itself: the tuning code and the small-signal start-up code by .ac, then the calibrated start-up code by transient runs of rx_analog without noise (Bench.calibrate in harness/rxbench.py). The search is bracketed from one to eight codes above the small-signal code. Each run holds the window open, kicks the tank to about the slicing level 10 ns after the extinction switch lets go and reads data over the last 50 ns of 0.9 us, so the envelope only has to settle to the code's own amplitude. Bisection takes three runs, four when the code lies at an end of the bracket, and fails when it lies outside. The search costs about 30 CPU seconds at one corner and finds the same codes as a 3 us search with the tank starting from a small kick. Mismatch samples of the startup bench skip it and count their headroom from the top of the bracket.
+Every bench that needs an operating code finds it itself: the tuning code and the small-signal start-up code by .ac, then the calibrated start-up code by transient runs of rx_analog without noise (Bench.calibrate in harness/rxbench.py). The search is bracketed from one to eight codes above the small-signal code. Each run holds the window open, kicks the tank to about the slicing level 10 ns after the extinction switch lets go and reads data over the last 50 ns of 0.9 us, so the envelope only has to settle to the code's own amplitude. The codes one and two above are tried first, where the calibrated code lies, and what is left of the bracket is then bisected. Two runs find a code one or two above, where bisection alone took four and three, and the search fails when the code lies outside the bracket. A run costs about 15 CPU s at tt, and the search finds the same codes as a 3 us search with the tank starting from a small kick. Mismatch samples of the startup bench skip it and count their headroom from the top of the bracket.

@@ -64,6 +64,22 @@ def resonance(frequency, conductance, susceptance):
     return Resonance(float(f_res), float(g_res), float(slope / 2))
 
 
+def sweep_span(start, stop, points, low, high):
+    """The points of the linear sweep from start to stop that cover low to high, as the first and last
+    frequency and their count. They lie on the whole sweep's own points, so that the narrow sweep gives
+    the same values where both run."""
+    if points < 2 or not start < stop:
+        raise MeasurementError(f"a sweep of {points} points from {start:g} to {stop:g} has no step")
+    if not (math.isfinite(low) and math.isfinite(high)) or low > high:
+        raise MeasurementError(f"{low:g} to {high:g} is no span")
+    if high < start or low > stop:
+        raise MeasurementError(f"{low:g} to {high:g} lies outside the sweep from {start:g} to {stop:g}")
+    step = (stop - start) / (points - 1)
+    first = max(0, math.floor((low - start) / step + 1e-9))
+    last = min(points - 1, math.ceil((high - start) / step - 1e-9))
+    return start + first * step, start + last * step, last - first + 1
+
+
 # trims
 
 def tune_code(frequencies, target_hz=433e6):

@@ -27,6 +27,14 @@ PERIODS_PER_BIT = 10
 TUNE_CODES = 16
 GAIN_CODES = 64
 
+# .ac sweeps of the tank admittance, 0.5 MHz apart. The 64 gain codes move the resonance by less than 2 MHz
+# (432.6 to 434.4 MHz at tt), so their sweep keeps the points within GAIN_SWEEP_SPAN_HZ of the tuned resonance
+# and 433 MHz: the same values at a quarter of the points.
+SWEEP_START_HZ = 350e6
+SWEEP_STOP_HZ = 520e6
+SWEEP_POINTS = 341
+GAIN_SWEEP_SPAN_HZ = 20e6
+
 # The datasheet's operating offset is a fixed share of the tail current at the calibrated start-up code.
 # The base tail is 20 legs of 3.8 uA as drawn, but the legs' narrow fingers carry less current a micron than
 # the base's wide ones, and at tt the base draws as much as 26 codes. Counting it as 23 legs keeps the share
@@ -196,7 +204,7 @@ cdata data 0 20f
                 raise ngspice.SimulationError(f"the analog fixture has {found} sources named {name}, not one")
         return fixture
 
-    def admittances(self, codes, kind, fixed, points=341, start=350e6, stop=520e6, fine=0):
+    def admittances(self, codes, kind, fixed, points=SWEEP_POINTS, start=SWEEP_START_HZ, stop=SWEEP_STOP_HZ, fine=0):
         """Differential tank admittance for each code of one trim, the other held at fixed, and the fine legs
         at fine."""
         vdd = self.corner.vdd
@@ -222,7 +230,10 @@ cdata data 0 20f
         """Tuning code nearest 433 MHz, then the start-up and operating regeneration codes at that tune."""
         by_tune = self.admittances(list(range(TUNE_CODES)), "tune", GAIN_CODES // 2)
         tune, tune_error = measure.tune_code({code: found.frequency_hz for code, found in by_tune.items()}, CARRIER_HZ)
-        by_gain = self.admittances(list(range(GAIN_CODES)), "gain", tune)
+        low, high = (by_tune[tune].frequency_hz + side * GAIN_SWEEP_SPAN_HZ for side in (-1, 1))
+        start, stop, points = measure.sweep_span(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS, min(low, CARRIER_HZ),
+                                                 max(high, CARRIER_HZ))
+        by_gain = self.admittances(list(range(GAIN_CODES)), "gain", tune, points, start, stop)
         startup = measure.startup_code({code: found.conductance_s for code, found in by_gain.items()})
         return Trims(tune, tune_error, by_tune, by_gain, startup)
 

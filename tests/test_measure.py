@@ -90,6 +90,29 @@ class Trims(unittest.TestCase):
             measure.operating_code(46, 18)
 
 
+class SweepSpan(unittest.TestCase):
+    def test_span_on_the_points_of_the_whole_sweep(self):
+        start, stop, points = measure.sweep_span(350e6, 520e6, 341, 413.69e6, 453.69e6)
+        self.assertEqual((start, stop, points), (413.5e6, 454e6, 82))
+        whole = np.linspace(350e6, 520e6, 341)
+        self.assertTrue(np.array_equal(np.linspace(start, stop, points), whole[127:209]))
+
+    def test_span_ends_on_points_are_kept(self):
+        self.assertEqual(measure.sweep_span(350e6, 520e6, 341, 400e6, 410e6), (400e6, 410e6, 21))
+        self.assertEqual(measure.sweep_span(0.0, 10.0, 11, 3.0, 3.0), (3.0, 3.0, 1))
+
+    def test_span_is_clipped_to_the_sweep(self):
+        self.assertEqual(measure.sweep_span(350e6, 520e6, 341, 340e6, 351.2e6), (350e6, 351.5e6, 4))
+        self.assertEqual(measure.sweep_span(350e6, 520e6, 341, 519.1e6, 600e6), (519e6, 520e6, 3))
+
+    def test_span_outside_or_reversed_fails(self):
+        for low, high in ((300e6, 340e6), (530e6, 540e6), (440e6, 430e6), (float("nan"), 440e6)):
+            with self.assertRaises(measure.MeasurementError):
+                measure.sweep_span(350e6, 520e6, 341, low, high)
+        with self.assertRaises(measure.MeasurementError):
+            measure.sweep_span(350e6, 520e6, 1, 400e6, 410e6)
+
+
 class Calibration(unittest.TestCase):
     def search(self, first, low, high):
         return measure.first_high_code(lambda code: code >= first, low, high)

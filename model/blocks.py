@@ -203,8 +203,7 @@ def front_end(bench, trims):
 def chain(bench):
     """Static slicing level of rx_buf, rx_env and rx_slice on the slow ramp of benches/chain_level.sp, and
     the step response of env - env_ref at two tank amplitudes. The runs take the largest step of the receiver's
-    transients (rxbench.TRAN_STEP_S), which the model describes, in place of the deck's 40 ps: the whole deck at
-    tt at that step gave a slicing level of 100.15 mV against 99.92 mV, in 36 CPU s against 91."""
+    transients (rxbench.TRAN_STEP_S), which the model describes, as the deck's ramp does."""
     text = CHAIN_DECK.read_text()
     if ".control" not in text:
         raise BlockError(f"{CHAIN_DECK} holds no .control section")

@@ -1,5 +1,6 @@
 """decode_model: rx_logic on Verilator decoding pulse streams drawn from the model fitted at this corner,
-against the model's own decision, in Manchester and in the 20/80 variant."""
+against the model's own decision, in Manchester and in the 20/80 variant. In CI the model bench runs the
+same search on its own fit (benches/model_mds.py); this script runs it by hand."""
 
 import argparse
 import concurrent.futures
@@ -105,28 +106,16 @@ def table(points):
     return "\n".join(lines)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--receiver", type=Path, help="a fit written by benches/model_mds.py --fit --write, "
-                        "in place of fitting again (runs by hand)")
-    options = parser.parse_args()
-
-    bench = rxbench.Bench("decode_model")
-    logic = bench.folder / "logic"
-    binary = build(logic)
-    figures = {}
-    if options.receiver:
-        receiver = load_receiver(options.receiver)
-    else:
-        fit = blocks.fit(bench, bench.operating_trims())
-        receiver = fit.receiver
-        figures |= fit.figures()
+def decoder_level(receiver, folder):
+    """The decoder's level for TARGET against the model's own, from rx_logic on Verilator in folder. Returns
+    the figures and, when the search did not find the level or bit_valid came at another time, the reason."""
+    binary = build(folder)
     model_level = regen.mds_search(lambda dbm: 1 - receiver.bit_error_rate(dbm), 1 - TARGET, -120.0, -20.0)
 
     points = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         def run(pairs):
-            runs = {pair: pool.submit(run_point, binary, logic, receiver, *pair, model_level + pair[1]) for pair in pairs}
+            runs = {pair: pool.submit(run_point, binary, folder, receiver, *pair, model_level + pair[1]) for pair in pairs}
             for pair, future in runs.items():
                 points[pair] = future.result()
 
@@ -142,34 +131,53 @@ def main():
     print(table(ordered), file=sys.stderr)
     manchester = [point for point in ordered if point.coding == "manchester"]
     try:
-        decoder_level = bitstream.crossing_level([point.dbm for point in manchester],
-                                                 [point.count.rate for point in manchester],
-                                                 [point.count.bits for point in manchester], TARGET)
+        level = bitstream.crossing_level([point.dbm for point in manchester], [point.count.rate for point in manchester],
+                                         [point.count.bits for point in manchester], TARGET)
     except measure.MeasurementError as error:
-        decoder_level = None
-        failure = error
+        level = None
+        failure = f"the decoder's level for {TARGET:g} was not found: {error}"
 
     # The slots are placed for DECISION_DELAY. A decoder that decides at another time fails here, rather than
     # being counted against bits that it did not decide.
     delays = [point.count.delay for point in ordered if math.isfinite(point.count.delay)]
     if not delays:
-        print("no payload bit was decided once", file=sys.stderr)
-        return 1
-    figures |= dict(model_ber_level_dbm=model_level, noise_pulse_probability=receiver.noise_pulse_probability,
-                    decision_delay_windows=statistics.median(delays))
-    if decoder_level is not None:
-        figures |= dict(decoder_ber_level_dbm=decoder_level, decoder_level_excess_db=decoder_level - model_level)
+        return {}, "no payload bit was decided once"
+    figures = dict(model_ber_level_dbm=model_level, noise_pulse_probability=receiver.noise_pulse_probability,
+                   decision_delay_windows=statistics.median(delays))
+    if level is not None:
+        figures |= dict(decoder_ber_level_dbm=level, decoder_level_excess_db=level - model_level)
     for point in ordered:
         name = f"{LABELS[point.coding]}_{offset_label(point.offset)}"
         figures |= {f"decoder_ber_{name}": point.count.rate, f"model_ber_{name}": point.model_rate,
                     f"bits_{name}": point.count.bits, f"errors_{name}": point.count.errors,
                     f"lost_packets_{name}": point.count.lost_packets, f"pulse_probability_{name}": point.carrier_probability}
-    rxbench.report(**figures)
     if max(abs(delay - DECISION_DELAY) for delay in delays) > 1:
-        print(f"bit_valid comes {min(delays):g} to {max(delays):g} windows after the bit, not {DECISION_DELAY}", file=sys.stderr)
-        return 1
-    if decoder_level is None:
-        print(f"the decoder's level for {TARGET:g} was not found: {failure}", file=sys.stderr)
+        return figures, f"bit_valid comes {min(delays):g} to {max(delays):g} windows after the bit, not {DECISION_DELAY}"
+    if level is None:
+        return figures, failure
+    return figures, None
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--receiver", type=Path, help="a fit written by benches/model_mds.py --fit --write, "
+                        "in place of fitting again (runs by hand)")
+    options = parser.parse_args()
+
+    bench = rxbench.Bench("decode_model")
+    figures = {}
+    if options.receiver:
+        receiver = load_receiver(options.receiver)
+    else:
+        fit = blocks.fit(bench, bench.operating_trims())
+        receiver = fit.receiver
+        figures |= fit.figures()
+    found, failure = decoder_level(receiver, bench.folder / "logic")
+    figures |= found
+    if figures:
+        rxbench.report(**figures)
+    if failure:
+        print(failure, file=sys.stderr)
         return 1
     return 0
 

@@ -1,6 +1,7 @@
 """model: the model of errors and noise fitted to block runs at this corner, and its MDS against the
 receiver on the extracted core, with the carrier in every one of 20 windows at the model's MDS less and
-plus 2 dB."""
+plus 2 dB. On the same fit, rx_logic on Verilator decodes pulse streams drawn from the model against the
+model's own decision (benches/decode_model.py)."""
 
 import argparse
 import concurrent.futures
@@ -13,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+import decode_model  # noqa: E402
 from harness import measure, ngspice, rxbench  # noqa: E402
 
 from model import blocks, regen  # noqa: E402
@@ -88,6 +90,10 @@ def main():
         rxbench.report(**figures)
         return 0
 
+    # the decoder's streams run beside the receiver runs
+    decoder = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    decoded = decoder.submit(decode_model.decoder_level, receiver, bench.folder / "logic")
+
     # receiver runs on a 2 dB grid about the model's MDS, widened until they bracket the core's
     density = receiver.noise_density
     centre = round(mds, 1)
@@ -107,6 +113,7 @@ def main():
                 break
             edge = min(found) - STEP_DB if outcome == "below" else max(found) + STEP_DB
             if abs(edge) > MAX_STEPS * STEP_DB:
+                figures |= decoded.result()[0]
                 rxbench.report(**figures, **{f"pulses_{label(offset)}": level.pulses for offset, level in found.items()})
                 print(f"the core's MDS lies {outcome} {centre + edge - math.copysign(STEP_DB, edge):.1f} dBm, "
                       f"more than {MAX_STEPS * STEP_DB:g} dB from the model's", file=sys.stderr)
@@ -117,7 +124,13 @@ def main():
         figures[f"pulses_{label(offset)}"] = level.pulses
         figures[f"core_margin_{label(offset)}_nat"] = statistics.median(level.margins)
         figures[f"model_margin_{label(offset)}_nat"] = receiver.carrier_margin_nat(level.dbm)
-    rxbench.report(**figures, core_mds_dbm=outcome, mds_error_db=mds - outcome)
+    decoder_figures, failure = decoded.result()
+    decoder.shutdown()
+    rxbench.report(**(figures | decoder_figures), core_mds_dbm=outcome, mds_error_db=mds - outcome)
+    if failure:
+        print(failure, file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

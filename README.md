@@ -146,4 +146,4 @@ Every bench of signoff/rx.toml finds its own trims and noise: the tune code near
 
 The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (harness/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code and from that of a part calibrated 10 K away, the bit error rate of the decoder's own decisions at -85 dBm over 1e5 payload bits, and the code's change under packets at -88 dBm that never lock. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
 
-The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).
+The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and the model bench runs it on pulse streams drawn from the model that it fits at tt, against the model's own decision (doc/model.md).

@@ -82,32 +82,32 @@ The model assumes that windows are independent and that the noise of the front e
 ## Use
 
     make model                                  # fit at tt, print the MDS, write doc/model_ber.png and doc/model_pulse_probability.png
-    signoff sim signoff/rx.toml model --corner tt   # fit, MDS and the receiver at the MDS less and plus 2 dB
+    signoff sim signoff/rx.toml model --corner tt   # fit, MDS, the receiver at the MDS less and plus 2 dB, the decoder's streams
 
 make model runs the fit through a copy of signoff/rx.toml with one more bench (build/model/rx_model.toml), so that its blocks are simulated as the benches simulate them, and writes the fitted parameters to build/model/fit.json, from which model/plot.py draws the plots. The bench widens its levels in 2 dB steps, up to 8 dB from the model's MDS, when the first two do not show a miss below and 20 pulses above, and fails beyond that. The unit tests of the model's measurements are in tests/test_model.py.
 
 ## Decoder against the model
 
-benches/decode_model.py (the bench decode_model of signoff/rx.toml, at tt) fits the model as above, finds the level at which the model's own Manchester decision (five windows against five, a tie an error) gives a bit error rate of 1e-3, and runs rx_logic on Verilator (testbench/rx_logic_stream.sv) on pulse streams drawn from the model's pulse probabilities at that level and above it. Each stream holds 100032 payload bits in packets of a four-bit preamble (1010, or 1111 in the 20/80 variant) and 64 random payload bits, parted by 50 to 150 idle windows, with the transmitter 1% slow or fast by turns and each packet at a random phase. The windows are drawn independently, and every level of one coding uses the same seed. Each decided bit is placed by the window at which bit_valid came, so that a missing, doubled or slipped bit counts as an error, as does every payload bit of a packet that is not acquired. The model's 20/80 decision is the plan's rule (at least 3 of windows 1 to 6 pulse for a 1) on independent windows, without the decoder's further condition that each counted pulse have a pulsed neighbour.
+The model bench of signoff/rx.toml (benches/model_mds.py, at tt) also runs the decoder against its own fit, beside the receiver's transients, with the search of benches/decode_model.py, which runs it alone by hand. The search finds the level at which the model's own Manchester decision (five windows against five, a tie an error) gives a bit error rate of 1e-3, and runs rx_logic on Verilator (testbench/rx_logic_stream.sv) on pulse streams drawn from the model's pulse probabilities at that level and above it. Each stream holds 100032 payload bits in packets of a four-bit preamble (1010, or 1111 in the 20/80 variant) and 64 random payload bits, parted by 50 to 150 idle windows, with the transmitter 1% slow or fast by turns and each packet at a random phase. The windows are drawn independently, and every level of one coding uses the same seed. Each decided bit is placed by the window at which bit_valid came, so that a missing, doubled or slipped bit counts as an error, as does every payload bit of a packet that is not acquired. The model's 20/80 decision is the plan's rule (at least 3 of windows 1 to 6 pulse for a 1) on independent windows, without the decoder's further condition that each counted pulse have a pulsed neighbour.
 
-The decoder reaches 1e-3 in Manchester at -79.88 dBm, 0.79 dB above the model's own decision at -80.68 dBm, within the 1 dB of the row decoder_ber_level. The decoder leaves out the windows next to each edge and follows a rate offset, so it needs a higher pulse probability than the model's decision at its known phase. The noise pulse probability at tt is 8e-17, so every error comes from missed carrier pulses. No packet was lost outright at any level.
+The decoder reaches 1e-3 in Manchester at -79.92 dBm, 0.80 dB above the model's own decision at -80.72 dBm, within the 1 dB of the row decoder_ber_level. The decoder leaves out the windows next to each edge and follows a rate offset, so it needs a higher pulse probability than the model's decision at its known phase. The noise pulse probability at tt is 9e-17, so every error comes from missed carrier pulses. No packet was lost outright at any level.
 
 | Coding | Level (dBm) | Pulse probability | Model's decision | Decoder | Decoder errors in 100032 bits |
 |---|---|---|---|---|---|
-| Manchester | -80.68 | 0.751 | 9.6e-4 | 8.8e-2 | 8831 |
-| Manchester | -80.43 | 0.828 | 1.5e-4 | 2.4e-2 | 2422 |
-| Manchester | -80.18 | 0.889 | 1.7e-5 | 5.8e-3 | 578 |
-| Manchester | -79.93 | 0.934 | 1.2e-6 | 1.3e-3 | 135 |
-| Manchester | -79.68 | 0.964 | 6.0e-8 | 2.5e-4 | 25 |
-| Manchester | -79.43 | 0.982 | 1.8e-9 | 4.0e-5 | 4 |
-| Manchester | -79.18 | 0.992 | 3.2e-11 | 0 | 0 |
-| Manchester | -77.68 | 1.000 | 8.3e-28 | 0 | 0 |
-| 20/80 | -80.68 | 0.751 | 1.9e-2 | 1.7e-1 | 17029 |
-| 20/80 | -79.68 | 0.964 | 1.2e-5 | 4.5e-4 | 45 |
-| 20/80 | -78.68 | 0.999 | 1.1e-11 | 0 | 0 |
-| 20/80 | -77.68 | 1.000 | 5.6e-48 | 0 | 0 |
+| Manchester | -80.72 | 0.750 | 9.7e-4 | 8.9e-2 | 8893 |
+| Manchester | -80.47 | 0.827 | 1.5e-4 | 2.5e-2 | 2455 |
+| Manchester | -80.22 | 0.889 | 1.7e-5 | 5.9e-3 | 588 |
+| Manchester | -79.97 | 0.934 | 1.3e-6 | 1.5e-3 | 147 |
+| Manchester | -79.72 | 0.964 | 6.2e-8 | 2.5e-4 | 25 |
+| Manchester | -79.47 | 0.982 | 1.9e-9 | 4.0e-5 | 4 |
+| Manchester | -79.22 | 0.992 | 3.3e-11 | 0 | 0 |
+| Manchester | -77.72 | 1.000 | 9.6e-28 | 0 | 0 |
+| 20/80 | -80.72 | 0.750 | 1.9e-2 | 1.7e-1 | 17143 |
+| 20/80 | -79.72 | 0.964 | 1.2e-5 | 4.5e-4 | 45 |
+| 20/80 | -78.72 | 0.999 | 1.2e-11 | 0 | 0 |
+| 20/80 | -77.72 | 1.000 | 6.9e-48 | 0 | 0 |
 
-The figures are from `signoff sim` of decode_model at tt on the extracted core, with the rx_decode of commit 3cea547 (fit and 14 streams, 184 CPU s); the clean-clone CI of that commit gave the same 0.79 dB. The 20/80 decoder reaches 1e-3 between -79.68 and -80.68 dBm, which the bench does not interpolate; no row judges it.
+The figures are from `signoff sim signoff/rx.toml model --corner tt` on the extracted core, with the decoder run by the model bench and the calibration search of commit 38b04a5 (model MDS -79.69 dBm, core MDS 2 dB above it, 1030 CPU s on one core). The earlier run of decode_model as a bench of its own, with the rx_decode of commit 3cea547, gave 0.79 dB. The 20/80 decoder reaches 1e-3 between -79.72 and -80.72 dBm, which the bench does not interpolate; no row judges it.
 
 ## Plant of the regeneration loop
 

@@ -244,8 +244,8 @@ The receiver as signed off was read on a clean clone (N1 to N4), and the plan fo
      - The 20/80 decision of windows 2 to 6 against window 9 alone ties on one noise pulse and misses on a missed window 9.
      - serious
      - A 1 when at least 3 of windows 1 to 6 pulse beside a pulsed neighbour; windows 8, 9 and the next bit's window 0 confirm a 0 (doc/failures/decode-2080-median.md).
-     - decode_model in the 20/80 coding against the model's pulse streams; decoder_bench with 3% noise; packet_2080 in make corners
-     - 4.5e-4 at -79.68 dBm and no error from -78.68 dBm (doc/model.md); decoder_bench met; packet_2080 (preamble 11, payload 01, -70 dBm) decoded on chip without error and locked 0.95 bits after the packet's start at tt, ss_cold and ff_hot, after its second trailing period was added (doc/failures/bench-packet-2080-trailing.md)
+     - the model bench's decoder in the 20/80 coding against the model's pulse streams; decoder_bench with 3% noise; packet_2080 in make corners
+     - 4.5e-4 at -79.72 dBm and no error from -78.72 dBm (doc/model.md); decoder_bench met; packet_2080 (preamble 11, payload 01, -70 dBm) decoded on chip without error and locked 0.95 bits after the packet's start at tt, ss_cold and ff_hot, after its second trailing period was added (doc/failures/bench-packet-2080-trailing.md)
    * - V5
      - A transistor packet bench that waits for idle windows before its packet takes 58.75 us, over the 15-minute rule, and the seed decides whether it locks.
      - serious

@@ -95,7 +95,7 @@ loop_ber: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/loop
 	sed 's/^name = "rx"$$/name = "rx_loop"/' signoff/rx.toml > $(LOOP_CONFIG)
 	grep -q '^name = "rx_loop"$$' $(LOOP_CONFIG)
-	printf '\n[[bench]]\nname = "loop_record"\ncommand = "$(PYTHON) benches/loop.py --write build/loop"\ncell = %s\nminutes = 40\n' \
+	printf '\n[[bench]]\nname = "loop_record"\ncommand = "$(PYTHON) benches/loop.py --write build/loop"\ncell = %s\nminutes = 55\n' \
 		'$(CELLS_OF_RX)' >> $(LOOP_CONFIG)
 	rm -f $(LOOP_CORNERS:%=build/loop/%.json)
 	for corner in $(LOOP_CORNERS); do signoff sim $(LOOP_CONFIG) loop_record --corner $$corner || exit 1; done

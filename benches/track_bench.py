@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from harness import logic_sim  # noqa: E402
 
 # every case of the bench, and the least that a clean run must have exercised
-CASES = 25
+CASES = 27
 UPDATES = 60
 BITS = 400
 

@@ -24,7 +24,7 @@ set_false_path -hold -from [get_ports data]
 set_false_path -from [get_ports coding]
 set_false_path -from [get_ports track_en]
 
-# gain is static on the first clk edge after en, where the loop loads it. It is written back while en is
+# gain is static on the first two clk edges after en, where the loop loads it. It is written back while en is
 # high, when only the calibrated mode passes it to the code pins, through a multiplexer and no register.
 set_false_path -from [get_ports {gain[*]}]
 

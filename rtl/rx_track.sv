@@ -27,6 +27,8 @@ module rx_track (
     // index of the block that ends each approach stage at the latest
     localparam logic [6:0] COARSE_BLOCKS = 7'd127;
     localparam logic [6:0] FINE_BLOCKS = 7'd15;
+    // pulses in a block of 256 idle windows above which clusters no longer hold idle counting off
+    localparam logic [4:0] BUSY_PULSES = 5'd20;
 
     // stages of the loop after en rises
     localparam logic [1:0] COARSE = 2'd0;
@@ -34,6 +36,7 @@ module rx_track (
     localparam logic [1:0] TRACK = 2'd2;
 
     logic gated_clk;
+    logic start_seen;
     logic started;
     logic [7:0] loop_code;
     logic clipped;
@@ -57,6 +60,9 @@ module rx_track (
     logic [3:0] fast_windows;
     logic [3:0] fast_pulses;
     logic [1:0] fast_grace;
+    logic [7:0] rate_windows;
+    logic [4:0] rate_pulses;
+    logic busy;
 
     logic idle_counted;
     logic [2:0] first_windows_total;
@@ -66,6 +72,8 @@ module rx_track (
     logic bit_counted;
     logic cluster;
     logic dense;
+    logic unheld;
+    logic [4:0] rate_sum;
     logic bit_weak;
     logic [3:0] added_windows;
     logic [3:0] added_pulses;
@@ -97,13 +105,18 @@ module rx_track (
     // Two pulses within three windows are denser than the noise that the loop holds. Idle counting drops
     // the windows before them and stays off until the channel has been empty for QUIET_WINDOWS, which keeps
     // the scattered carrier pulses of a packet that never starts activity out of the count. A hold of 2047
-    // windows, longer than two packets, is taken for noise and released, so that a code far too high
-    // still comes down.
+    // windows, longer than two packets, is taken for noise and released, and so is every hold while more
+    // than BUSY_PULSES of the last block of 256 idle windows pulsed, several times the band's rate. Both
+    // keep a code far too high from staying there, such as a wake-up 10 K colder than the code written back.
     assign cluster = window_flag & (pending[0] | pending[1]);
     assign dense = &dense_windows;
+    assign unheld = dense | busy;
 
     // idle windows, counted IDLE_DELAY windows late and dropped when activity starts before then
-    assign idle_counted = idle && pending_fill == IDLE_DELAY && (hold == 5'd0 || dense);
+    assign idle_counted = idle && pending_fill == IDLE_DELAY && (hold == 5'd0 || unheld);
+
+    // pulse rate of the idle channel, over blocks of 256 idle windows
+    assign rate_sum = rate_pulses + {4'b0000, window_flag & (rate_pulses != BUSY_PULSES + 5'd1)};
 
     // carrier-free half of a decided bit, after the bit that a marker cut short
     assign first_windows_total  = first_windows + {2'b00, first_half};
@@ -182,9 +195,16 @@ module rx_track (
     assign at_bottom = loop_code == 8'd0;
     assign at_top = loop_code == 8'd255;
 
+    // The code is loaded on every edge until en has passed two flops, so that a load missed on the edge
+    // that also releases the reset is repeated long before the first window.
     always_ff @(posedge gated_clk or negedge en)
-        if (!en) started <= 1'b0;
-        else     started <= 1'b1;
+        if (!en) begin
+            start_seen <= 1'b0;
+            started    <= 1'b0;
+        end else begin
+            start_seen <= 1'b1;
+            started    <= start_seen;
+        end
 
     always_ff @(posedge gated_clk or negedge en)
         if (!en) begin
@@ -207,17 +227,28 @@ module rx_track (
             fast_windows   <= 4'd0;
             fast_pulses    <= 4'd0;
             fast_grace     <= 2'd0;
+            rate_windows   <= 8'd0;
+            rate_pulses    <= 5'd0;
+            busy           <= 1'b0;
         end else if (!started) begin
             loop_code <= {gain, 2'b00};
         end else if (window_done) begin
             pending <= {pending[IDLE_DELAY - 2:0], window_flag};
-            if (!idle || (cluster && !dense)) pending_fill <= 5'd0;
+            if (!idle || (cluster && !unheld)) pending_fill <= 5'd0;
             else if (pending_fill != IDLE_DELAY) pending_fill <= pending_fill + 5'd1;
 
             if (cluster || (window_flag && hold != 5'd0)) hold <= QUIET_WINDOWS;
             else if (hold != 5'd0) hold <= hold - 5'd1;
             if (!cluster && hold == 5'd0) dense_windows <= 11'd0;
             else if (!dense) dense_windows <= dense_windows + 11'd1;
+
+            if (idle) begin
+                rate_windows <= rate_windows + 8'd1;
+                if (&rate_windows) begin
+                    rate_pulses <= 5'd0;
+                    busy        <= rate_sum > BUSY_PULSES;
+                end else rate_pulses <= rate_sum;
+            end
 
             if (!phase_held || marker_taken || bit_done) begin
                 first_windows  <= 3'd0;

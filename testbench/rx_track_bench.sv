@@ -57,6 +57,8 @@ module rx_track_bench;
 
     // stimulus of a wake-up: one flag a window, and the bits of its packets by first window
     logic flags [MAX_WINDOWS];
+    // the decoder's phase on the window that captured each flag, which counts the flag before it
+    int phases [MAX_WINDOWS];
     int bit_first [MAX_BITS];
     logic bit_sent [MAX_BITS];
     int bit_total = 0;
@@ -68,6 +70,9 @@ module rx_track_bench;
     int idle_run;
     int quiet_left;
     int dense_run;
+    int rate_windows;
+    int rate_pulses;
+    logic busy;
     int block_windows;
     int block_pulses;
     int stage;
@@ -85,6 +90,9 @@ module rx_track_bench;
         idle_run = 0;
         quiet_left = 0;
         dense_run = 0;
+        rate_windows = 0;
+        rate_pulses = 0;
+        busy = 1'b0;
         block_windows = 0;
         block_pulses = 0;
         stage = 0;
@@ -121,8 +129,8 @@ module rx_track_bench;
                                        output int pulses);
         int b;
         int start;
-        int first;
-        int last;
+        int offset;
+        int free_windows;
         int free_pulses;
         int carrier_pulses;
         int length;
@@ -137,17 +145,27 @@ module rx_track_bench;
 
         // Idle windows count once the sixteen after them were idle too. Two pulses within three windows
         // drop the idle windows up to them, and nothing more is counted until 24 windows in a row were
-        // empty, unless that has not happened for 2047 windows.
+        // empty, unless that has not happened for 2047 windows or more than 20 of the last 256 idle
+        // windows pulsed.
         cluster = flags[n] && ((n >= 1 && flags[n - 1]) || (n >= 2 && flags[n - 2]));
-        dense = dense_run >= 2047;
+        dense = dense_run >= 2047 || busy;
         if (!was_active && !is_active && idle_run >= 16 && (quiet_left == 0 || dense)) begin
             windows = 1;
             pulses = int'(flags[n - 16]);
         end
         idle_run = was_active || is_active || (cluster && !dense) ? 0 : idle_run + 1;
-        dense_run = !cluster && quiet_left == 0 ? 0 : (dense ? dense_run : dense_run + 1);
+        dense_run = !cluster && quiet_left == 0 ? 0 : (dense_run >= 2047 ? dense_run : dense_run + 1);
         if (cluster || (flags[n] && quiet_left > 0)) quiet_left = 24;
         else if (quiet_left > 0) quiet_left = quiet_left - 1;
+        if (!was_active && !is_active) begin
+            rate_windows = rate_windows + 1;
+            rate_pulses = rate_pulses + int'(flags[n]);
+            if (rate_windows == 256) begin
+                busy = rate_pulses > 20;
+                rate_windows = 0;
+                rate_pulses = 0;
+            end
+        end
 
         // inside a packet: the carrier-free half of each decided bit, away from its edges
         if (lock_rose) skip_bit = 1'b1;
@@ -157,17 +175,26 @@ module rx_track_bench;
                 start = (coding ? n - 2 : n - 1) - 9;
                 b = sent_bit(start + 9);
                 if (b >= 0 && value !== bit_sent[b]) fail($sformatf("bit %0d decided %b, sent %b", b, value, bit_sent[b]));
-                first = coding ? 1 : (value ? 6 : 1);
-                last = coding ? 6 : (value ? 8 : 3);
+                // The halves follow the decoder's phase back to the bit's start, since an edge two windows
+                // off moves the phase at once and a bit then spans 9 or 11 windows. The phase runs one
+                // window behind in 20/80.
+                free_windows = 0;
                 free_pulses = 0;
-                for (int k = first; k <= last; k++) free_pulses = free_pulses + int'(flags[start + k]);
-                // the carrier half: 1 to 3 or 6 to 8 in Manchester, 8 and 9 and the next bit's 0 in 20/80
                 carrier_pulses = 0;
-                if (coding) for (int k = 8; k <= 10; k++) carrier_pulses = carrier_pulses + int'(flags[start + k]);
-                else for (int k = value ? 1 : 6; k <= (value ? 3 : 8); k++)
-                    carrier_pulses = carrier_pulses + int'(flags[start + k]);
-                if (free_pulses <= 1 && carrier_pulses >= (coding ? 2 : 3)) begin
-                    windows = last - first + 1;
+                for (int e = n; e >= 1; e--) begin
+                    offset = phases[e] + (coding ? 1 : 0);
+                    if (coding ? offset >= 1 && offset <= 6 : (value ? offset >= 6 && offset <= 8 : offset >= 1 && offset <= 3)) begin
+                        free_windows = free_windows + 1;
+                        free_pulses = free_pulses + int'(flags[e - 1]);
+                    end
+                    // the carrier half: 1 to 3 or 6 to 8 in Manchester, 8 and 9 and the next bit's 0 in 20/80
+                    if (coding ? offset >= 8 : (value ? offset >= 1 && offset <= 3 : offset >= 6 && offset <= 8))
+                        carrier_pulses = carrier_pulses + int'(flags[e - 1]);
+                    if (phases[e] == 0) break;
+                end
+                // a Manchester carrier half held back a window pulses in 4 windows, which is not 3
+                if (free_pulses <= 1 && (coding ? carrier_pulses >= 2 : carrier_pulses == 3)) begin
+                    windows = free_windows;
                     pulses = free_pulses;
                     bits_counted = bits_counted + 1;
                 end else bits_dropped = bits_dropped + 1;
@@ -251,6 +278,7 @@ module rx_track_bench;
         rtl_pulses = int'(dut.track.added_pulses);
         n = event_index;
         event_index = event_index + 1;
+        if (n < MAX_WINDOWS) phases[n] = int'(dut.decode.phase);
         if (n < MAX_WINDOWS && dut.decode.captured !== flags[n])
             fail($sformatf("window %0d captured %b, driven %b", n, dut.decode.captured, flags[n]));
         @(posedge clk);
@@ -612,13 +640,15 @@ module rx_track_bench;
             sleep();
         end
 
-        // a hold that outlasts two packets is released
+        // A hold that outlasts two packets is released. One pair starts it and a pulse every 20 windows,
+        // 5% of the windows and below the busy rate, keeps it.
         scenario = "dense hold released";
         cases = cases + 1;
         wake(30, 1'b1, 1'b0);
         plan_approach(mark);
         written = code;
         plan_pairs(mark, 2047 + 16 + 256 * 3, 20, 1);
+        for (int k = mark + 21; k < mark + 2047 + 16 + 256 * 3; k += 20) flags[k] = 1'b0;
         drive(mark + 1900);
         if (code != written) fail($sformatf("code %0d moved from %0d while the hold lasted", code, written));
         drive(2047 + 16 + 256 * 3 - 1900);
@@ -649,6 +679,35 @@ module rx_track_bench;
                 fail($sformatf("%0d bits dropped and %0d counted", bits_dropped - dropped_mark, bits_counted - mark));
             sleep();
         end
+
+        // a load of the code missed on the first edge after en is repeated before the first window
+        scenario = "first load missed";
+        cases = cases + 1;
+        wake(45, 1'b1, 1'b0);
+        written = {gain, 2'b00} & 8'b01001011;
+        @(posedge clk);
+        #1;
+        force dut.track.loop_code = 8'(written);
+        #1;
+        release dut.track.loop_code;
+        @(negedge extinct);
+        if (code !== {gain, 2'b00}) fail($sformatf("code %0d at the first window after a missed load, gain %0d", code, gain));
+        plan_noise(0, 300, 0.0);
+        drive(300);
+        sleep();
+
+        // A wake-up 10 K colder than the code written back starts far too high, with a third of the windows
+        // pulsing. The channel is then busy, clusters no longer hold idle counting off, and the code falls.
+        scenario = "code far too high, noise of 30%";
+        cases = cases + 1;
+        wake(50, 1'b1, 1'b0);
+        written = code;
+        plan_noise(0, 3000, 0.3);
+        drive(3000);
+        repeat (8) @(posedge clk);
+        $display("far too high: code %0d from %0d in 3000 windows", code, written);
+        if (code > written - 12) fail($sformatf("code %0d from %0d in 3000 windows at 30%% noise", code, written));
+        sleep();
 
         $display("cases = %0d", cases);
         $display("updates = %0d", updates_seen);

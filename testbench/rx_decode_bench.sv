@@ -36,9 +36,18 @@ module rx_decode_bench;
     int late_rises = 0;
     string scenario = "start";
 
+    // the plant's streams report apart, so that a stream still failed stands as a listed miss
+    logic in_stream = 1'b0;
+    int stream_failures = 0;
+
     function automatic void fail(string what);
-        failures = failures + 1;
-        $display("FAIL %0.3f ns [%s] %s", $realtime, scenario, what);
+        if (in_stream) begin
+            stream_failures = stream_failures + 1;
+            $display("STREAM FAIL %0.3f ns [%s] %s", $realtime, scenario, what);
+        end else begin
+            failures = failures + 1;
+            $display("FAIL %0.3f ns [%s] %s", $realtime, scenario, what);
+        end
     endfunction
 
     // xorshift, fixed seed
@@ -94,6 +103,11 @@ module rx_decode_bench;
     // stimulus options of the case
     real noise_rate = 0.0;
     logic strong_carrier = 1'b0;
+
+    // a stream read from a file replaces the packet model's windows
+    logic from_file = 1'b0;
+    logic file_flags [MAX_WINDOWS];
+    int file_windows = 0;
 
     // windows since en, as driven
     real first_window = 0.0;
@@ -181,8 +195,8 @@ module rx_decode_bench;
         logic pulse;
         for (int k = 0; k < count; k++) begin
             start = $realtime;
-            pulse = carrier_window(start);
-            if (!pulse && noise_rate > 0.0 && uniform() < noise_rate) begin
+            pulse = from_file ? window_index < file_windows && file_flags[window_index] : carrier_window(start);
+            if (!from_file && !pulse && noise_rate > 0.0 && uniform() < noise_rate) begin
                 pulse = 1'b1;
                 noise_pulses = noise_pulses + 1;
             end
@@ -384,7 +398,82 @@ module rx_decode_bench;
         #(5.0 * QUENCH);
     endtask
 
+    // A stream of the loop bench's plant, one flag a window from the first window after en, with the packet's
+    // bits, its start in windows and its bit period in windows. Every window past the stream is empty.
+    task automatic stream_case(string path);
+        int file;
+        int found;
+        int use_coding;
+        int preamble;
+        int payload;
+        real start;
+        real period;
+        int flag;
+        string name;
+        file = $fopen(path, "r");
+        scenario = path;
+        cases = cases + 1;
+        if (file == 0) begin
+            fail($sformatf("cannot open %s", path));
+            return;
+        end
+        // the first line names the file's generator
+        void'($fgets(name, file));
+        if (name.len() == 0 || name[0] != "#") fail($sformatf("%s does not begin with its generator's line", path));
+        found = $fscanf(file, "stream %s %d %d %d %f %f\n", name, use_coding, preamble, payload, start, period);
+        if (found != 6 || preamble < 2 || payload < 1 || preamble + payload > MAX_BITS) begin
+            fail($sformatf("%s: the header holds %0d of its 6 fields", path, found));
+            $fclose(file);
+            return;
+        end
+        scenario = name;
+        for (int i = 0; i < preamble + payload; i++) begin
+            flag = $fgetc(file);
+            if (flag != "0" && flag != "1") begin
+                fail($sformatf("%s: bit %0d is %0d", path, i, flag));
+                $fclose(file);
+                return;
+            end
+            sent[i] = flag == "1";
+        end
+        void'($fgetc(file));
+        file_windows = 0;
+        flag = $fgetc(file);
+        while (flag == "0" || flag == "1") begin
+            if (file_windows < MAX_WINDOWS) file_flags[file_windows] = flag == "1";
+            file_windows = file_windows + 1;
+            flag = $fgetc(file);
+        end
+        $fclose(file);
+        if (file_windows == 0 || file_windows > MAX_WINDOWS) begin
+            fail($sformatf("%s: %0d windows", path, file_windows));
+            return;
+        end
+
+        coding = use_coding[0];
+        from_file = 1'b1;
+        in_stream = 1'b1;
+        wake(real'(pick(1, 249)));
+        packet_coding = use_coding[0];
+        preamble_count = preamble;
+        sent_count = preamble + payload;
+        bit_time = QUENCH * period;
+        packet_start = first_window + WINDOW / 2.0 + QUENCH * start;
+        packet_on = 1'b1;
+        drive_windows(int'($floor(start + period * preamble)) + 1);
+        if (locked !== 1'b1) fail("not locked at the end of the preamble");
+        drive_windows(int'($floor(start + period * sent_count)) + 1 - window_index + idle_after());
+        check_lock(packet_start + bit_time * sent_count + 2.0 * QUENCH);
+        check_bits(1'b1);
+        en = 1'b0;
+        packet_on = 1'b0;
+        from_file = 1'b0;
+        #(5.0 * QUENCH);
+        in_stream = 1'b0;
+    endtask
+
     initial begin
+        string stream_list;
         #(3.0 * QUENCH);
 
         // every first bit and every start from 0 to 9 windows after the first window
@@ -433,11 +522,45 @@ module rx_decode_bench;
             cut_case($sformatf("coding %0d, en falls, coding %0d after", c, 1 - c), c[0], !c[0], 12);
         end
 
+        // a load of the loop's code missed on the first edge after en is repeated before the first window
+        scenario = "tracking mode, first load missed";
+        cases = cases + 1;
+        coding = 1'b0;
+        track_en = 1'b1;
+        gain = 6'd45;
+        @(posedge clk);
+        #(2.0 * HALF - 40.0) en = 1'b1;
+        @(posedge clk);
+        #1;
+        force dut.track.loop_code = 8'd0;
+        #1;
+        release dut.track.loop_code;
+        repeat (10) @(posedge clk);
+        #1;
+        if (code !== {gain, 2'b00}) fail($sformatf("code %0d at the first window after a missed load, gain %0d", code, gain));
+        en = 1'b0;
+        track_en = 1'b0;
+        gain = 6'd0;
+        #(5.0 * QUENCH);
+
+        // streams of the loop bench's plant at a strong carrier and 2% off, which clock recovery once failed
+        if ($value$plusargs("streams=%s", stream_list)) begin
+            int list;
+            string path;
+            list = $fopen(stream_list, "r");
+            if (list == 0) fail($sformatf("cannot open %s", stream_list));
+            else begin
+                while ($fscanf(list, "%s\n", path) == 1) stream_case(path);
+                $fclose(list);
+            end
+        end else fail("no +streams= list");
+
         $display("cases = %0d", cases);
         $display("bits = %0d", bits_checked);
         $display("windows = %0d", windows_driven);
         $display("noise_pulses = %0d", noise_pulses);
         $display("late_rises = %0d", late_rises);
+        $display("stream_failures = %0d", stream_failures);
         $display("failures = %0d", failures);
         $finish;
     end

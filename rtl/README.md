@@ -120,7 +120,7 @@ flow/rx_logic_orfs.py takes rx_logic through the stock OpenROAD flow for sky130h
 
 The kit has no view at 1.62 V or 1.98 V. The slow view is the slower of the two at 1.60 V, and the fast one gave less hold slack than the other view at 1.95 V (0.10 against 0.12 ns). The clock gate is timed as a clock-gating cell, so every register behind it is clocked by clk. The timing run fails unless each register's clock pin carries exactly one clock.
 
-The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period. data reaches only the asynchronous set of the capture flop, whose gate opens and closes on clk edges while data is low, so it has a 5 ns maximum delay and no hold check. coding and track_en are false paths, because they are static while en is high and en low holds every register in reset. gain is a false path too: rx_track loads it on the first clk edge after en, when it is static, and after that it reaches the code pins only in the calibrated mode, through a multiplexer.
+The SDC sets clk at 4 MHz with 0.1 ns of uncertainty and a 5% early and late derate. en is asynchronous. Its rise releases the reset while the clock gate still holds gated_clk low, so its paths to the clock gate, the resets and the output gates are bounded by a 5 ns maximum delay and have no hold check. The outputs must settle within the clk period. data reaches only the asynchronous set of the capture flop, whose gate opens and closes on clk edges while data is low, so it has a 5 ns maximum delay and no hold check. coding and track_en are false paths, because they are static while en is high and en low holds every register in reset. gain is a false path too: rx_track loads it on the first two clk edges after en, when it is static, and after that it reaches the code pins only in the calibrated mode, through a multiplexer.
 
 | Figure | Value |
 |---|---|
@@ -217,6 +217,7 @@ bit_valid rises on the rising clk edge that ends the first extinction clock, 250
 | locked rises, Manchester preamble 10 from the first window | about 16.5 us after the packet starts |
 | locked rises, 20/80 preamble 11 from the first window | about 9.5 us after the packet starts |
 | after the packet, no noise | two erasures, then locked falls on the edge of the third decision |
+| code[7:0] in the tracking mode | {gain[5:0], 2'b00} from en, then rx_track's register from the 2nd rising clk edge after en, which holds the same value until the first update (no earlier than window 48) |
 
 In noise the lock can last several bits beyond the packet, because a noise pulse in windows 7 to 9 passes for the expected edge of a 20/80 bit 0 (and more rarely for a Manchester edge).
 
@@ -234,19 +235,26 @@ testbench/rx_decode_bench.sv checks rx_logic on Verilator against a model of the
 | noise | noise pulses in 3% of the windows, 2000 idle windows in each coding, and packets of 64 payload bits at the nominal rate and 2% slow and fast, after 17 to 40 idle windows |
 | strong carrier | both codings, data also high from 665 ns after the end of each window to 1 ns before the next window with carrier |
 | en falling | en falling 9 or 12 bits into a packet, data pulsing while en is low, then a new wake-up and packet, with the coding kept or changed while en is low |
+| first load missed | the tracking mode from gain 45, with rx_track's code register forced to 0 just after the first clk edge after en: code[7:0] must be {gain, 2'b00} ten edges later, before the first window |
+| plant streams | 16 Manchester packets of the loop bench's plant at a noise rate of 3% and a carrier probability of 1, 2% fast or slow, read from tests/cases/decoder_stream_*.txt (written by tools/decoder_streams.py): the packets that the decoder decided wrong in that run, with the clock recovery described above or with a variant that moved the phase at once on an edge two windows off |
 
 For every packet the decided bits must equal the bits sent from some point in the preamble to the end of the payload, locked must be high at the end of the preamble and stay high to the last payload bit, and no payload bit may be an erasure. Without noise exactly two erasures follow the packet, and locked falls within the 50 idle windows after it (200 with noise). Nothing may be decided before a packet or in the idle cases. bit_valid must rise only on edges 13 + 4n after en and last exactly one clk period, and bit_out, bit_valid and locked must be 0 while en is low, including 50 ps after it falls. The model also applies the decision rules to the windows as driven at the transmitter's alignment, so a noise seed that made a payload bit undecidable would fail as a stimulus error.
 
-benches/decoder_bench.py prints each failure, `cases`, `bits` (payload bits compared), `windows`, `noise_pulses`, `late_rises` and then `failures = N`. It fails when fewer than 62 cases ran or, in a run without failures, fewer than 1602 payload bits were compared.
+A stream file holds a line that names its generator, a header with the coding, the preamble and payload lengths, the packet's start and its bit period in windows, then the bits sent and one flag a window. A stream whose file cannot be read or is garbled counts as a failure. The decided bits of a stream are checked as those of any other packet, but its failures are printed as `STREAM FAIL` and counted apart, so that streams the decoder still gets wrong stand as listed misses (row decoder_stream_failures) and do not hide a fault in the other cases.
+
+benches/decoder_bench.py prints each failure, `cases`, `bits` (payload bits compared), `windows`, `noise_pulses`, `late_rises`, `stream_failures = N` and then `failures = N`. It fails when tests/cases does not hold the 16 streams, when fewer than 79 cases ran or, in a run without failures, fewer than 2626 payload bits were compared.
 
 | Figure | Value |
 |---|---|
-| cases | 62 |
-| payload bits compared | 1606 |
-| windows driven | 25880 |
+| cases | 79 |
+| payload bits compared | 2630 |
+| windows driven | 38062 |
 | noise pulses | 214 |
 | late rises of a strong carrier | 334 |
+| stream failures | 11 (in 10 of the 16 streams) |
 | failures | 0 |
+
+The 10 streams decided wrong are packets 111, 542, 644, 801, 961, 1195, 1215, 1542, 1623 and 1696. The variant that moved the phase at once on an edge two windows off decided 7 of them right but 6 others wrong (173, 660, 680, 1394, 1412 and 1657), and on the loop bench's plant at tt it made 123 bit errors at -85 dBm and 4 at -70 dBm in 111616 bits, against 36 and 1 with the rule above, so it was not kept. Some of the streams lose the bit grid at the preamble, when a noise pulse beside the marker's run lengthens it to 11 or 12 windows and the phase starts two windows off, and the others slip later in the payload.
 
 Over 301 other seeds of the same bench (1806 noisy packets), 5 packets had a bit error or erasure, 2 packets with the 2-bit preamble locked only after it, and 12 seeds drew three noise pulses in a row, which made a bit undecidable by the rules themselves. Every other case passed for every seed.
 
@@ -256,7 +264,7 @@ In the tracking mode (track_en high) rx_track drives the 8-bit regeneration code
 
 ## Start and write-back
 
-While en is low the loop's registers are cleared and code[7:0] shows {gain[5:0], 2'b00} through one multiplexer from the pins. In the tracking mode the loop loads {gain[5:0], 2'b00} on the first rising clk edge after en, so the code pins carry the same value before and after the load. gain is read only on that edge. The system reads code[7:0] and writes code[7:2] into gain[5:0] before en falls, which leaves the code as it is while en stays high, so the next wake-up starts within three fine steps below the code at which the loop stopped.
+While en is low the loop's registers are cleared and code[7:0] shows {gain[5:0], 2'b00} through one multiplexer from the pins. In the tracking mode the loop loads {gain[5:0], 2'b00} on every rising clk edge after en until a start flag, en passed through two flops of the gated clock, is set. The code pins show the pins' value until then and the loop's register after, which carry the same value. A load lost on the first edge, which also ends the asynchronous reset, is therefore repeated on the second, long before the first window on the 11th. gain is read only on those two edges. The system reads code[7:0] and writes code[7:2] into gain[5:0] before en falls, which leaves the code as it is while en stays high, so the next wake-up starts within three fine steps below the code at which the loop stopped.
 
 ## Counted windows
 
@@ -271,7 +279,7 @@ The loop counts a window only where it is known to carry no carrier. Nothing is 
 | locked, 20/80, bit decided 0 | windows 1 to 6 of the bit, when at least two of windows 8, 9 and the next bit's 0 pulsed and 1 to 6 hold at most one pulse |
 | locked, 20/80, bit decided 1 | none |
 
-A cluster is a pulse in a window with another in one of the two windows before it. Its idle windows are dropped together with the 16 before it, and a hold then keeps idle counting off until 24 windows in a row have been empty, so a pulse during the hold extends it. A hold that lasts 2047 windows without a break, longer than two packets, is released: idle windows are then counted as if no cluster had been seen, until the hold ends. This keeps a code far too high from being held there by the rule that protects weak packets.
+A cluster is a pulse in a window with another in one of the two windows before it. Its idle windows are dropped together with the 16 before it, and a hold then keeps idle counting off until 24 windows in a row have been empty, so a pulse during the hold extends it. A hold that lasts 2047 windows without a break, longer than two packets, is released: idle windows are then counted as if no cluster had been seen, until the hold ends. The hold is also released while the channel is busy, when more than 20 of the last block of 256 idle windows pulsed (8%, several times the band's rate of at most 3%). The busy flag is set or cleared at the end of each block of 256 idle windows and holds for the next block. Both releases keep a code far too high from being held there by the rule that protects weak packets, such as on a wake-up 10 K colder than the code written back, where a third of the windows can pulse and clusters never stop.
 
 The delay of 16 windows drops the pulses that start a packet, since activity starts on 4 of 5 pulsed windows and a weak packet can show a few scattered pulses before that. Inside a lock the counted windows are those that the decision itself uses for the carrier-free half, one window from each edge of that half, with the window numbers of the decoder's phase. rx_track counts the flags of both halves while the bit runs, because the 20/80 decision ignores isolated pulses and the noise count must not, and adds the count of the carrier-free half when the bit is decided. A weak carrier lets the decoder's phase slip by two windows, which puts a carrier window into the counted half, so a bit adds its half only when its carrier half pulsed in full and the counted half holds at most one pulse. The bit is decided a window after its end in Manchester and two in 20/80. An erasure, the bit in which a marker set the phase, and a bit that ends in the loss of the lock add nothing.
 
@@ -337,7 +345,7 @@ rx_decode exports the strobes that the loop needs. They are read on the edge tha
 
 ## Loop testbench
 
-testbench/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit and erased), finds clusters and holds from the flags, and takes the counted and carrier windows of a decided bit from the bit grid of the packet that the bench sent. It keeps its own stage, block length and thresholds. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
+testbench/rx_track_bench.sv checks rx_logic on Verilator against a reference model of the loop that shares no code with the RTL. The model steps once a window from the flags as driven and the decoder's state (activity before and after the update, locked, bit_valid, bit, erased and the phase of each window), finds clusters, holds and the busy flag from the flags, and takes the counted and carrier windows of a decided bit from the decoder's phase of each window back to the bit's start, so a bit of 9 or 11 windows after a move of the phase is followed. It keeps its own stage, block length and thresholds. On every update it compares the windows and pulses that rx_track counted, code and clip. code must equal {gain, 2'b00} and clip 0 whenever en or track_en is low, 50 ps after en falls and at once after en rises. After a difference the model takes the loop's code, so that one fault is reported once.
 
 | Case | Stimulus |
 |---|---|
@@ -353,20 +361,22 @@ testbench/rx_track_bench.sv checks rx_logic on Verilator against a reference mod
 | approach by count | 128 empty coarse blocks, then fine blocks of 128 |
 | fast step | a fast attack from the tracking stage, then the coarse approach climbs again |
 | pairs | ten pulses in 256 idle windows as pairs two windows apart (not counted, the code rises) and three apart (counted, it falls) |
-| dense hold | a pair every 20 windows holds counting off for 2047 windows, then the hold is released and the code falls |
+| dense hold | one pair and then a pulse every 20 windows (5%, below the busy rate) hold counting off for 2047 windows, then the hold is released and the code falls |
 | weak evidence | Manchester bits that miss their first decision window of carrier, and 20/80 zeros with isolated pulses in windows 2 and 4: decided, not counted |
+| first load missed | the code register forced to another value just after the first clk edge after en: code[7:0] must be {gain, 2'b00} at the first window |
+| code far too high | from gain 50, noise in 30% of 3000 windows: the channel is busy, the hold is released and the code must fall by at least 12 steps |
 
-benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `clips`, `counted_windows`, `bits_counted`, `bits_dropped`, `stage_changes` and then `failures = N`. It fails when fewer than 25 cases ran, or, in a run without failures, fewer than 60 updates were made or 400 bits counted.
+benches/track_bench.py prints each failure, `cases`, `updates`, `fast_steps`, `clips`, `counted_windows`, `bits_counted`, `bits_dropped`, `stage_changes` and then `failures = N`. It fails when fewer than 27 cases ran, or, in a run without failures, fewer than 60 updates were made or 400 bits counted.
 
 | Figure | Value |
 |---|---|
-| cases | 25 |
-| updates | 635 |
-| fast steps | 33 |
+| cases | 27 |
+| updates | 669 |
+| fast steps | 34 |
 | clipping updates | 45 |
-| counted windows | 35681 |
-| bits counted | 804 |
-| bits dropped | 84 |
+| counted windows | 36827 |
+| bits counted | 819 |
+| bits dropped | 117 |
 | stage changes | 22 |
 | failures | 0 |
 

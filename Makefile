@@ -65,9 +65,10 @@ layout: $(CORE_EXTRACTED)
 	signoff run signoff/core.toml
 
 # outside CI: whole receiver over corners and crossings, a mismatch run at tt, packets decoded on chip, the noise
-# margin over noise records, the tracking mode at the crossings, over mismatch and with noise alone, then doc/corners.md
+# margin over noise records, the tracking mode at the crossings, over mismatch, with noise alone and from the
+# written-back code over seeds, then doc/corners.md
 corners: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
-	$(PYTHON) tools/corners.py receiver mismatch decoder seeds loop_noise loop_crossings loop_mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
+	$(PYTHON) tools/corners.py receiver mismatch decoder seeds loop_noise loop_written loop_crossings loop_mismatch; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status
 
 crossings: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	$(PYTHON) tools/corners.py crossings; status=$$?; $(PYTHON) tools/corners.py doc; exit $$status

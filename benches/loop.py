@@ -1,6 +1,6 @@
 """loop: the tracking mode's regeneration loop, rx_logic on Verilator against the plant fitted at this
 corner, at 10 K colder and at 10 K warmer: settled noise rate and log gain, their change with
-temperature, settling time, and bit errors with packets at -85 and -88 dBm."""
+temperature, settling time, and bit errors with packets from -88 to -70 dBm."""
 
 import argparse
 import concurrent.futures
@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from harness import loop_sim, measure, rxbench  # noqa: E402
+from harness import bitstream, loop_sim, measure, rxbench  # noqa: E402
 import packet  # noqa: E402
 
 from model import plant  # noqa: E402
@@ -25,6 +25,12 @@ IDLE_WINDOWS = 1_000_000
 STEP_C = 10.0
 LEVEL_DBM = -85.0
 WEAK_DBM = -88.0
+STRONG_DBM = -70.0
+# the curve of the bit error rate that places the level of 1e-3, Manchester
+CURVE_DBM = (-88.0, -85.0, -82.0)
+TARGET_BER = 1e-3
+# packets alternate between this much fast and slow
+RATE_OFFSET = 0.02
 PAYLOAD_BITS = 100_000
 SEED = 4340
 # the fits at the three temperatures run side by side, the longest bench of CI
@@ -40,6 +46,8 @@ TEMPERATURES = {"nominal": 0.0, "cold": -STEP_C, "hot": STEP_C}
 CHIP_PACKET = [1, 0, 0, 1]
 # the noise-only check on transistors, run by make corners
 NOISE_CHECK_WINDOWS = 20
+# settling from the written-back code over seeds, run by make corners
+WRITTEN_SEEDS = 5
 
 
 # code traces
@@ -116,6 +124,17 @@ def settled_rate(trace, rates):
         raise measure.MeasurementError(f"the rates must be {plant.CODES} probabilities")
     lengths = trace.lengths(settled_from(trace))
     return float(np.sum(lengths * rates[trace.codes]) / np.sum(lengths))
+
+
+def ber_level(levels, errors, bits, target=TARGET_BER):
+    """The level in dBm at which the bit error rate of the runs at `levels` falls through target,
+    interpolated in log rate (bitstream.crossing_level)."""
+    if not (len(levels) == len(errors) == len(bits)):
+        raise measure.MeasurementError("each level needs its errors and its bits")
+    for count, total in zip(errors, bits):
+        if not (isinstance(count, (int, np.integer)) and isinstance(total, (int, np.integer)) and 0 <= count <= total and total > 0):
+            raise measure.MeasurementError(f"{count!r} errors in {total!r} bits")
+    return bitstream.crossing_level(levels, [count / total for count, total in zip(errors, bits)], bits, target)
 
 
 def log_gain_change(before, after, code_before, code_after):
@@ -219,6 +238,30 @@ def noise_check(bench):
     return 0
 
 
+def written_spread(bench, binary, fits, idle, seeds):
+    """Settling from the code written back at this temperature on wake-ups 10 K colder and warmer, over seeds."""
+    nominal = fits["nominal"]
+    _, trace = run_loop(binary, bench.folder / "run_nominal", idle["nominal"], nominal.operating, IDLE_WINDOWS, SEED)
+    written = settled_median(trace) // plant.FINE_STEPS
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for name in ("cold", "hot"):
+            for index in range(seeds):
+                jobs[name, index] = pool.submit(run_loop, binary, bench.folder / f"run_{name}_seed{index}", idle[name],
+                                                written, IDLE_WINDOWS, SEED + 2 + 100 * index)
+        times = {key: settling_window(job.result()[1], settled_median(job.result()[1])) * rxbench.QUENCH_S * 1e3
+                 for key, job in jobs.items()}
+    figures = dict(written_gain_code=written, written_seeds=seeds)
+    for name in ("cold", "hot"):
+        values = [times[name, index] for index in range(seeds)]
+        print(f"settling from the written-back code {written}, 10 K {'colder' if name == 'cold' else 'warmer'}: "
+              + ", ".join(f"{value:.3g}" for value in values) + " ms", file=sys.stderr)
+        figures |= {f"settling_written_{name}_min_ms": min(values), f"settling_written_{name}_median_ms": float(np.median(values)),
+                    f"settling_written_{name}_max_ms": max(values)}
+    rxbench.report(**figures)
+    return 0
+
+
 def _done(value):
     future = concurrent.futures.Future()
     future.set_result(value)
@@ -237,7 +280,11 @@ def main():
                         "in place of fitting again (runs by hand)")
     parser.add_argument("--noise-check", action="store_true", help="only the noise-only run on transistors at the "
                         "settled code, beside the plant's expected count (make corners)")
+    parser.add_argument("--written-seeds", type=int, metavar="N", help="only the settling from the written-back code "
+                        "10 K colder and warmer, over N seeds, as its least, median and greatest (make corners)")
     options = parser.parse_args()
+    if options.written_seeds is not None and options.written_seeds < 1:
+        parser.error("--written-seeds needs at least one seed")
 
     bench = rxbench.Bench("loop")
     if options.noise_check:
@@ -261,12 +308,20 @@ def main():
     model = nominal.plant
     idle = {name: fit.plant.probabilities() for name, fit in fits.items()}
     rates = {name: [fit.plant.noise_rate(code) for code in range(plant.CODES)] for name, fit in fits.items()}
-    packets = loop_sim.Traffic(coding=0)
+    packets = loop_sim.Traffic(coding=0, rate_offset=RATE_OFFSET)
     ber_windows = traffic_windows(packets, PAYLOAD_BITS)
     # the same packet runs in the 20/80 coding, whose carrier fills 8 windows of a 1
-    codings = {"": packets, "_2080": loop_sim.Traffic(coding=1)}
+    codings = {"": packets, "_2080": loop_sim.Traffic(coding=1, rate_offset=RATE_OFFSET)}
+    # levels run in both codings, and in Manchester alone
+    levels = {"level": LEVEL_DBM, "weak": WEAK_DBM}
+    manchester = {"strong": STRONG_DBM, "curve": CURVE_DBM[-1]}
+    curve = {WEAK_DBM: "weak", LEVEL_DBM: "level", CURVE_DBM[-1]: "curve"}
+    if sorted(curve) != sorted(CURVE_DBM):
+        raise measure.MeasurementError(f"the curve's levels {CURVE_DBM} are not all run")
 
     binary = loop_sim.build(bench.folder / "logic")
+    if options.written_seeds:
+        return written_spread(bench, binary, fits, idle, options.written_seeds)
     runs = {}
     transistors = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -284,9 +339,12 @@ def main():
         later = {name: pool.submit(run_loop, binary, bench.folder / f"run_{name}", idle[name], written, IDLE_WINDOWS, SEED + 2)
                  for name in ("cold", "hot")}
         for suffix, traffic in codings.items():
-            for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
+            for name, dbm in levels.items():
                 later[name + suffix] = pool.submit(run_loop, binary, bench.folder / f"run_{name}{suffix}",
                                                    model.probabilities(dbm), written, ber_windows, SEED + 3, traffic)
+        for name, dbm in manchester.items():
+            later[name] = pool.submit(run_loop, binary, bench.folder / f"run_{name}", model.probabilities(dbm), written,
+                                      ber_windows, SEED + 3, packets)
         runs |= {name: future.result() for name, future in (first | later).items() if name != "nominal"}
 
     figures = dict(tune_code=nominal.tune, calibrated_code=nominal.calibrated, gain_code=nominal.operating,
@@ -315,16 +373,22 @@ def main():
     for name, key in (("nominal", "settling_ms"), ("from_cold", "settling_from_cold_ms"), ("from_hot", "settling_from_hot_ms")):
         trace = runs[name][1]
         figures[key] = settling_window(trace, settled_median(trace)) * rxbench.QUENCH_S * 1e3
-    for suffix in codings:
-        for name, dbm in (("level", LEVEL_DBM), ("weak", WEAK_DBM)):
-            found, trace = runs[name + suffix]
-            if found.bits < PAYLOAD_BITS:
-                raise measure.MeasurementError(f"the run at {dbm:g} dBm sent {found.bits} payload bits, not {PAYLOAD_BITS}")
-            label = f"{abs(dbm):g}dbm{suffix}"
-            figures |= {f"bit_error_rate_{label}": found.bit_errors / found.bits, f"bits_{label}": found.bits,
-                        f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
-                        f"acquired_packets_{label}": found.acquired_packets,
-                        f"code_change_{label}": settled_median(trace) - medians["nominal"]}
+    # a wake-up 10 K colder or warmer from the code written back at this temperature
+    for name in ("cold", "hot"):
+        trace = runs[name][1]
+        figures[f"settling_written_{name}_ms"] = settling_window(trace, settled_median(trace)) * rxbench.QUENCH_S * 1e3
+    runs_by_level = [(suffix, name, dbm) for suffix in codings for name, dbm in levels.items()]
+    for suffix, name, dbm in runs_by_level + [("", name, dbm) for name, dbm in manchester.items()]:
+        found, trace = runs[name + suffix]
+        if found.bits < PAYLOAD_BITS:
+            raise measure.MeasurementError(f"the run at {dbm:g} dBm sent {found.bits} payload bits, not {PAYLOAD_BITS}")
+        label = f"{abs(dbm):g}dbm{suffix}"
+        figures |= {f"bit_error_rate_{label}": found.bit_errors / found.bits, f"bits_{label}": found.bits,
+                    f"bit_errors_{label}": found.bit_errors, f"packets_{label}": found.packets,
+                    f"acquired_packets_{label}": found.acquired_packets,
+                    f"code_change_{label}": settled_median(trace) - medians["nominal"]}
+    figures["ber_level_dbm"] = ber_level(list(curve), [runs[name][0].bit_errors for name in curve.values()],
+                                         [runs[name][0].bits for name in curve.values()])
     found, locked = chip.result()
     transistors.shutdown()
     figures |= {f"chip_{name}": value for name, value in found.items()} | dict(chip_gain_code=written, chip_locked=int(locked))

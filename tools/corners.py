@@ -9,6 +9,7 @@ mismatch run, through `signoff sim` on a configuration made from signoff/rx.toml
     python3 tools/corners.py loop_crossings # the tracking mode's loop bench at the crossings
     python3 tools/corners.py loop_mismatch  # the loop bench over mismatch samples at tt, with the settled code
     python3 tools/corners.py loop_noise     # noise alone on transistors at the settled code, beside the plant's count
+    python3 tools/corners.py loop_written   # settling from the written-back code 10 K colder and warmer over seeds
     python3 tools/corners.py doc            # doc/corners.md from the last runs
 
 Each run keeps its table and values under build/corners/NAME/spec. A run that crashes or misses a row is
@@ -70,6 +71,15 @@ SEED_ROWS = [(f"corners_noise_margin_seed{seed}", f"mds_noise_seed{seed}.margin_
 # the noise-only check of the loop's plant on transistors
 LOOP_COMMANDS = {"loop_noise": "python3 benches/loop.py --noise-check"}
 
+# settling from the code written back at each corner's temperature, on wake-ups 10 K colder and warmer
+WRITTEN_SEEDS = 5
+WRITTEN_COMMANDS = {"loop_written": f"python3 benches/loop.py --written-seeds {WRITTEN_SEEDS}"}
+WRITTEN_ROWS = [(f"corners_loop_settling_written_{name}_{end}", f"loop_written.settling_written_{name}_{end}_ms", "max = 5",
+                 "ms", f"tracking mode: {label} settling from the written-back code, 10 K {direction}, "
+                 f"over {WRITTEN_SEEDS} seeds (model plant)")
+                for name, direction in (("cold", "colder"), ("hot", "warmer"))
+                for end, label in (("min", "least"), ("median", "median"), ("max", "greatest"))]
+
 MISMATCH_BENCHES = ["mds_carrier", "mds_noise", "startup"]
 MISMATCH_SAMPLES = 5
 
@@ -91,11 +101,13 @@ RUNS = {
     "loop_crossings": (["loop"], [name for name, *_ in CROSSINGS], None),
     "loop_mismatch": (["loop"], ["tt"], MISMATCH_SAMPLES),
     "loop_noise": (list(LOOP_COMMANDS), CORNERS, None),
+    "loop_written": (list(WRITTEN_COMMANDS), CORNERS, None),
 }
 
 # each run's folder under build/corners
 FOLDERS = {"crossings": "crossings", "receiver": "receiver", "mismatch": "samples", "decoder": "decoder", "seeds": "seeds",
-           "loop_crossings": "loop_crossings", "loop_mismatch": "loop_samples", "loop_noise": "loop_noise"}
+           "loop_crossings": "loop_crossings", "loop_mismatch": "loop_samples", "loop_noise": "loop_noise",
+           "loop_written": "loop_written"}
 
 
 def make_config(samples_only=False):
@@ -124,11 +136,11 @@ def make_config(samples_only=False):
         parts.append("\n")
     for bench in EXTRA_BENCHES:
         parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
-    for bench, command in (DECODER_COMMANDS | SEED_COMMANDS | LOOP_COMMANDS).items():
+    for bench, command in (DECODER_COMMANDS | SEED_COMMANDS | LOOP_COMMANDS | WRITTEN_COMMANDS).items():
         parts.append(f'[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
                      'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 40\n\n')
     if not samples_only:
-        for name, figure, bound, unit, about in DECODER_ROWS + SEED_ROWS:
+        for name, figure, bound, unit, about in DECODER_ROWS + SEED_ROWS + WRITTEN_ROWS:
             parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nunit = "{unit}"\nabout = "{about}"\n\n')
     for name, figure, bound, unit, about in MISMATCH_ROWS:
         parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nsamples = {MISMATCH_SAMPLES}\n'
@@ -278,6 +290,11 @@ def document():
                     "The receiver on transistors in the tracking mode with noise alone for 20 windows at the coarse "
                     "code nearest the code at which the loop settles on the plant, beside the plant's expected count "
                     "of pulses, at tt, ss_cold and ff_hot.", committed),
+            section("loop_written", "Settling from the written-back code",
+                    "The loop bench's settling time on wake-ups 10 K colder and 10 K warmer than the temperature "
+                    "at which the code was written back, from that code, over "
+                    f"{WRITTEN_SEEDS} seeds of the plant's draws at tt, ss_cold and ff_hot (model plant). The first "
+                    "seed is the one of the rows loop_settling_written_cold and loop_settling_written_hot.", committed),
             section("mismatch", "Mismatch at tt",
                     f"{MISMATCH_SAMPLES} mismatch samples at tt of mds_carrier, mds_noise and startup, with the "
                     "margins in nat and the calibrated start-up code.", committed)]

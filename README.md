@@ -144,6 +144,6 @@ Each bench puts the project's root on its module path itself, so that it finds h
 
 Every bench of signoff/rx.toml finds its own trims and noise: the tune code nearest 433 MHz and the small-signal start-up code (the lowest regeneration code whose tank conductance at resonance is negative, by .ac), then the calibrated start-up code c as the product finds it (the first code at which data is high in a window held open, by short transients of rx_analog bracketed one to eight codes above the small-signal code), and the operating code c + round(0.19 (23 + c)), failing rather than clipping when that passes code 63. The transient benches add the input-referred noise of the front end at the 50 ohm source, from a .noise run at the same corner with the pair one code below the small-signal start-up code, as seeded Gaussian samples every 0.1 ns. mds_carrier and mds_noise print the margin of the tank's envelope to the slicing level in nat from their own runs. Measurements (resonance, trim search, noise figure, pulse counting, bit decoding) are in harness/measure.py, with unit tests in tests/.
 
-The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (harness/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code and from that of a part calibrated 10 K away, the bit error rate of the decoder's own decisions at -85 dBm over 1e5 payload bits, and the code's change under packets at -88 dBm that never lock. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
+The tracking mode is judged by the loop bench (benches/loop.py) at each corner. It fits the model at the corner and at 10 K colder and warmer from block runs, with the growth fitted after an empty and after a pulsed window (model/plant.py, doc/model.md), and runs rx_logic on Verilator against that plant (harness/loop_sim.py), each window's pulse drawn from the plant at the loop's code and conditioned on the window before. It prints the settled noise pulse rate over 1e6 idle windows, the settled log gain and its change with 10 K, the settling time from the calibrated operating code, from that of a part calibrated 10 K away and from the code written back at the corner's temperature on a wake-up 10 K colder or warmer, and the bit error rate of the decoder's own decisions over 1e5 payload bits at -85 and -70 dBm, with packets 2% fast and 2% slow in turn. From the rates at -88, -85 and -82 dBm it prints the level at which the bit error rate falls through 1e-3 (ber_level_dbm, no limit), and it prints the code's change under packets at -88 dBm. `make corners` runs the settling from the written-back code over 5 seeds (loop.py --written-seeds 5) into doc/corners.md. The same bench then runs the receiver on transistors in the tracking mode, woken with the written-back code of its settled code, on the preamble 10 and the payload 01 at -85 dBm, decoded on chip. track_bench checks rx_track against a reference model of the loop's rules on Verilator.
 
 The packet bench (benches/packet.py) runs the receiver from enable with rx_logic co-simulated, on the preamble 10 and the payload 01 at -70 dBm from the first window, and reads bit and bit_valid: each rise of bit_valid gives the bit whose last capture closed at most one bit earlier, so that a missing, doubled or slipped bit counts as an error. It also decodes the pulses by the decision rule alone, for comparison. decoder_bench runs rx_logic on Verilator against a model of the packet and the decision rules (rtl/README.md), and decode_model runs it on pulse streams drawn from the model fitted at tt against the model's own decision (doc/model.md).

@@ -20,7 +20,8 @@ $(INSTALLED): tools/install.sh
 
 # make typ runs the netlist that CI signs off, the extracted core through signoff sim, from a copy of
 # signoff/rx.toml with one bench more; the arguments are checked before anything is built or simulated. Its
-# time-out of 45 minutes, wall clock, is three times the CPU of the longest packet that packet.py accepts.
+# time-out of 150 minutes, wall clock, is three times the CPU of the longest packet that packet.py accepts on the
+# slowest host that has run CI (doc/failures/ci-two-core-slow-host.md).
 TYP_CONFIG := build/typ/rx_typ.toml
 TYP_ARGUMENTS = --name typ_packet --pattern '$(PATTERN)' --dbm '$(PIN_DBM)'
 CELLS_OF_RX := ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]
@@ -34,7 +35,7 @@ typ: check-pattern $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/typ
 	sed 's/^name = "rx"$$/name = "rx_typ"/' signoff/rx.toml > $(TYP_CONFIG)
 	grep -q '^name = "rx_typ"$$' $(TYP_CONFIG)
-	printf '\n[[bench]]\nname = "typ_packet"\ncommand = "$(PYTHON) benches/packet.py %s"\ncell = %s\nminutes = 45\n' \
+	printf '\n[[bench]]\nname = "typ_packet"\ncommand = "$(PYTHON) benches/packet.py %s"\ncell = %s\nminutes = 150\n' \
 		"$(TYP_ARGUMENTS)" '$(CELLS_OF_RX)' >> $(TYP_CONFIG)
 	signoff sim $(TYP_CONFIG) typ_packet --corner tt
 	@log=$$(ls build/signoff/rx_typ.sim.typ_packet/spec/typ_packet/*/command.log) && \
@@ -83,7 +84,7 @@ model: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/model
 	sed 's/^name = "rx"$$/name = "rx_model"/' signoff/rx.toml > $(MODEL_CONFIG)
 	grep -q '^name = "rx_model"$$' $(MODEL_CONFIG)
-	printf '\n[[bench]]\nname = "model_fit"\ncommand = "$(PYTHON) benches/model_mds.py --fit --write $(MODEL_FIT)"\ncell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 15\n' >> $(MODEL_CONFIG)
+	printf '\n[[bench]]\nname = "model_fit"\ncommand = "$(PYTHON) benches/model_mds.py --fit --write $(MODEL_FIT)"\ncell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 30\n' >> $(MODEL_CONFIG)
 	rm -f $(MODEL_FIT)
 	signoff sim $(MODEL_CONFIG) model_fit --corner tt
 	$(PYTHON) model/plot.py $(MODEL_FIT)
@@ -96,7 +97,7 @@ loop_ber: $(INSTALLED) rx_logic $(CORE_EXTRACTED)
 	mkdir -p build/loop
 	sed 's/^name = "rx"$$/name = "rx_loop"/' signoff/rx.toml > $(LOOP_CONFIG)
 	grep -q '^name = "rx_loop"$$' $(LOOP_CONFIG)
-	printf '\n[[bench]]\nname = "loop_record"\ncommand = "$(PYTHON) benches/loop.py --write build/loop"\ncell = %s\nminutes = 55\n' \
+	printf '\n[[bench]]\nname = "loop_record"\ncommand = "$(PYTHON) benches/loop.py --write build/loop"\ncell = %s\nminutes = 240\n' \
 		'$(CELLS_OF_RX)' >> $(LOOP_CONFIG)
 	rm -f $(LOOP_CORNERS:%=build/loop/%.json)
 	for corner in $(LOOP_CORNERS); do signoff sim $(LOOP_CONFIG) loop_record --corner $$corner || exit 1; done

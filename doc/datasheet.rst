@@ -260,7 +260,7 @@ The loop counts pulses only in windows that carry no carrier:
    :file: ../build/datasheet/tables/loop_update.csv
    :header-rows: 1
 
-Outside a lock, a block of 16 windows with more than 8 pulses lowers the code by a step at once and starts the approach again, so that no state of high gain holds. The figures below come from the loop bench, rx_logic on Verilator against the plant of the model fitted at each corner (model), and the packet decoded on chip in the tracking mode at -85 dBm runs on transistors (row loop_chip_payload_errors).
+Outside a lock, a block of 16 windows with more than 8 pulses lowers the code by a step at once and starts the approach again, so that no state of high gain holds. The figures below come from the loop bench, rx_logic on Verilator against the plant of the model fitted at each corner (model), and the packet decoded on chip in the tracking mode at -85 dBm runs on transistors (row loop_chip_payload_errors). The loop bench's packets run 2% fast and 2% slow in turn, the bit-rate tolerance of rx_decode, and their bit errors are the decoder's own decisions. At 2% the decoder still makes a few errors in 1e5 bits at a strong carrier, at ss_cold and ff_hot over the 1e-5 of the project's row loop_ber_strong (doc/failures/decoder-2pct-slips.md).
 
 .. csv-table:: The loop at three corners (model plant)
    :file: ../build/datasheet/tables/loop_results.csv

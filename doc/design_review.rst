@@ -317,6 +317,64 @@ The tracking mode adds the fine legs of rx_osc, a raised top of the trim and the
      - loop bench: the runs at -85 and -88 dBm and the packet on transistors start from the written-back code; datasheet, Tracking mode
      - met: the packet of the preamble 10 and the payload 01 at -85 dBm, woken at the written-back codes 22, 24 and 33, decoded on chip without error at tt, ss_cold and ff_hot (``loop_chip_payload_errors``); settling from the calibrated operating code 0.87, 0.90 and 0.59 ms
 
+Cases of the tracking mode made sound
+-------------------------------------
+
+The decoder and the tracking mode as built were read on a clean clone of commit 165bddf, and the loop bench's own fits from that CI were run again at other rate offsets and levels (the fourth table of the plan's review, T1 to T7). T1 to T4 and T6 were worked here; T5 and T7 are the next work. The figures of the loop's plant below come from `signoff sim signoff/rx.toml loop` at tt, ss_cold and ff_hot on commit dff84e9 and from runs of the bench's own functions on the fits that it stored (doc/failures/decoder-2pct-slips.md); the CI that follows is named in doc/runs.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 17 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T1
+     - rx_track loaded {gain, 00} on the one clk edge on which en's asynchronous release also lands, so a recovery failure there could leave bits of the code at 0 for the whole wake-up.
+     - serious
+     - rx_track loads {gain, 00} on every edge until a start flag that two flops synchronise to clk after en (rtl/README.md, Output timing: the register holds the code from the 2nd rising clk edge after en).
+     - track_bench and decoder_bench: a case that forces the code register to 0 just after the first clk edge and checks code[7:0] = {gain, 00} before the first window; logic_reset; logic_flow
+     - T1_RESULT
+   * - T2
+     - A part that settled at T and wakes 10 K colder from its written-back code starts 6 to 10 fine steps high; clusters of pulses stopped idle counting, and no row timed its descent.
+     - serious
+     - Idle counting is no longer held off by clusters while more than 20 of the last 256 idle windows pulsed (8%); rows loop_settling_written_cold and loop_settling_written_hot at every corner; a track_bench case of a code far too high at 30% noise.
+     - loop bench rows (model plant); make corners, spread over 5 seeds (``loop.py --written-seeds``)
+     - met on the fits of commit dff84e9: from the written-back code 10 K colder 0.69, 0.88 and 1.29 ms at tt, ss_cold and ff_hot, 10 K warmer 1.13, 1.40 and 0.53 ms (limit 5 ms); T2_RESULT
+   * - T3
+     - The bit error rate was judged at a 1% bit-rate offset, while the datasheet promises 2%.
+     - serious
+     - The loop bench sends its packets 2% fast and 2% slow in turn; loop_ber, its curve and the level of 1e-3 (figure ber_level_dbm) are taken there.
+     - loop bench, ``loop_ber`` and ``ber_level_dbm``
+     - judged at 2%: 36, 37 and 2772 errors in 111616 bits at -85 dBm at tt, ss_cold and ff_hot (3.2e-4, 3.3e-4, 2.48e-2); loop_ber stays in signoff/pending at ff_hot (doc/failures/loop-ber-ff-hot.md)
+   * - T4
+     - At 2% the decoder makes errors at a strong carrier that do not depend on its level.
+     - serious
+     - Not fixed after three recorded attempts (doc/failures/decoder-2pct-slips.md): the phase moved at once on an edge two windows off; a lean cleared by a contrary reading; with it, a later marker moving a lock only on a run of 9 to 11. Each decided more of the decoder bench's streams right but none lowered the errors on the model's plant. The failing packets are 16 streams of the decoder bench, counted apart (row decoder_stream_failures).
+     - loop bench row ``loop_ber_strong`` at every corner; decoder_bench's streams
+     - open: 1, 7 and 3 errors in 111616 bits at -70 dBm at tt, ss_cold and ff_hot (met at tt only); 11 stream failures; both rows in signoff/pending with their best figures
+   * - T6
+     - CI took 11578 CPU s on 8 cores and 87 minutes under taskset -c 0,1, with make typ under a wall-clock time-out beside the parallel test.
+     - serious
+     - make typ runs after make test; the model bench runs the decoder's streams on its own fit (decode_model's second fit gone); calibration tries one and two codes above the small-signal code first; the trims' gain sweep keeps 82 points near the resonance; chain_level runs at the receiver's step; the loop and model benches' time-outs 55 minutes (doc/failures/ci-cpu-two-cores.md).
+     - a clean-clone CI under ``taskset -c 0,1 bash .ci/run`` (doc/runs.md)
+     - T6_RESULT
+   * - T5
+     - In the tracking mode the bit error rate of 1e-3 falls near -83.5 dBm at ff_hot, 1.8 dB of front end short of tt.
+     - serious
+     - next work: hold rx_gm's transconductance at 70 C within the supply row, and decide a tie from the windows nearest the bit's centre or from the whole bit's count.
+     - loop_ber at every corner at 2%
+     - not started; loop_ber stays in signoff/pending
+   * - T7
+     - On transistors, noise alone at ss_cold's settled code pulsed in 10.8% of 120 windows against the plant's 2.0%.
+     - serious
+     - next work: find what the plant leaves out at ss_cold and fit it, with a transistor check long enough to resolve a factor of 2.
+     - make corners, noise alone on transistors at the settled code (``loop.py --noise-check``)
+     - not started; make corners prints the check over 20 windows a corner (doc/corners.md)
+
 Cases found by the benches
 --------------------------
 

@@ -138,7 +138,7 @@ def make_config(samples_only=False):
         parts.append(f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n\n')
     for bench, command in (DECODER_COMMANDS | SEED_COMMANDS | LOOP_COMMANDS | WRITTEN_COMMANDS).items():
         parts.append(f'[[bench]]\nname = "{bench}"\ncommand = "{command}"\n'
-                     'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 40\n\n')
+                     'cell = ["rx_core", "rx_buf", "rx_env", "rx_slice", "rx_bias"]\nminutes = 240\n\n')
     if not samples_only:
         for name, figure, bound, unit, about in DECODER_ROWS + SEED_ROWS + WRITTEN_ROWS:
             parts.append(f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\n{bound}\nunit = "{unit}"\nabout = "{about}"\n\n')

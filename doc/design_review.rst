@@ -337,13 +337,13 @@ The decoder and the tracking mode as built were read on a clean clone of commit 
      - serious
      - rx_track loads {gain, 00} on every edge until a start flag that two flops synchronise to clk after en (rtl/README.md, Output timing: the register holds the code from the 2nd rising clk edge after en).
      - track_bench and decoder_bench: a case that forces the code register to 0 just after the first clk edge and checks code[7:0] = {gain, 00} before the first window; logic_reset; logic_flow
-     - T1_RESULT
+     - met: `signoff sim signoff/rx.toml track_bench decoder_bench logic_reset` on commit f4c0aae, track_bench 27 cases without failure, decoder_bench 79 cases without failure outside its streams, logic_reset without unknowns; the flow's report of en's path was not read again
    * - T2
      - A part that settled at T and wakes 10 K colder from its written-back code starts 6 to 10 fine steps high; clusters of pulses stopped idle counting, and no row timed its descent.
      - serious
      - Idle counting is no longer held off by clusters while more than 20 of the last 256 idle windows pulsed (8%); rows loop_settling_written_cold and loop_settling_written_hot at every corner; a track_bench case of a code far too high at 30% noise.
      - loop bench rows (model plant); make corners, spread over 5 seeds (``loop.py --written-seeds``)
-     - met on the fits of commit dff84e9: from the written-back code 10 K colder 0.69, 0.88 and 1.29 ms at tt, ss_cold and ff_hot, 10 K warmer 1.13, 1.40 and 0.53 ms (limit 5 ms); T2_RESULT
+     - met on the fits of commit dff84e9: from the written-back code 10 K colder 0.69, 0.88 and 1.29 ms at tt, ss_cold and ff_hot, 10 K warmer 1.13, 1.40 and 0.53 ms (limit 5 ms), from runs of the bench's own functions on its stored fits; the spread over 5 seeds in make corners did not run (doc/failures/ci-two-core-slow-host.md); track_bench's case of a code far too high at 30% noise met
    * - T3
      - The bit error rate was judged at a 1% bit-rate offset, while the datasheet promises 2%.
      - serious
@@ -361,7 +361,7 @@ The decoder and the tracking mode as built were read on a clean clone of commit 
      - serious
      - make typ runs after make test; the model bench runs the decoder's streams on its own fit (decode_model's second fit gone); calibration tries one and two codes above the small-signal code first; the trims' gain sweep keeps 82 points near the resonance; chain_level runs at the receiver's step; the loop and model benches' time-outs 55 minutes (doc/failures/ci-cpu-two-cores.md).
      - a clean-clone CI under ``taskset -c 0,1 bash .ci/run`` (doc/runs.md)
-     - T6_RESULT
+     - open: the clean-clone CI under ``taskset -c 0,1`` of commit 89cad5d was stopped after 62 minutes, because the host ran the transients 2.6 times slower per time point than the machine of the earlier runs and the run would have taken about four and a half hours (doc/failures/ci-two-core-slow-host.md); the time-outs were raised to three times the CPU on that host, and CI ran on its 8 cores (doc/runs.md)
    * - T5
      - In the tracking mode the bit error rate of 1e-3 falls near -83.5 dBm at ff_hot, 1.8 dB of front end short of tt.
      - serious

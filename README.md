@@ -30,26 +30,39 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | tank frequency error from 433 MHz after trim | at least -1.5, at most 1.5 | -0.38293 | % | ff_hot | -0.38293 | 0.15996 | met on the schematic |
 | tank frequency error from 433 MHz at the middle tuning code, before trim (reported) | no limit | 0.15996 | % | tt | -4.0706 | 4.6148 | measured on the schematic (stretch) |
 | average active supply current | at most 2.2 | 1.0869 | mA | tt | 1.0869 | 1.0869 | met on the schematic |
-| power-down supply current | at most 1 | 0.19875 | uA | ff_hot | 0.19875 | 0.19875 | met on the schematic |
+| power-down supply current | at most 1 | 0.20187 | uA | ff_hot | 0.20187 | 0.20187 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss | at least 1 | 11 | code | tt | 11 | 19 | met on the schematic |
 | regeneration codes left above the calibrated operating code | at least 0 | 34 | codes | ff_hot | 34 | 44 | met on the schematic |
 | lowest regeneration code at which the pair overcomes the tank loss, 10 mismatch samples | at least 1 | 5 | code | tt sample 4 | 5 | 19 | met on the schematic |
 | regeneration codes left above the calibrated operating code, 10 mismatch samples | at least 0 | 26 | codes | tt sample 9 | 26 | 43 | met on the schematic |
-| model MDS less the extracted core's MDS at typical | at least -3, at most 3 | -2.0107 | dB | tt | -2.0107 | -2.0107 | met on the schematic |
+| model MDS less the extracted core's MDS at typical | at least -3, at most 3 | -1.9924 | dB | tt | -1.9924 | -1.9924 | met on the schematic |
 | MDS stretch: pulses in 20 quench periods with the carrier at -80 dBm | at least 20 | 20 | pulses | tt pin_dbm=-80 | 20 | 20 | met on the schematic (stretch) |
 | reverse isolation from tank to antenna (stretch) | at least 40 | 73.112 | dB | ss_cold | 73.112 | 74.329 | met on the schematic (stretch) |
 | self-checking bench of the wake-up logic against its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing violations of the wake-up logic in the kit's OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at the slow corner with a 5% derate | at least 0 | 0.8931 | ns | tt | 0.8931 | 0.8931 | met |
-| hold slack at the slow corner with a 5% derate | at least 0 | 0.6266 | ns | tt | 0.6266 | 0.6266 | met |
-| setup slack at the fast corner with a 5% derate | at least 0 | 3.8062 | ns | tt | 3.8062 | 3.8062 | met |
-| hold slack at the fast corner with a 5% derate | at least 0 | 0.1409 | ns | tt | 0.1409 | 0.1409 | met |
+| setup slack at the slow corner with a 5% derate | at least 0 | 0.7656 | ns | tt | 0.7656 | 0.7656 | met |
+| hold slack at the slow corner with a 5% derate | at least 0 | 0.6064 | ns | tt | 0.6064 | 0.6064 | met |
+| setup slack at the fast corner with a 5% derate | at least 0 | 3.8146 | ns | tt | 3.8146 | 3.8146 | met |
+| hold slack at the fast corner with a 5% derate | at least 0 | 0.1109 | ns | tt | 0.1109 | 0.1109 | met |
+| tracking mode, idle channel: noise pulse rate at the settled code, last 5e5 of 1e6 windows from the calibrated operating code (model plant, rx_logic on Verilator) | at least 0.002, at most 0.05 | 0.016145 |  | tt | 0.016145 | 0.016954 | met on the schematic |
+| tracking mode: change of the small-signal log gain at the settled code when the temperature rises 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | 0.10369 | nat | tt | -0.018465 | 0.10369 | met on the schematic |
+| tracking mode: change of the small-signal log gain at the settled code when the temperature falls 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | -0.039619 | nat | tt | -0.039619 | -0.019834 | met on the schematic |
+| tracking mode: time from the first window at the calibrated operating code until the code stays within one step of its settled median for 10 ms (model plant) | at most 5 | 0.904 | ms | ss_cold | 0.592 | 0.904 | met on the schematic |
+| tracking mode: the same settling time for a part calibrated 10 K colder, from its own operating code (model plant) | at most 5 | 1.616 | ms | tt | 0.624 | 1.616 | met on the schematic |
+| tracking mode: the same settling time for a part calibrated 10 K warmer, from its own operating code (model plant) | at most 5 | 0.592 | ms | tt | 0.112 | 0.592 | met on the schematic |
+| tracking mode: the same settling time on a wake-up 10 K colder, from the written-back code of the code settled at this corner's temperature (model plant) | at most 5 | 1.289 | ms | ff_hot | 0.69 | 1.289 | met on the schematic |
+| tracking mode: the same settling time on a wake-up 10 K warmer, from the written-back code of the code settled at this corner's temperature (model plant) | at most 5 | 1.4 | ms | ss_cold | 0.528 | 1.4 | met on the schematic |
+| tracking mode: bit error rate of the decoder's own decisions at -85 dBm over at least 1e5 payload bits, Manchester packets 2% fast and 2% slow in turn, of a 4-bit preamble and 64 bits, every bit of a packet not acquired an error (model plant) | at most 0.001 | 0.024835 |  | ff_hot | 0.00032253 | 0.024835 | missed on the schematic |
+| tracking mode: bit error rate of the decoder's own decisions at -70 dBm over at least 1e5 payload bits, Manchester packets 2% fast and 2% slow in turn, every bit of a packet not acquired an error (model plant) | at most 1e-05 | 6.2715e-05 |  | ss_cold | 8.9593e-06 | 6.2715e-05 | missed on the schematic |
+| tracking mode on transistors: payload bit errors of the packet of the preamble 10 and the payload 01 at -85 dBm from enable, the loop starting from the written-back code of its settled code, decoded on chip | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| payload bit errors decoded on chip by rx_decode, preamble 10 and payload 01 at -70 dBm from enable (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| time from the packet's first window to locked, in bits: within the two bits of the preamble | at most 2 | 1.6501 | bits | ss_cold | 1.6501 | 1.6501 | met on the schematic |
 | data pulses from a 0.5 V common-mode step on the tank and a 1.62 to 1.98 V supply step, no carrier (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | data pulses when the tank's common-mode step falls on the window edge, where the offset storage is released (rx_buf, rx_env, rx_slice) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.1177 | V | ff_hot | 0.089519 | 0.1177 | met on the schematic |
-| slicing level over 10 mismatch samples, detector, replica and slicer offsets together | at least 0.08, at most 0.125 | 0.098373 | V | tt sample 10 | 0.098373 | 0.10282 | met on the schematic |
-| slicing level over 10 mismatch samples with the offset stored in settle: within 5% of the nominal 0.1 V | at least 0.095, at most 0.105 | 0.10282 | V | tt sample 3 | 0.098373 | 0.10282 | met on the schematic |
+| tank amplitude (differential peak) at which data rises, slow ramp; the bounds are 0.22 nat either side of 0.1 V | at least 0.08, at most 0.125 | 0.11828 | V | ff_hot | 0.089595 | 0.11828 | met on the schematic |
+| slicing level over 10 mismatch samples, detector, replica and slicer offsets together | at least 0.08, at most 0.125 | 0.098585 | V | tt sample 10 | 0.098585 | 0.10299 | met on the schematic |
+| slicing level over 10 mismatch samples with the offset stored in settle: within 5% of the nominal 0.1 V | at least 0.095, at most 0.105 | 0.10299 | V | tt sample 3 | 0.098585 | 0.10299 | met on the schematic |
 | data pulses of the detection chain with the tank quiet | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | data edges of the detection chain and its bias from enable to the first window, no carrier | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
 | data edges from enable to the first window, pattern 10 at -60 dBm (whole circuit on transistors) | at most 0 | 0 | edges | tt | 0 | 0 | met on the schematic |
@@ -61,21 +74,12 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | change of the log gain at the operating code when the temperature falls 10 K with the codes held | at least -0.3, at most 0.3 | 0.98672 | nat | ff_hot | 0.61101 | 0.98672 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 0 C, at the corner's process and supply | at least 3.5, at most 4.3 | 4.3619 | nat | ff_hot | 3.8452 | 4.3619 | missed on the schematic |
 | log gain at the start-up code plus the offset after calibration at 70 C, at the corner's process and supply | at least 3.5, at most 4.3 | 3.5256 | nat | ss_cold | 3.5256 | 4.0686 | met on the schematic |
-| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3256 | nat | ff_hot pin_dbm=-70 | 1.3256 | 1.4747 | met on the schematic |
-| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.54396 | nat | ff_hot | 0.54396 | 0.68158 | met on the schematic |
-| payload bit errors decoded on chip by rx_decode, preamble 10 and payload 01 at -70 dBm from enable (whole circuit on transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| time from the packet's first window to locked, in bits: within the two bits of the preamble | at most 2 | 1.6501 | bits | tt | 1.6501 | 1.6501 | met on the schematic |
+| how early the tank's envelope reaches the slicing level with the carrier at -70 dBm, worst of 20 windows: growth rate times the time left to the window's end | at least 0.3 | 1.3176 | nat | ff_hot pin_dbm=-70 | 1.3176 | 1.4748 | met on the schematic |
+| how far the largest noise-only envelope of 20 windows stays below the slicing level: ln of the level over that envelope | at least 0.3 | 0.53921 | nat | ff_hot | 0.53921 | 0.68248 | met on the schematic |
 | self-checking bench of the decoder and clock recovery against its packet model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
+| the decoder bench's streams of the loop bench's plant, Manchester packets 2% off at a noise rate of 3%, each decided bit for bit as sent | at most 0 | 11 |  | tt | 11 | 11 | missed |
 | self-checking bench of the regeneration loop against its reference model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
-| tracking mode, idle channel: noise pulse rate at the settled code, last 5e5 of 1e6 windows from the calibrated operating code (model plant, rx_logic on Verilator) | at least 0.002, at most 0.05 | 0.015784 |  | tt | 0.015784 | 0.01715 | met on the schematic |
-| tracking mode: change of the small-signal log gain at the settled code when the temperature rises 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | 0.10369 | nat | tt | -0.029087 | 0.10369 | met on the schematic |
-| tracking mode: change of the small-signal log gain at the settled code when the temperature falls 10 K, starting from the code settled before (model plant) | at least -0.3, at most 0.3 | -0.11391 | nat | ff_hot | -0.11391 | -0.019834 | met on the schematic |
-| tracking mode: time from the first window at the calibrated operating code until the code stays within one step of its settled median for 10 ms (model plant) | at most 5 | 0.904 | ms | ss_cold | 0.592 | 0.904 | met on the schematic |
-| tracking mode: the same settling time for a part calibrated 10 K colder, from its own operating code (model plant) | at most 5 | 1.84 | ms | ff_hot | 0.624 | 1.84 | met on the schematic |
-| tracking mode: the same settling time for a part calibrated 10 K warmer, from its own operating code (model plant) | at most 5 | 0.592 | ms | tt | 0.497 | 0.592 | met on the schematic |
-| tracking mode: bit error rate of the decoder's own decisions at -85 dBm over at least 1e5 payload bits, Manchester packets of a 4-bit preamble and 64 bits, every bit of a packet not acquired an error (model plant) | at most 0.001 | 0.012269 |  | ff_hot | 9.0214e-06 | 0.012269 | missed on the schematic |
-| tracking mode on transistors: payload bit errors of the packet of the preamble 10 and the payload 01 at -85 dBm from enable, the loop starting from the written-back code of its settled code, decoded on chip | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.80507 | dB | tt | 0.80507 | 0.80507 | met on the schematic |
+| in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.80432 | dB | tt | 0.80432 | 0.80432 | met on the schematic |
 
 Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 

@@ -4,6 +4,8 @@ Every figure of the README and the datasheet comes from a run named here. All ru
 
 ## Results
 
+On 2026-12-24 and 25 the runs of the tracking mode made sound ran on a host of 8 cores (AMD EPYC at 2.0 GHz, Debian 13) that ran the receiver's transients about 2.6 times slower per time point than the machine of the CPU table below (doc/failures/ci-two-core-slow-host.md). The clean-clone CI of commit 89cad5d under `taskset -c 0,1 bash .ci/run` (empty HOME, ../shared beside the clone), started beside make corners on the other six cores, had finished signoff/core.toml (SIGNOFF PASS) and only the mds_carrier and mds_noise benches of signoff/rx.toml after 62 minutes, and was stopped together with make corners, which had not finished its first part after 67 minutes. The two-core figures of the budget (100 minutes, 10000 CPU s) were therefore not measured on this host. The time-outs were then raised to three times each bench's CPU on this host (commit f4c0aae), and `bash .ci/run` ran once on a clean clone of f4c0aae on all 8 cores (empty HOME, ../shared beside the clone, nothing else running): exit 0 in 6625 s of wall time (1:50:24 by GNU time) and 38770 CPU s (38429 user, 342 system), SIGNOFF PASS for core and SIGNOFF OPEN for rx with 50 of 56 spec items met and the six open ones on signoff/pending (held_code_drift_hot, held_code_drift_cold, operating_log_gain_cold, loop_ber, loop_ber_strong, decoder_stream_failures), the five planted faults of rx and the one of core caught, and make typ decoding ?0|01 for 10|01 at -70 dBm. The README's results table is that run's spec/table.md. signoff's spec check took 5028 s; the loop bench took 3337, 3584 and 3486 CPU s at tt, ss_cold and ff_hot (fits 1147, 1390 and 1551 CPU s), against about 1460 CPU s a corner on the machine of commit 6083f1a. These figures are over the budget of 10000 CPU s, and the CPU table below was not measured again on this host; at the ratio of the transients' cost per time point, the 38770 CPU s stand for about 15000 on the earlier machine, where the two-core run of 165bddf took 10363 CPU s.
+
 The README's results table is now spec/table.md of the clean-clone CI of commit 6083f1a on 2026-12-24 (empty HOME, ../shared beside the clone, 8 cores): exit 0, SIGNOFF PASS for core, SIGNOFF OPEN for rx with every open row on signoff/pending, in 2916 s of wall time and 18950 CPU s, over the aims of 40 minutes and 15000 CPU s. The tracking mode's loop bench added about 1650 CPU s a corner; the first clean-clone CI of the tracking mode (commit 427de9d) took 3273 s and 20489 CPU s, over the 15000 CPU s of the budget, and the cause of the rise in the other benches was not yet found. The CPU table below was not measured again. Commit a2124a5 then cut the CPU of the transients by about a quarter (KLU for the receiver's runs, one inverter for each static logic output, the chain's fit at the receiver's step) and moved the loop's and the packet's rows ahead of the other project rows (doc/failures/ci-cpu-tracking-mode.md); single benches timed on this machine are in that note, and no clean-clone CI of it had finished when this was written. Earlier runs follow.
 
 The README's results table is spec/table.md of `signoff run signoff/rx.toml` from `bash .ci/run` on a clean clone of commit 3cea547 on 2026-12-24, with an empty HOME, on a machine of 8 cores (Debian 13) with nothing else running. signoff/rx.toml gave SIGNOFF OPEN, 39 of 43 spec items met and the four open ones on signoff/pending; signoff/core.toml gave SIGNOFF PASS; the five planted faults were caught (four in rx, one in core). make typ, run by .ci/run beside `make test`, exited 0 and printed the bits below. The whole run took 1713 s of wall time and 10159 CPU s (GNU time, user and system), against the aims of 30 minutes (40 at most) and 12000 CPU s.

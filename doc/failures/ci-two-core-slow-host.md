@@ -2,7 +2,7 @@
 
 ## Failure
 
-The clean-clone CI of commit 89cad5d under `taskset -c 0,1 bash .ci/run`, started beside make corners on the other six cores of an 8-core machine, had finished signoff/core.toml and only the mds_carrier and mds_noise benches of signoff/rx.toml after 62 minutes. At that pace the run would have taken about four and a half hours against the 100 minutes of the budget, so it was stopped, with make corners, and CI ran once more on all 8 cores (doc/runs.md).
+The clean-clone CI of commit 89cad5d under `taskset -c 0,1 bash .ci/run`, started beside make corners on the other six cores of an 8-core machine, had finished signoff/core.toml and only the mds_carrier and mds_noise benches of signoff/rx.toml after 62 minutes. At that pace the run would have taken about four and a half hours against the 100 minutes of the budget, so it was stopped, with make corners, and CI ran once more on all 8 cores from a clean clone of commit f4c0aae, with the time-outs raised to three times each bench's CPU on this host: exit 0 in 6625 s and 38770 CPU s (doc/runs.md).
 
 ## Cause
 
@@ -14,7 +14,7 @@ The host ran the receiver's transients about 2.6 times slower per time point tha
 | a held window of rx_analog (held12.sp of mds_carrier at tt) | 22.8 CPU s beside 14 other simulations, 24.7 s with make corners stopped | 14.1 CPU s |
 | mds_carrier's 22.75 us transient at tt in the two-core CI | 1330 s | about 250 s (327 CPU s for the whole bench at commit 3cea547) |
 
-Stopping make corners's six simulations did not speed the held window up (24.7 against 22.8 CPU s), so the time was the host's own and not shared memory bandwidth. The same host took 777 CPU s for the loop bench's fits at tt (`signoff sim signoff/rx.toml loop --corner tt`), and at that rate CI needs about 2.5 times the 10000 CPU s of its budget.
+Stopping make corners's six simulations did not speed the held window up (24.7 against 22.8 CPU s), so the time was the host's own and not shared memory bandwidth. The same host took 777 CPU s for the loop bench's fits at tt (`signoff sim signoff/rx.toml loop --corner tt`), and the whole CI on this host took 38770 CPU s, 3.9 times the 10000 CPU s of its budget.
 
 ## Status
 

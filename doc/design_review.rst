@@ -320,7 +320,7 @@ The tracking mode adds the fine legs of rx_osc, a raised top of the trim and the
 Cases of the tracking mode made sound
 -------------------------------------
 
-The decoder and the tracking mode as built were read on a clean clone of commit 165bddf, and the loop bench's own fits from that CI were run again at other rate offsets and levels (the fourth table of the plan's review, T1 to T7). T1 to T4 and T6 were worked here; T5 and T7 are the next work. The figures of the loop's plant below come from `signoff sim signoff/rx.toml loop` at tt, ss_cold and ff_hot on commit dff84e9 and from runs of the bench's own functions on the fits that it stored (doc/failures/decoder-2pct-slips.md); the CI that follows is named in doc/runs.md.
+The decoder and the tracking mode as built were read on a clean clone of commit 165bddf, and the loop bench's own fits from that CI were run again at other rate offsets and levels (the fourth table of the plan's review, T1 to T7). T1 to T4 and T6 were worked here; T5 and T7 are the next work. The figures of the loop's plant below come from `signoff sim signoff/rx.toml loop` at tt, ss_cold and ff_hot on commit dff84e9 and from runs of the bench's own functions on the fits that it stored (doc/failures/decoder-2pct-slips.md). The clean-clone CI of commit f4c0aae on 8 cores gave the same loop figures at the three corners, error for error (doc/runs.md).
 
 .. list-table::
    :header-rows: 1

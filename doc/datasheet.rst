@@ -201,7 +201,7 @@ Calibration
 The tuning code and the regeneration code are static inputs held by the system. The tuning code is trimmed first, to the code whose resonance lies nearest 433 MHz. The regeneration trim is then calibrated at power-up and again after every temperature change of 2.5 K, in this sequence:
 
 #. Raise en, give 11 rising clk edges and stop clk low. This holds quench and extinct released, so the receive window stays open.
-#. Step gain[5:0] up from code 0, holding each code for at least 20 us.
+#. Step gain[5:0] up from code 0, holding each code for at least 20 us, with no carrier at rf_in, because a carrier raises the tank's amplitude in the held window and gives a lower code.
 #. Take the first code at which data is high as the calibrated start-up code c.
 #. Set gain[5:0] to the operating code, c + round(0.19 (23 + c)), and restart clk. round() takes the nearest integer and rounds halves up.
 
@@ -348,7 +348,7 @@ Supply current
    :file: supply_current_by_phase.csv
    :header-rows: 1
 
-Each phase is averaged over its span in the last of the three quench periods, wake-up over its eight clk periods after bias_en rises, and the average over the first two quench periods. The power-down current in the results table comes from the sleep bench, which simulates the logic as its gate-level netlist on kit cells.
+Each phase is averaged over its span in the last of the three quench periods, wake-up over its eight clk periods after bias_en rises, and the average over the first two quench periods. The power-down current in the results table comes from the sleep bench, which simulates the logic as its gate-level netlist on kit cells and holds tune[3:0] and gain[5:0] at code 0 with clk running; the codes that a part holds in power-down draw more.
 
 .. raw:: pdf
 

@@ -81,7 +81,7 @@ These rows are the table of `signoff run signoff/rx.toml` in CI, at tt (1.8 V, 2
 | self-checking bench of the regeneration loop against its reference model, both codings | at most 0 | 0 |  | tt | 0 | 0 | met |
 | in Manchester the decoder reaches a bit error rate of 1e-3 within 1 dB of the level at which the model's own decision does | at most 1 | 0.80432 | dB | tt | 0.80432 | 0.80432 | met on the schematic |
 
-Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md); before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
+Rows not met, and parts of the specification not built yet, are listed with their figures and reasons in signoff/pending, which CI prints. The stretch row at -80 dBm is judged at tt alone and fails at slow transistors, 1.62 V and 70 C; at tt it is met at the calibrated offset since the transient benches place the carrier where the trapezoidal tank answers as at 433 MHz (doc/failures/bench-trapezoidal-detuning.md), and before that the carrier sat 0.6% off the integrated tank and gave 3 pulses in 20 windows. Stretch rows gate nothing.
 
 ## Use
 

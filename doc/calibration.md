@@ -4,7 +4,7 @@ The regeneration gain over the 250 ns window is exponential in the net negative 
 
 ## Calibrated start-up code
 
-The calibrated start-up code is the first regeneration code at which data is high in a receive window held open. The system raises en, gives 11 rising clk edges and stops clk low, which holds quench and extinct released (rtl/README.md). It then steps gain[5:0] up from code 0, holds each code for at least 20 us and takes the first code at which data is high. The tuning code is trimmed first.
+The calibrated start-up code is the first regeneration code at which data is high in a receive window held open. The system raises en, gives 11 rising clk edges and stops clk low, which holds quench and extinct released (rtl/README.md). It then steps gain[5:0] up from code 0 with no carrier at rf_in, because a carrier raises the tank's amplitude in the held window and gives a lower code; it holds each code for at least 20 us and takes the first code at which data is high. The tuning code is trimmed first.
 
 This code depends on the slicing level as well as on the pair. Near start-up the settled amplitude grows with the code, and data rises once that amplitude passes the slicing level (about 0.1 V differential peak at the tank), so the calibrated code lies 1 to 2 codes above the small-signal start-up code, the first code whose tank conductance at resonance is negative.
 
@@ -51,7 +51,7 @@ After a new calibration at another temperature, at the corner's process and supp
 | ss, 1.62 V | 70 C | 22 | 31 | 3.53 |
 | ff, 1.98 V | 0 C | 7 | 13 | 4.36 |
 
-The gain per unit of tail current is higher at ff, 1.98 V and 0 C, so that point falls outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md); ss, 1.62 V and 70 C lies inside it with the trim of 3.8 uA legs (3.46 nat with the former trim of 2 uA legs). The margins were not measured at those two points. With the carrier at -80 dBm the carrier margin at tt is 0.24 nat with a pulse in each of the 20 windows, so the stretch row of -80 dBm is met at tt.
+The gain per unit of tail current is higher at ff, 1.98 V and 0 C, so that point falls outside the band of 3.5 to 4.3 nat (doc/failures/calibration-gain-spread.md); ss, 1.62 V and 70 C lies inside it with the trim of 3.8 uA legs (3.46 nat with the former trim of 2 uA legs). The margins were not measured at those two points. With the carrier at -80 dBm the carrier margin at tt is 0.24 nat with a pulse in each of the 20 windows, so the stretch row of -80 dBm, judged at tt alone, is met there; it fails at slow transistors, 1.62 V and 70 C.
 
 ## Temperature
 
